@@ -1,0 +1,56 @@
+from meso.draw import Box, Cell, row
+from meso.magic import Device
+from meso.template import SITE_WIDTH, profile, rule, snap_up, track
+
+SITES = 4
+
+DEVICES = [
+    Device("MN0", "sg13_lv_nmos", w=0.54, l=0.13, gate="top"),
+    Device("MP0", "sg13_lv_pmos", w=0.80, l=0.13, gate="bottom"),
+]
+
+
+def needed_width() -> float:
+    device = 2 * (rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")) + DEVICES[0].l
+    return profile().tap + 2 * rule("Act.b") + device
+
+
+def draw(cell: Cell, gds: dict) -> None:
+    shape = profile()
+    width = cell.width
+    row(cell, 0, False, 0, width)
+
+    # devices
+    x = shape.half_tap + rule("Act.b")
+    nmos_y = shape.half_tap + rule("pSD.c1") + rule("pSD.j")
+    pmos_y = snap_up(shape.ntap_inner_top + rule("Gat.d") + rule("Cnt.d") + rule("Cnt.a") + rule("Cnt.e"))
+    nmos = cell.place(DEVICES[0], gds["MN0"], x, nmos_y)
+    pmos = cell.place(DEVICES[1], gds["MP0"], x, pmos_y)
+    cell.add("pSD", pmos.activ.grown(rule("pSD.c"), rule("pSD.i")))
+
+    # supplies
+    source, drain = nmos.columns
+    cell.box("Metal1", source.x0, 0, source.x1, source.y1)
+    source, drain = pmos.columns
+    cell.box("Metal1", source.x0, source.y0, source.x1, cell.height)
+
+    # input
+    gate_low, gate_high = nmos.gate_metal[0], pmos.gate_metal[0]
+    strap = Box(round(gate_low.x1 - 2 * rule("Cnt.a") + rule("V1.c"), 3), gate_low.y0, gate_low.x1, gate_high.y1)
+    wire = rule("M1.a") / 2
+    arm = track("Metal1", 5)
+    cell.pin("A", "Metal1", strap)
+    cell.pin("A", "Metal1", Box(track("Metal2", 0) - rule("V1.a") / 2 - rule("V1.c1"), arm - wire, strap.x1, arm + wire))
+
+    # output
+    column_x = round(nmos.columns[1].x1 + rule("M1.b"), 3)
+    low_track, high_track = track("Metal1", 1), track("Metal1", 9)
+    strap = Box(column_x, low_track - wire, column_x + rule("M1.a"), high_track + wire)
+    cell.pin("Y", "Metal1", strap)
+    for column, level in ((nmos.columns[1], low_track), (pmos.columns[1], high_track)):
+        cell.pin("Y", "Metal1", Box(column.x0, level - wire, strap.x1, level + wire))
+        cell.pin("Y", "Metal1", column)
+    arm = track("Metal1", 6)
+    last = track("Metal2", SITES - 1)
+    cell.pin("Y", "Metal1", Box(strap.x0, arm - wire, last + rule("V1.a") / 2 + rule("V1.c1"), arm + wire))
+    cell.boundary()

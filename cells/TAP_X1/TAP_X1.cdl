@@ -1,0 +1,3 @@
+.SUBCKT TAP_X1 VDD VSS
+*.PININFO VDD:P VSS:G
+.ENDS

@@ -1,0 +1,70 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO INV_X1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN INV_X1 0 0 ;
+  SIZE 1.920 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE meso_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 1.190 0.925 2.230 ;
+        RECT 0.095 2.230 0.925 2.390 ;
+        RECT 0.615 2.390 0.925 3.580 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.920 0.550 1.520 0.710 ;
+        RECT 0.920 0.710 1.180 0.980 ;
+        RECT 1.360 0.710 1.520 2.650 ;
+        RECT 1.360 2.650 1.825 2.810 ;
+        RECT 1.360 2.810 1.520 3.910 ;
+        RECT 0.920 3.790 1.180 3.910 ;
+        RECT 0.920 3.910 1.520 4.070 ;
+        RECT 0.920 4.070 1.180 4.450 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 1.920 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT -0.080 0.000 0.000 0.220 ;
+      RECT 1.920 0.000 2.000 0.220 ;
+      RECT -0.080 0.220 0.080 0.430 ;
+      RECT 0.410 0.220 0.670 0.980 ;
+      RECT 1.840 0.220 2.000 0.430 ;
+      RECT 0.410 3.790 0.670 4.820 ;
+      RECT -0.080 4.610 0.080 4.820 ;
+      RECT 1.840 4.610 2.000 4.820 ;
+      RECT -0.080 4.820 0.000 5.040 ;
+      RECT 1.920 4.820 2.000 5.040 ;
+  END
+END INV_X1
+
+END LIBRARY

@@ -1,0 +1,60 @@
+"""Build cell layouts and LEF views from the recipes in cells/."""
+
+import argparse
+import importlib.util
+import sys
+from pathlib import Path
+from types import ModuleType
+
+from meso import lef
+from meso.draw import Cell
+from meso.magic import BuildError, generate
+from meso.template import ROOT, ROW_HEIGHT, SITE_WIDTH, RuleError, check_width
+
+CELLS = ["INV_X1", "TAP_X1", "LSUP_X1"]
+GDS_DIR = ROOT / "build" / "gds"
+LEF_DIR = ROOT / "build" / "lef"
+
+
+def recipe(name: str) -> ModuleType:
+    path = ROOT / "cells" / name / "layout.py"
+    if not path.is_file():
+        raise BuildError(f"{name}: no layout recipe at {path}")
+    spec = importlib.util.spec_from_file_location(f"recipe_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def build(name: str) -> Path:
+    gds_path, lef_path = GDS_DIR / f"{name}.gds", LEF_DIR / f"{name}.lef"
+    for stale in (gds_path, lef_path):
+        stale.unlink(missing_ok=True)
+    module = recipe(name)
+    devices = generate(name, getattr(module, "DEVICES", []))
+    rows = getattr(module, "ROWS", 1)
+    cell = Cell(name, round(module.SITES * SITE_WIDTH, 3), round(rows * ROW_HEIGHT, 3))
+    module.draw(cell, devices)
+    check_width(name, cell.width, module.needed_width())
+    cell.save(gds_path)
+    lef.write(cell, lef_path)
+    return gds_path
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m meso.build")
+    parser.add_argument("cells", nargs="*", default=CELLS)
+    arguments = parser.parse_args(argv)
+    failed = 0
+    for name in arguments.cells:
+        try:
+            path = build(name)
+            print(f"built {name}: {path.relative_to(ROOT)}")
+        except (BuildError, RuleError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

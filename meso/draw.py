@@ -1,0 +1,276 @@
+"""Cell drawing on klayout.db: devices, rings, implants, wiring and pins."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from meso.magic import BuildError, Device
+from meso.template import DBU, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, layer, nm, profile, rule, snap
+
+DEVICE_LAYERS_DROPPED = ("NWell", "pSD", "nSD", "ThickGateOx")
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def width(self) -> float:
+        return round(self.x1 - self.x0, 3)
+
+    @property
+    def height(self) -> float:
+        return round(self.y1 - self.y0, 3)
+
+    @property
+    def xc(self) -> float:
+        return round((self.x0 + self.x1) / 2, 4)
+
+    @property
+    def yc(self) -> float:
+        return round((self.y0 + self.y1) / 2, 4)
+
+    def grown(self, dx: float, dy: float | None = None) -> "Box":
+        dy = dx if dy is None else dy
+        return Box(round(self.x0 - dx, 3), round(self.y0 - dy, 3), round(self.x1 + dx, 3), round(self.y1 + dy, 3))
+
+    @staticmethod
+    def of(box: db.Box) -> "Box":
+        return Box(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+
+    def db(self) -> db.Box:
+        return db.Box(nm(round(self.x0, 3)), nm(round(self.y0, 3)), nm(round(self.x1, 3)), nm(round(self.y1, 3)))
+
+
+@dataclass
+class Placed:
+    """A device as placed: its Activ, S/D columns left to right, gates and gate contact metal."""
+
+    device: Device
+    activ: Box
+    columns: list[Box] = field(default_factory=list)
+    gates: list[Box] = field(default_factory=list)
+    gate_metal: list[Box] = field(default_factory=list)
+
+    @property
+    def name(self) -> str:
+        return self.device.name
+
+
+class Cell:
+    def __init__(self, name: str, width: float, height: float = ROW_HEIGHT):
+        self.name = name
+        self.width = width
+        self.height = height
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.devices: dict[str, Placed] = {}
+        self.pins: dict[str, list[tuple[str, Box]]] = {}
+
+    def index(self, name: str) -> int:
+        number, datatype = layer(name)
+        return self.layout.layer(number, datatype)
+
+    def box(self, layer_name: str, x0: float, y0: float, x1: float, y1: float) -> Box:
+        shape = Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        if shape.width <= 0 or shape.height <= 0:
+            raise BuildError(f"{self.name}: empty {layer_name} box {shape}")
+        self.top.shapes(self.index(layer_name)).insert(shape.db())
+        return shape
+
+    def add(self, layer_name: str, shape: Box) -> Box:
+        return self.box(layer_name, shape.x0, shape.y0, shape.x1, shape.y1)
+
+    def region(self, layer_name: str) -> db.Region:
+        return db.Region(self.top.begin_shapes_rec(self.index(layer_name))).merged()
+
+    def text(self, layer_name: str, string: str, x: float, y: float) -> None:
+        self.top.shapes(self.index(layer_name)).insert(db.Text(string, db.Trans(nm(snap(x)), nm(snap(y)))))
+
+    # DEVICES
+
+    def place(self, device: Device, gds: Path, x: float, y: float) -> Placed:
+        """Place a generated device with the lower left corner of its Activ at (x, y)."""
+        source = db.Layout()
+        source.read(str(gds))
+        top = source.top_cell()
+        top.flatten(True)
+        activ_index = source.find_layer(*layer("Activ"))
+        if activ_index is None:
+            raise BuildError(f"{self.name}: device {device.name} has no Activ in {gds.name}")
+        activ = db.Region(top.shapes(activ_index)).merged()
+        if activ.count() != 1:
+            raise BuildError(f"{self.name}: device {device.name} has {activ.count()} Activ shapes")
+        origin = activ.bbox()
+        shift = db.Trans(nm(x) - origin.left, nm(y) - origin.bottom)
+        dropped = {layer(name) for name in DEVICE_LAYERS_DROPPED}
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            if (info.layer, info.datatype) in dropped:
+                continue
+            target = self.layout.layer(info.layer, info.datatype)
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    continue
+                self.top.shapes(target).insert(shape.polygon.transformed(shift))
+        placed = Placed(device, Box.of(origin.transformed(shift)))
+        metal = db.Region(top.shapes(source.find_layer(*layer("Metal1")))).merged().transformed(shift)
+        poly = db.Region(top.shapes(source.find_layer(*layer("GatPoly")))).merged().transformed(shift)
+        activ_box = placed.activ.db()
+        for piece in sorted(metal.each(), key=lambda polygon: polygon.bbox().left):
+            bounds = piece.bbox()
+            if bounds.bottom < activ_box.top and bounds.top > activ_box.bottom:
+                placed.columns.append(Box.of(bounds))
+            else:
+                placed.gate_metal.append(Box.of(bounds))
+        gates = poly & db.Region(activ_box)
+        placed.gates = sorted((Box.of(piece.bbox()) for piece in gates.each()), key=lambda gate: gate.x0)
+        if len(placed.columns) != device.nf + 1 or len(placed.gates) != device.nf:
+            raise BuildError(f"{self.name}: device {device.name} has {len(placed.columns)} S/D columns and {len(placed.gates)} gates")
+        self.devices[device.name] = placed
+        return placed
+
+    # CONTACTS AND VIAS
+
+    def contacts(self, area: Box, metal: bool = True) -> list[Box]:
+        """Fill an area with a centred row or column of contacts at the kit's pitch."""
+        size, space = rule("Cnt.a"), rule("Cnt.b")
+        found = []
+        columns = max(1, int((area.width - size) // (size + space)) + 1)
+        rows = max(1, int((area.height - size) // (size + space)) + 1)
+        x0 = area.xc - ((columns - 1) * (size + space) + size) / 2
+        y0 = area.yc - ((rows - 1) * (size + space) + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = round(x0 + column * (size + space), 3)
+                y = round(y0 + row * (size + space), 3)
+                found.append(self.box("Cont", x, y, x + size, y + size))
+        if metal:
+            left = min(box.x0 for box in found)
+            bottom = min(box.y0 for box in found)
+            right = max(box.x1 for box in found)
+            top = max(box.y1 for box in found)
+            endcap = rule("M1.c1")
+            if right - left >= top - bottom:
+                self.box("Metal1", left - endcap, bottom, right + endcap, top)
+            else:
+                self.box("Metal1", left, bottom - endcap, right, top + endcap)
+        return found
+
+    def contact(self, x: float, y: float, endcap: str = "x") -> Box:
+        """One contact centred at (x, y) with its Metal1 cover."""
+        half, cap = rule("Cnt.a") / 2, rule("M1.c1")
+        cut = self.box("Cont", x - half, y - half, x + half, y + half)
+        if endcap == "x":
+            self.box("Metal1", x - half - cap, y - half, x + half + cap, y + half)
+        else:
+            self.box("Metal1", x - half, y - half - cap, x + half, y + half + cap)
+        return cut
+
+    def via1(self, x: float, y: float) -> Box:
+        half = rule("V1.a") / 2
+        cut = self.box("Via1", x - half, y - half, x + half, y + half)
+        self.box("Metal1", x - half - rule("V1.c1"), y - half - rule("V1.c"), x + half + rule("V1.c1"), y + half + rule("V1.c"))
+        self.box("Metal2", x - half - rule("M2.c"), y - half - rule("M2.c1"), x + half + rule("M2.c"), y + half + rule("M2.c1"))
+        return cut
+
+    # LABELS AND PINS
+
+    def pin(self, net: str, layer_name: str, shape: Box) -> Box:
+        self.add(layer_name, shape)
+        self.add(f"{layer_name}.pin", shape)
+        self.text(f"{layer_name}.text", net, shape.xc, shape.yc)
+        self.pins.setdefault(net, []).append((layer_name, shape))
+        return shape
+
+    def boundary(self) -> None:
+        self.box("prBoundary.boundary", 0, 0, self.width, self.height)
+
+    def save(self, path: Path) -> None:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(".partial.gds")
+        self.layout.write(str(partial))
+        partial.replace(path)
+
+
+# ROW FRAME
+
+def edge_contact_height() -> float:
+    """Centre of an edge-strip contact, with the contact just clear of the rail so its cover joins it."""
+    return round(RAIL_WIDTH / 2 + rule("Cnt.a") / 2, 3)
+
+
+def row(cell: Cell, y: float, flipped: bool, left: float, right: float, nwell: bool = True, ptap_inner: bool = True,
+        ntap_inner: bool = True) -> None:
+    """Rails, ptap1 and ntap1 rings and the lv NWell band of one row between x = left and x = right.
+
+    A row that is not flipped has VSS at y and VDD at y + ROW_HEIGHT; a flipped row has VDD at y.
+    """
+    shape = profile()
+    half = shape.half_tap
+
+    def at(offset: float) -> float:
+        return round(y + offset if not flipped else y + ROW_HEIGHT - offset, 3)
+
+    def span(low: float, high: float) -> tuple[float, float]:
+        first, second = at(low), at(high)
+        return min(first, second), max(first, second)
+
+    # rails
+    rail = RAIL_WIDTH
+    for offset, net in ((0.0, "VSS"), (ROW_HEIGHT, "VDD")):
+        low, high = span(offset - rail / 2, offset + rail / 2)
+        cell.pin(net, "Metal1", Box(left, low, right, high))
+
+    # ptap1 ring
+    ptap = []
+    low, high = span(-half, half)
+    ptap.append(Box(left - half, low, right + half, high))
+    top = shape.ptap_inner_top
+    for x in (left, right):
+        low, high = span(-half, top)
+        ptap.append(Box(x - half, low, x + half, high))
+    if ptap_inner:
+        low, high = span(shape.ptap_inner, top)
+        ptap.append(Box(left - half, low, right + half, high))
+    for strip in ptap:
+        cell.add("Activ", strip)
+        cell.add("pSD", strip.grown(rule("pSD.c1")))
+        cell.add("Substrate", strip)
+    cell.text("TEXT", "sub!", left, at(0))
+
+    # ntap1 ring
+    ntap = []
+    low, high = span(ROW_HEIGHT - half, ROW_HEIGHT + half)
+    ntap.append(Box(left - half, low, right + half, high))
+    for x in (left, right):
+        low, high = span(shape.ntap_inner, ROW_HEIGHT + half)
+        ntap.append(Box(x - half, low, x + half, high))
+    if ntap_inner:
+        low, high = span(shape.ntap_inner, shape.ntap_inner_top)
+        ntap.append(Box(left - half, low, right + half, high))
+    for strip in ntap:
+        cell.add("Activ", strip)
+    if nwell:
+        low, high = span(shape.nwell_bottom, ROW_HEIGHT + shape.nwell_beyond)
+        cell.box("NWell", left - shape.nwell_beyond, low, right + shape.nwell_beyond, high)
+        cell.text("TEXT", "well", left, at(ROW_HEIGHT))
+
+    # rail and edge contacts
+    pitch = SITE_WIDTH
+    count = round((right - left) / pitch)
+    lift = edge_contact_height()
+    for offset in (0.0, ROW_HEIGHT):
+        for step in range(1, count):
+            cell.contact(round(left + step * pitch, 3), at(offset))
+        inward = lift if offset == 0.0 else ROW_HEIGHT - lift
+        for x in (left, right):
+            cut = cell.contact(x, at(inward), endcap="y")
+            low, high = span(offset, inward)
+            cell.box("Metal1", cut.x0, low, cut.x1, high)
+

@@ -1,0 +1,122 @@
+"""Device layouts from the kit's Magic generators, one GDS per device."""
+
+import hashlib
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from meso.template import ROOT, kit_root
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+DEVICE_DIR = ROOT / "build" / "devices"
+TIMEOUT = 120
+
+
+class BuildError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor as the schematic names it; w is the total width."""
+
+    name: str
+    model: str
+    w: float
+    l: float
+    nf: int = 1
+    gate: str = "top"
+    source: str = "magic"
+
+    @property
+    def finger(self) -> float:
+        return round(self.w / self.nf, 3)
+
+    def parameters(self) -> dict[str, object]:
+        return {
+            "w": self.finger,
+            "l": self.l,
+            "nf": self.nf,
+            "topc": int(self.gate in ("top", "both")),
+            "botc": int(self.gate in ("bottom", "both")),
+            "viasrc": 0,
+            "viadrn": 0,
+            "viagate": 0,
+            "conn_gates": 0,
+            "full_metal": 1,
+        }
+
+    def key(self) -> str:
+        text = self.model + repr(sorted(self.parameters().items())) + self.source
+        return f"{self.model}_{hashlib.sha1(text.encode()).hexdigest()[:10]}"
+
+
+def magicrc() -> Path:
+    return kit_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+def script(devices: list[Device], folder: Path) -> str:
+    lines = ["drc off", "crashbackups stop"]
+    for device in devices:
+        values = " ".join(f"{key} {value}" for key, value in device.parameters().items())
+        lines += [
+            "",
+            f"# {device.name}",
+            f"load {device.key()} -silent",
+            "box 0 0 0 0",
+            f"magic::gencell sg13g2::{device.model} {device.key()}_0 {values}",
+            f"gds write {folder / device.key()}.gds",
+        ]
+    lines += ["", "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def generate(cell: str, devices: list[Device]) -> dict[str, Path]:
+    """Write one GDS per device under build/devices and return them by device name."""
+    for device in devices:
+        if device.model not in MODELS:
+            raise BuildError(f"{cell}: device {device.name} names an unknown model {device.model}")
+        if device.source not in ("magic", "pcell"):
+            raise BuildError(f"{cell}: device {device.name} has an unknown source {device.source}")
+    DEVICE_DIR.mkdir(parents=True, exist_ok=True)
+    wanted = {device.key(): device for device in devices if device.source == "magic"}
+    missing = [device for key, device in wanted.items() if not (DEVICE_DIR / f"{key}.gds").is_file()]
+    if missing:
+        run(cell, missing)
+    found = {}
+    for device in devices:
+        path = DEVICE_DIR / f"{device.key()}.gds"
+        if device.source == "pcell" and not path.is_file():
+            from meso.pcell import draw_pcell
+            draw_pcell(cell, device, path)
+        if not path.is_file() or path.stat().st_size == 0:
+            raise BuildError(f"{cell}: Magic wrote no GDS for device {device.name} ({device.model})")
+        found[device.name] = path
+    return found
+
+
+def run(cell: str, devices: list[Device]) -> None:
+    if shutil.which("magic") is None:
+        raise BuildError(f"{cell}: magic is not on PATH")
+    work = DEVICE_DIR / f"run_{cell}"
+    work.mkdir(parents=True, exist_ok=True)
+    partial = work / "partial"
+    partial.mkdir(exist_ok=True)
+    tcl = work / "devices.tcl"
+    tcl.write_text(script(devices, partial))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
+            cwd=work, capture_output=True, text=True, timeout=TIMEOUT, env=environment, stdin=subprocess.DEVNULL,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise BuildError(f"{cell}: Magic did not finish in {TIMEOUT} s") from error
+    (work / "magic.log").write_text(result.stdout + result.stderr)
+    for device in devices:
+        written = partial / f"{device.key()}.gds"
+        if not written.is_file() or written.stat().st_size == 0:
+            raise BuildError(f"{cell}: Magic wrote no GDS for device {device.name} ({device.model}), see {work / 'magic.log'}")
+        written.replace(DEVICE_DIR / written.name)
