@@ -201,8 +201,8 @@ class Cell:
 # ROW FRAME
 
 def edge_contact_height() -> float:
-    """Centre of an edge-strip contact, with the contact just clear of the rail so its cover joins it."""
-    return round(RAIL_WIDTH / 2 + rule("Cnt.a") / 2, 3)
+    """Centre of an edge-strip contact, one contact space above the rail contacts of any row across the rail."""
+    return round(rule("Cnt.a") + rule("Cnt.b"), 3)
 
 
 def row(cell: Cell, y: float, flipped: bool, left: float, right: float, nwell: bool = True, ptap_inner: bool = True,
