@@ -135,6 +135,34 @@ class Cell:
         self.devices[device.name] = placed
         return placed
 
+    def gate_bar(self, placed: Placed, side: str, contact_x: float | None = None) -> Box:
+        """Join the gates of a device by a poly bar beside its Activ and contact it once.
+
+        Returns the contact's Metal1 cover. The bar sits Gat.d off the Activ, so the contact keeps Cnt.e.
+        """
+        activ = placed.activ
+        size, enclosure = rule("Cnt.a"), rule("Cnt.d")
+        height = size + 2 * enclosure
+        if side == "top":
+            low = round(activ.y1 + rule("Gat.d"), 3)
+        else:
+            low = round(activ.y0 - rule("Gat.d") - height, 3)
+        left = min(gate.x0 for gate in placed.gates)
+        right = max(gate.x1 for gate in placed.gates)
+        x = placed.gates[0].xc if contact_x is None else contact_x
+        left = min(left, round(x - size / 2 - enclosure, 3))
+        right = max(right, round(x + size / 2 + enclosure, 3))
+        self.box("GatPoly", left, low, right, round(low + height, 3))
+        for gate in placed.gates:
+            if side == "top":
+                self.box("GatPoly", gate.x0, activ.y1, gate.x1, low)
+            else:
+                self.box("GatPoly", gate.x0, round(low + height, 3), gate.x1, activ.y0)
+        centre = round(low + height / 2, 3)
+        self.contact(x, centre, endcap="x")
+        half = size / 2 + rule("M1.c1")
+        return Box(round(x - half, 3), round(centre - size / 2, 3), round(x + half, 3), round(centre + size / 2, 3))
+
     # CONTACTS AND VIAS
 
     def contacts(self, area: Box, metal: bool = True) -> list[Box]:
@@ -205,8 +233,18 @@ def edge_contact_height() -> float:
     return round(rule("Cnt.a") + rule("Cnt.b"), 3)
 
 
+def ptap(cell: Cell, strip: Box) -> None:
+    cell.add("Activ", strip)
+    cell.add("pSD", strip.grown(rule("pSD.c1")))
+    cell.add("Substrate", strip)
+
+
+def ntap(cell: Cell, strip: Box) -> None:
+    cell.add("Activ", strip)
+
+
 def row(cell: Cell, y: float, flipped: bool, left: float, right: float, nwell: bool = True, ptap_inner: bool = True,
-        ntap_inner: bool = True) -> None:
+        ntap_inner: bool = True, rails: bool = True) -> None:
     """Rails, ptap1 and ntap1 rings and the lv NWell band of one row between x = left and x = right.
 
     A row that is not flipped has VSS at y and VDD at y + ROW_HEIGHT; a flipped row has VDD at y.
@@ -225,37 +263,36 @@ def row(cell: Cell, y: float, flipped: bool, left: float, right: float, nwell: b
     rail = RAIL_WIDTH
     for offset, net in ((0.0, "VSS"), (ROW_HEIGHT, "VDD")):
         low, high = span(offset - rail / 2, offset + rail / 2)
-        cell.pin(net, "Metal1", Box(left, low, right, high))
+        if rails:
+            cell.pin(net, "Metal1", Box(left, low, right, high))
 
     # ptap1 ring
-    ptap = []
+    ptap_strips = []
     low, high = span(-half, half)
-    ptap.append(Box(left - half, low, right + half, high))
+    ptap_strips.append(Box(left - half, low, right + half, high))
     top = shape.ptap_inner_top
     for x in (left, right):
         low, high = span(-half, top)
-        ptap.append(Box(x - half, low, x + half, high))
+        ptap_strips.append(Box(x - half, low, x + half, high))
     if ptap_inner:
         low, high = span(shape.ptap_inner, top)
-        ptap.append(Box(left - half, low, right + half, high))
-    for strip in ptap:
-        cell.add("Activ", strip)
-        cell.add("pSD", strip.grown(rule("pSD.c1")))
-        cell.add("Substrate", strip)
+        ptap_strips.append(Box(left - half, low, right + half, high))
+    for strip in ptap_strips:
+        ptap(cell, strip)
     cell.text("TEXT", "sub!", left, at(0))
 
     # ntap1 ring
-    ntap = []
+    ntap_strips = []
     low, high = span(ROW_HEIGHT - half, ROW_HEIGHT + half)
-    ntap.append(Box(left - half, low, right + half, high))
+    ntap_strips.append(Box(left - half, low, right + half, high))
     for x in (left, right):
         low, high = span(shape.ntap_inner, ROW_HEIGHT + half)
-        ntap.append(Box(x - half, low, x + half, high))
+        ntap_strips.append(Box(x - half, low, x + half, high))
     if ntap_inner:
         low, high = span(shape.ntap_inner, shape.ntap_inner_top)
-        ntap.append(Box(left - half, low, right + half, high))
-    for strip in ntap:
-        cell.add("Activ", strip)
+        ntap_strips.append(Box(left - half, low, right + half, high))
+    for strip in ntap_strips:
+        ntap(cell, strip)
     if nwell:
         low, high = span(shape.nwell_bottom, ROW_HEIGHT + shape.nwell_beyond)
         cell.box("NWell", left - shape.nwell_beyond, low, right + shape.nwell_beyond, high)

@@ -48,6 +48,29 @@ def kit_rules() -> dict:
     return json.loads(path.read_text())["drc_rules"]
 
 
+def kit_rule_docs() -> list[Path]:
+    folder = kit_root() / "libs.tech/klayout/tech/drc/docs"
+    return [folder / "main_rules.md", folder / "extra_rules.md"]
+
+
+@cache
+def kit_documented_rules() -> dict:
+    """Rule values from the kit's rule tables, for rules its value file leaves out (M2.c1)."""
+    found = {}
+    for path in kit_rule_docs():
+        if not path.is_file():
+            raise RuleError(f"kit rule table not found at {path}")
+        for line in path.read_text().splitlines():
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) < 3 or not re.fullmatch(r"[A-Za-z0-9]+\.[A-Za-z0-9.]+", cells[0]):
+                continue
+            try:
+                found[cells[0]] = float(cells[-1])
+            except ValueError:
+                continue
+    return found
+
+
 @cache
 def hardening_rules() -> dict:
     if not HARDENING.is_file():
@@ -71,9 +94,12 @@ def rule(name: str) -> float:
     else:
         key = name.replace(".", "_")
         rules = kit_rules()
-        if key not in rules:
-            raise RuleError(f"kit rule {name} is missing from {kit_rule_file().name}")
-        value = rules[key]
+        if key in rules:
+            value = rules[key]
+        elif name in kit_documented_rules():
+            value = kit_documented_rules()[name]
+        else:
+            raise RuleError(f"kit rule {name} is missing from {kit_rule_file().name} and the kit's rule tables")
     if not isinstance(value, (int, float)):
         raise RuleError(f"rule {name} has no length value ({value!r})")
     return float(value)

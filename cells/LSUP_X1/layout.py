@@ -1,0 +1,433 @@
+from meso.draw import Box, Cell, ntap, ptap, row
+from meso.magic import Device
+from meso.template import (RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH, profile, rule,
+                           snap_up, track)
+
+ROWS = 2
+LV_SITES = 5
+
+DEVICES = [
+    Device("MN0", "sg13_lv_nmos", w=1.68, l=0.13, nf=2, gate="none"),
+    Device("MP0", "sg13_lv_pmos", w=1.60, l=0.13, nf=2, gate="none"),
+    Device("MN0B", "sg13_lv_nmos", w=0.84, l=0.13, nf=2, gate="none"),
+    Device("MP0B", "sg13_lv_pmos", w=1.28, l=0.13, nf=2, gate="none"),
+    Device("MN1", "sg13_hv_nmos", w=6.0, l=0.45, nf=2, gate="none"),
+    Device("MN2", "sg13_hv_nmos", w=6.0, l=0.45, nf=2, gate="none"),
+    Device("MP1", "sg13_hv_pmos", w=0.30, l=0.45, gate="none"),
+    Device("MP2", "sg13_hv_pmos", w=0.30, l=0.45, gate="none"),
+    Device("MP3", "sg13_hv_pmos", w=2.30, l=0.45, gate="none"),
+    Device("MP4", "sg13_hv_pmos", w=0.30, l=0.45, gate="none"),
+    Device("MN3", "sg13_hv_nmos", w=0.90, l=0.45, gate="none"),
+    Device("MN4", "sg13_hv_nmos", w=0.60, l=0.45, gate="none"),
+    Device("MN5", "sg13_hv_nmos", w=0.60, l=0.45, gate="none"),
+]
+BY_NAME = {device.name: device for device in DEVICES}
+HEIGHT = ROWS * ROW_HEIGHT
+
+
+# DIMENSIONS
+
+def activ_length(device: Device) -> float:
+    """Activ length of a device along its row, contacts at both ends and between fingers."""
+    end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
+    between = 2 * rule("Cnt.f") + rule("Cnt.a")
+    return round(2 * end + device.nf * device.l + (device.nf - 1) * between, 3)
+
+
+def hv_margin() -> float:
+    """Activ of a thick-oxide device to an outside ring, across its source and drain."""
+    return rule("TGO.a") + rule("TGO.b")
+
+
+def hv_gate_margin() -> float:
+    """Activ of a thick-oxide device to an outside ring, along its gates."""
+    return rule("TGO.c") + rule("TGO.b")
+
+
+def lv_column() -> float:
+    lv = [BY_NAME[name] for name in ("MN0", "MP0", "MN0B", "MP0B")]
+    return profile().tap + 2 * rule("Act.b") + max(activ_length(device) for device in lv)
+
+
+def island_width() -> float:
+    """hv island NWell width: ring enclosure, ring, thick-oxide margin, then two devices side by side."""
+    ring = rule("HG.e") + rule("HG.a") + hv_margin()
+    lower = activ_length(BY_NAME["MP1"]) + rule("Act.b") + activ_length(BY_NAME["MP4"])
+    upper = activ_length(BY_NAME["MP2"]) + rule("Act.b") + activ_length(BY_NAME["MP3"])
+    return 2 * ring + max(lower, upper)
+
+
+def nmos_column() -> float:
+    """Latch pull-down column: two rings and the wider pull-down with its thick-oxide margins."""
+    return 2 * rule("HG.a") + 2 * hv_margin() + max(activ_length(BY_NAME[name]) for name in ("MN1", "MN2"))
+
+
+def needed_width() -> float:
+    """Left edge band, NWell spacing, pull-down column, island, HW.a gap and right edge band, summed."""
+    shape = profile()
+    band = shape.half_tap + rule("HG.e")
+    left = lv_column() + band + rule("NW.f")
+    right = rule("HW.a") + band
+    return left + nmos_column() + rule("NW.f") + island_width() + right
+
+
+def on_track(x: float) -> float:
+    """First Metal2 track at or right of x."""
+    pitch, offset = SITE_WIDTH, track("Metal2", 0)
+    steps = -(-round((x - offset) / pitch, 6) // 1)
+    return round(offset + steps * pitch, 3)
+
+
+class Plan:
+    """Column edges (x) and row levels (y) of the cell, in um."""
+
+    def __init__(self):
+        shape = profile()
+        half, tap = shape.half_tap, shape.tap
+        band = half + rule("HG.e")
+        self.lv = LV_SITES * SITE_WIDTH
+
+        # pull-down column
+        self.column_left = round(self.lv + band + rule("NW.f"), 3)
+        self.column_inner = round(self.column_left + tap, 3)
+        self.pulldown_x = round(self.column_inner + hv_margin(), 3)
+        self.column_right = round(self.pulldown_x + activ_length(BY_NAME["MN2"]) + hv_margin(), 3)
+
+        # hv island, its first device column on a Metal2 track
+        ring = rule("HG.e") + rule("HG.a") + hv_margin()
+        lowest = self.column_right + tap + rule("NW.f") + ring
+        self.island_x = round(on_track(lowest + column_centre()) - column_centre(), 3)
+        self.island_left = round(self.island_x - ring, 3)
+        self.island_right = round(self.island_left + island_width(), 3)
+        self.gap_strip = round(self.island_right + rule("NW.f"), 3)
+        self.width = snap_sites(self.island_right + rule("HW.a") + band)
+
+        # levels
+        rail_low, rail_high = ROW_HEIGHT - RAIL_WIDTH / 2, ROW_HEIGHT + RAIL_WIDTH / 2
+        pad = rule("V1.a") / 2 + rule("V1.c")
+        small = BY_NAME["MP1"].w
+        self.lower = round(rail_low - rule("M1.b") - pad - small / 2, 3)
+        self.upper = round(rail_high + rule("M1.b") + pad - small / 2, 3)
+        self.ring_low = round(self.lower - hv_gate_margin() - tap, 3)
+        self.nwell_low = round(self.ring_low - rule("HG.e"), 3)
+        top = self.upper + max(BY_NAME[name].w for name in ("MP2", "MP3"))
+        self.ring_high = round(top + hv_gate_margin(), 3)
+        self.nwell_high = round(self.ring_high + tap + rule("HG.e"), 3)
+        self.under_strip = round(self.nwell_low - rule("NW.f") - tap, 3)
+        self.floor = round(half + hv_gate_margin(), 3)
+        self.ceiling = round(HEIGHT - half - hv_gate_margin(), 3)
+
+
+def column_centre() -> float:
+    return rule("Cnt.c") + rule("Cnt.a") / 2
+
+
+def snap_sites(x: float) -> float:
+    return round(-(-round(x / SITE_WIDTH, 6) // 1) * SITE_WIDTH, 3)
+
+
+SITES = round(Plan().width / SITE_WIDTH)
+
+
+# DRAWING
+
+def strap(cell: Cell, x0: float, x1: float, y0: float, y1: float) -> None:
+    """Metal1 over a ring strip, with a column of contacts tying it down."""
+    cell.contacts(Box(x0, y0, x1, y1))
+
+
+def via(cell: Cell, x: float, y: float, reach: float = 0.0) -> None:
+    """Via1 at (x, y); reach widens its Metal1 landing to the left (negative) or right to keep M1.d."""
+    cell.via1(x, y)
+    if reach:
+        half = rule("V1.a") / 2 + rule("V1.c1")
+        low = round(y - rule("V1.a") / 2 - rule("V1.c"), 3)
+        high = round(y + rule("V1.a") / 2 + rule("V1.c"), 3)
+        cell.box("Metal1", round(x - half + min(reach, 0), 3), low, round(x + half + max(reach, 0), 3), high)
+
+
+def pad_height() -> float:
+    return rule("V1.a") + 2 * rule("V1.c")
+
+
+def wire(cell: Cell, layer_name: str, x0: float, y0: float, x1: float, y1: float, net: str | None = None) -> Box:
+    """A straight wire between two centre points, Metal1 or Metal2 at its minimum width."""
+    half = (rule("M1.a") if layer_name == "Metal1" else rule("M2.a")) / 2
+    shape = Box(round(min(x0, x1) - half, 3), round(min(y0, y1) - half, 3), round(max(x0, x1) + half, 3),
+                round(max(y0, y1) + half, 3))
+    if net:
+        return cell.pin(net, layer_name, shape)
+    return cell.add(layer_name, shape)
+
+
+def edge_band(cell: Cell, x: float) -> None:
+    """Edge profile of a double-height cell at x: ptap1 below and above, ntap1 in the lv NWell band."""
+    shape = profile()
+    half = shape.half_tap
+    ptap(cell, Box(x - half, -half, x + half, shape.ptap_inner_top))
+    ptap(cell, Box(x - half, HEIGHT - shape.ptap_inner_top, x + half, HEIGHT + half))
+    ntap(cell, Box(x - half, shape.ntap_inner, x + half, HEIGHT - shape.ntap_inner))
+    cell.box("NWell", x - shape.nwell_beyond, shape.nwell_bottom, x + shape.nwell_beyond, HEIGHT - shape.nwell_bottom)
+    cell.text("TEXT", "well", x, ROW_HEIGHT)
+    lift = rule("Cnt.a") + rule("Cnt.b")
+    for rail, inward in ((0.0, lift), (ROW_HEIGHT, ROW_HEIGHT - lift), (ROW_HEIGHT, ROW_HEIGHT + lift),
+                         (HEIGHT, HEIGHT - lift)):
+        cut = cell.contact(x, inward, endcap="y")
+        cell.box("Metal1", cut.x0, min(rail, inward), cut.x1, max(rail, inward))
+
+
+def rail_contacts(cell: Cell, y: float, left: float, right: float) -> None:
+    steps = round((right - left) / SITE_WIDTH)
+    for step in range(1, steps):
+        cell.contact(round(left + step * SITE_WIDTH, 3), y)
+
+
+def tie_strip(cell: Cell, x0: float, x1: float, y0: float, y1: float) -> None:
+    """Contacts along a vertical strip, in a Metal1 strap that ends at y0 and y1."""
+    size, space = rule("Cnt.a"), rule("Cnt.b")
+    centre = round((x0 + x1) / 2, 3)
+    count = int((y1 - y0 - size) // (size + space)) + 1
+    for index in range(count):
+        y = round(y0 + size / 2 + index * (size + space), 3)
+        cell.box("Cont", centre - size / 2, y - size / 2, centre + size / 2, y + size / 2)
+    cell.box("Metal1", centre - size / 2, y0 - rule("M1.c1"), centre + size / 2, y1 + rule("M1.c1"))
+
+
+def draw(cell: Cell, gds: dict) -> None:
+    plan = Plan()
+    shape = profile()
+    half, tap = shape.half_tap, shape.tap
+    width = cell.width
+    rail_low, rail_high = ROW_HEIGHT - RAIL_WIDTH / 2, ROW_HEIGHT + RAIL_WIDTH / 2
+    wire_half = rule("M1.a") / 2
+
+    # RAILS AND EDGES
+    for y, net in ((0.0, "VSS"), (ROW_HEIGHT, "VDD"), (HEIGHT, "VSS")):
+        cell.pin(net, "Metal1", Box(0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2))
+    row(cell, 0, False, 0, plan.lv, rails=False)
+    row(cell, ROW_HEIGHT, True, 0, plan.lv, rails=False)
+    for y in (0.0, HEIGHT):
+        ptap(cell, Box(plan.lv - half, y - half, width + half, y + half))
+        rail_contacts(cell, y, plan.lv, width)
+    edge_band(cell, width)
+
+    # P-SUBSTRATE RINGS
+    lift = rule("Cnt.a") + rule("Cnt.b")
+    for x in (plan.column_left, plan.gap_strip):
+        ptap(cell, Box(x, -half, x + tap, HEIGHT + half))
+        tie_strip(cell, x + 0.1, x + tap - 0.1, lift, rail_low - rule("M1.b") - rule("M1.c1"))
+        tie_strip(cell, x + 0.1, x + tap - 0.1, rail_high + rule("M1.b") + rule("M1.c1"), HEIGHT - lift)
+        for y0, y1 in ((0.0, lift), (HEIGHT - lift, HEIGHT)):
+            cell.box("Metal1", round(x + tap / 2 - rule("Cnt.a") / 2, 3), y0, round(x + tap / 2 + rule("Cnt.a") / 2, 3), y1)
+    ptap(cell, Box(plan.column_right, plan.under_strip, plan.column_right + tap, HEIGHT + half))
+    ptap(cell, Box(plan.column_right, plan.under_strip, plan.gap_strip + tap, plan.under_strip + tap))
+    cell.text("TEXT", "sub!", plan.gap_strip + tap / 2, 0)
+
+    # NWELL ISLAND
+    island = Box(plan.island_left, plan.nwell_low, plan.island_right, plan.nwell_high)
+    cell.add("NWell", island)
+    cell.text("TEXT", "well", island.xc, plan.ring_low + tap / 2)
+    inset = rule("HG.e")
+    ring = Box(island.x0 + inset, plan.ring_low, island.x1 - inset, plan.ring_high + tap)
+    for strip in (Box(ring.x0, ring.y0, ring.x1, ring.y0 + tap), Box(ring.x0, ring.y1 - tap, ring.x1, ring.y1),
+                  Box(ring.x0, ring.y0, ring.x0 + tap, ring.y1), Box(ring.x1 - tap, ring.y0, ring.x1, ring.y1)):
+        ntap(cell, strip)
+    for y in (ring.y0 + tap / 2, ring.y1 - tap / 2):
+        cell.contacts(Box(ring.x0 + 0.1, round(y - rule("Cnt.a") / 2, 3), ring.x1 - 0.1, round(y + rule("Cnt.a") / 2, 3)))
+    inner = Box(ring.x0 + tap, ring.y0 + tap, ring.x1 - tap, ring.y1 - tap)
+    cell.add("ThickGateOx", inner.grown(-rule("TGO.b")))
+    cell.add("pSD", inner.grown(-rule("pSD.d1")))
+
+    # THICK-OXIDE NMOS ZONE
+    zone = Box(plan.column_inner, half, plan.column_right, HEIGHT - half).grown(-rule("TGO.b"))
+    cell.add("ThickGateOx", zone)
+    cell.add("ThickGateOx", Box(zone.x0, zone.y0, round(plan.gap_strip - rule("TGO.b"), 3), round(plan.under_strip - rule("TGO.b"), 3)))
+
+    # LV INVERTERS
+    pmos_low = snap_up(shape.ntap_inner_top + rule("Gat.d") + rule("Cnt.d") + rule("Cnt.a") + rule("Cnt.e"))
+    nmos_low = shape.half_tap + rule("pSD.c1") + rule("pSD.j")
+    right = round(plan.lv - half - rule("Act.b"), 3)
+    left = round(half + rule("Act.b"), 3)
+    mn0, mp0 = BY_NAME["MN0"], BY_NAME["MP0"]
+    n0 = cell.place(mn0, gds["MN0"], right - activ_length(mn0), nmos_low)
+    p0 = cell.place(mp0, gds["MP0"], right - activ_length(mp0), pmos_low)
+    mn0b, mp0b = BY_NAME["MN0B"], BY_NAME["MP0B"]
+    n0b = cell.place(mn0b, gds["MN0B"], left, HEIGHT - nmos_low - mn0b.finger)
+    p0b = cell.place(mp0b, gds["MP0B"], left, HEIGHT - pmos_low - mp0b.finger)
+    for device in (p0, p0b):
+        cell.add("pSD", device.activ.grown(rule("pSD.c"), rule("pSD.i")))
+
+    # input inverter, gate contacts at its right end
+    contact_low = cell.gate_bar(n0, "top", n0.columns[-1].xc)
+    contact_high = cell.gate_bar(p0, "bottom", p0.columns[-1].xc)
+    a_strap = Box(n0.columns[-1].x0, contact_low.y0, n0.columns[-1].x1, contact_high.y1)
+    cell.pin("A", "Metal1", a_strap)
+    arm = round((shape.ptap_inner_top + shape.ntap_inner) / 2, 3)
+    cell.pin("A", "Metal1", Box(a_strap.x0, arm - wire_half, on_track(plan.lv) + rule("V1.a") / 2 + rule("V1.c1"), arm + wire_half))
+    for column in n0.columns[::2]:
+        cell.box("Metal1", column.x0, 0, column.x1, column.y1)
+    for column in p0.columns[::2]:
+        cell.box("Metal1", column.x0, column.y0, column.x1, ROW_HEIGHT)
+    a_n = Box(n0.columns[1].x0, n0.columns[1].y0, n0.columns[1].x1, p0.columns[1].y1)
+    cell.add("Metal1", a_n)
+    join = round(shape.ntap_inner - rule("M1.b") - wire_half, 3)
+    first = track("Metal2", 0)
+    cell.box("Metal1", first - rule("V1.a") / 2 - rule("V1.c1"), join - wire_half, a_n.x1, join + wire_half)
+
+    # second inverter, gate contacts at its left end
+    contact_low = cell.gate_bar(p0b, "top", p0b.columns[0].xc)
+    contact_high = cell.gate_bar(n0b, "bottom", n0b.columns[0].xc)
+    b_strap = Box(p0b.columns[0].x0, contact_low.y0, p0b.columns[0].x1, contact_high.y1)
+    cell.add("Metal1", b_strap)
+    for column in n0b.columns[::2]:
+        cell.box("Metal1", column.x0, column.y0, column.x1, HEIGHT)
+    for column in p0b.columns[::2]:
+        cell.box("Metal1", column.x0, ROW_HEIGHT, column.x1, column.y1)
+    a_b = Box(n0b.columns[1].x0, p0b.columns[1].y0, n0b.columns[1].x1, n0b.columns[1].y1)
+    cell.add("Metal1", a_b)
+
+    # A_N up to the second inverter
+    level = round(HEIGHT - join, 3)
+    via(cell, first, join)
+    via(cell, first, level)
+    cell.box("Metal1", first, level - pad_height() / 2, b_strap.x1, level + pad_height() / 2)
+    wire(cell, "Metal2", first, join, first, level)
+
+    # LATCH PULL-DOWNS
+    mn2, mn1 = BY_NAME["MN2"], BY_NAME["MN1"]
+    n2 = cell.place(mn2, gds["MN2"], plan.pulldown_x, plan.floor)
+    n1 = cell.place(mn1, gds["MN1"], plan.pulldown_x, plan.ceiling - mn1.finger)
+    gate_n2 = cell.gate_bar(n2, "bottom", on_track(n2.columns[0].x0))
+    gate_n1 = cell.gate_bar(n1, "top", on_track(n1.columns[0].x0))
+    cell.box("Metal1", n2.columns[1].x0, 0, n2.columns[1].x1, n2.columns[1].y1)
+    cell.box("Metal1", n1.columns[1].x0, n1.columns[1].y0, n1.columns[1].x1, HEIGHT)
+
+    # A_N and A_B across to the pull-down gates, in Metal2
+    column = n0.columns[1]
+    low = round(column.y0 + rule("V1.a") / 2 + rule("V1.c1"), 3)
+    via(cell, column.xc, low)
+    via(cell, gate_n2.xc, gate_n2.yc, reach=-0.15)
+    wire(cell, "Metal2", column.xc, low, gate_n2.xc, low)
+    wire(cell, "Metal2", gate_n2.xc, low, gate_n2.xc, gate_n2.yc)
+    column = n0b.columns[1]
+    high = round(column.y1 - rule("V1.a") / 2 - rule("V1.c1"), 3)
+    via(cell, column.xc, high)
+    via(cell, gate_n1.xc, gate_n1.yc, reach=-0.15)
+    wire(cell, "Metal2", column.xc, high, gate_n1.xc, high)
+    wire(cell, "Metal2", gate_n1.xc, high, gate_n1.xc, gate_n1.yc)
+
+    # ISLAND DEVICES
+    x = plan.island_x
+    space = rule("Act.b")
+    mp4, mp1, mp2, mp3 = (BY_NAME[name] for name in ("MP4", "MP1", "MP2", "MP3"))
+    p4 = cell.place(mp4, gds["MP4"], x, plan.lower)
+    p1 = cell.place(mp1, gds["MP1"], x + activ_length(mp4) + space, plan.lower)
+    p2 = cell.place(mp2, gds["MP2"], x, plan.upper)
+    p3 = cell.place(mp3, gds["MP3"], x + activ_length(mp2) + space, plan.upper)
+    tracks = [round(track("Metal2", 0) + index * SITE_WIDTH, 3) for index in range(round(width / SITE_WIDTH))]
+    t = {index - tracks.index(on_track(x)): value for index, value in enumerate(tracks)}
+
+    # N2 along the lower gate line, N1 along the upper one
+    g4 = cell.gate_bar(p4, "bottom", p4.gates[0].xc)
+    g1 = cell.gate_bar(p1, "bottom", p1.gates[0].xc)
+    g2 = cell.gate_bar(p2, "top", p2.gates[0].xc)
+    g3 = cell.gate_bar(p3, "top", p3.gates[0].xc)
+    n2_line = g4.yc
+    n1_line = g2.yc
+    cell.box("Metal1", n2.columns[0].x0, n2_line - wire_half, g1.x1, n2_line + wire_half)
+    cell.box("Metal1", n1.columns[0].x0, n1_line - wire_half, g2.x1 + 0.08, n1_line + wire_half)
+    for column in (n2.columns[0], n2.columns[2]):
+        cell.box("Metal1", column.x0, column.y0, column.x1, n2_line)
+    for column in (n1.columns[0], n1.columns[2]):
+        cell.box("Metal1", column.x0, n1_line, column.x1, column.y1)
+
+    # N2 from MP2's drain down to the lower line
+    drain = p2.columns[0]
+    via(cell, t[-1], drain.yc)
+    cell.box("Metal1", t[-1] - rule("V1.a") / 2 - rule("V1.c1"), drain.y0, drain.x1, drain.y1)
+    via(cell, t[-1], n2_line)
+    wire(cell, "Metal2", t[-1], n2_line, t[-1], drain.yc)
+
+    # N1 from MP2's gate up to MP3's gate, and from MP1's drain
+    via(cell, t[1], n1_line)
+    cell.box("Metal1", g2.x0, g2.y0, t[1] + rule("V1.a") / 2 + rule("V1.c1"), g2.y1)
+    top_line = g3.yc
+    cell.box("Metal1", t[1] - 0.145, top_line - wire_half, t[5] + 0.145, top_line + wire_half)
+    via(cell, t[1], top_line)
+    via(cell, t[5], top_line)
+    wire(cell, "Metal2", t[1], n1_line, t[1], top_line)
+    drain = p1.columns[1]
+    cell.box("Metal1", drain.x0, drain.y0, t[5] + rule("V1.a") / 2 + rule("V1.c1"), drain.y1)
+    via(cell, t[5], drain.yc)
+
+    # VDDH sources
+    for low_device, high_device in ((p4, p1), (p2, p3)):
+        a, b = low_device.columns[1], high_device.columns[0]
+        start = max(a.x0, round(t[2] - rule("V1.a") / 2 - rule("V1.c1"), 3))
+        cell.box("Metal1", start, round(a.yc - pad_height() / 2, 3), b.x1, round(a.yc + pad_height() / 2, 3))
+        via(cell, t[2], a.yc)
+    for y in (ring.y0 + tap / 2, ring.y1 - tap / 2):
+        via(cell, t[2], y)
+    cell.pin("VDDH", "Metal2", Box(t[2] - SUPPLY_PIN_WIDTH / 2, SUPPLY_PIN_INSET, t[2] + SUPPLY_PIN_WIDTH / 2, HEIGHT - SUPPLY_PIN_INSET))
+
+    # N2B down from MP4's drain
+    drain = p4.columns[0]
+    via(cell, t[0], drain.yc, reach=0.15)
+
+    # X down from MP3's drain
+    drain = p3.columns[1]
+    x_level = round(drain.y0 + 0.6, 3)
+    cell.box("Metal1", t[4] - rule("V1.a") / 2 - rule("V1.c1"), x_level - 0.105, drain.x1, x_level + 0.105)
+    via(cell, t[4], x_level)
+    cell.pin("X", "Metal1", drain)
+
+    # OUTPUT PULL-DOWNS UNDER THE ISLAND
+    mn4, mn3, mn5 = (BY_NAME[name] for name in ("MN4", "MN3", "MN5"))
+    column = rule("Cnt.c") + rule("Cnt.a") / 2
+    gate = activ_length(mn3) / 2
+    n4 = cell.place(mn4, gds["MN4"], round(t[0] - activ_length(mn4) + column, 3), plan.floor)
+    n3 = cell.place(mn3, gds["MN3"], round(t[3] - activ_length(mn3) + column, 3), plan.floor)
+    n5 = cell.place(mn5, gds["MN5"], round(t[5] - gate, 3), plan.floor)
+    k4 = cell.gate_bar(n4, "bottom", round(n4.columns[0].x1 + 0.05, 3))
+    k3 = cell.gate_bar(n3, "bottom", n3.gates[0].xc)
+    k5 = cell.gate_bar(n5, "bottom", t[5])
+
+    # N2 to MN4's gate, N2B to MN3's gate
+    d2 = n2.columns[2]
+    cell.box("Metal1", d2.x0, k4.y0, d2.x1, d2.y0)
+    cell.box("Metal1", d2.x0, k4.y0, k4.x1, k4.y1)
+    d4 = n4.columns[1]
+    cell.box("Metal1", d4.x0, k3.y0, d4.x1, d4.y0)
+    cell.box("Metal1", d4.x0, k3.y0, k3.x1, k3.y1)
+    via(cell, t[0], d4.yc)
+    wire(cell, "Metal2", t[0], d4.yc, t[0], p4.columns[0].yc)
+
+    # X across MN3 and MN5, N1 to MN5's gate
+    d3, d5 = n3.columns[1], n5.columns[0]
+    cell.box("Metal1", d3.x0, d5.yc - wire_half, d5.x1, d5.yc + wire_half)
+    via(cell, t[4], d5.yc)
+    wire(cell, "Metal2", t[4], d5.yc, t[4], x_level)
+    via(cell, t[5], k5.yc, reach=0.15)
+    wire(cell, "Metal2", t[5], k5.yc, t[5], top_line)
+
+    # VSSH sources
+    channel = round(plan.under_strip - rule("M1.b") - 2 * wire_half - 0.05, 3)
+    sources = (n4.columns[0], n3.columns[0], n5.columns[1])
+    for source in sources:
+        cell.box("Metal1", source.x0, source.y0, source.x1, channel + wire_half)
+    cell.box("Metal1", sources[0].x0, channel - wire_half, sources[-1].x1, channel + wire_half)
+    via(cell, t[6], n5.columns[1].yc)
+    cell.pin("VSSH", "Metal2", Box(t[6] - SUPPLY_PIN_WIDTH / 2, SUPPLY_PIN_INSET, t[6] + SUPPLY_PIN_WIDTH / 2, HEIGHT - SUPPLY_PIN_INSET))
+
+    # VSS ties of the ring beside and under the island
+    x0 = plan.column_right
+    tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, plan.under_strip + 0.1, round(n2_line - wire_half - rule("M1.b") - rule("M1.c1"), 3))
+    tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, round(plan.nwell_high, 3), HEIGHT - lift)
+    cell.box("Metal1", x0 + tap / 2 - rule("Cnt.a") / 2, HEIGHT - lift, x0 + tap / 2 + rule("Cnt.a") / 2, HEIGHT)
+    strip_y = plan.under_strip + tap / 2
+    cell.contacts(Box(x0 + tap + 0.1, strip_y - rule("Cnt.a") / 2, t[-1] - 0.2, strip_y + rule("Cnt.a") / 2))
+    tie = on_track(x0)
+    via(cell, tie, 0)
+    via(cell, tie, strip_y, reach=0.2)
+    wire(cell, "Metal2", tie, 0, tie, strip_y)
+    cell.boundary()

@@ -1,0 +1,3 @@
+.SUBCKT BADUNIT_X1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.54q l=0.13u ng=1
+.ENDS

@@ -1,0 +1,2 @@
+["HG.a"
+value = 0.36

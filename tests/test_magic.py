@@ -1,0 +1,80 @@
+import pytest
+
+from meso import magic
+from meso.magic import BuildError, Device
+
+NMOS = Device("MN0", "sg13_lv_nmos", w=0.54, l=0.13)
+
+SILENT = "#!/bin/sh\nexit 0\n"
+
+# Answers every 'gds write' of the script with an empty file.
+EMPTY = """#!/bin/sh
+for script; do :; done
+sed -n 's/^gds write //p' "$script" | while read -r path; do : > "$path"; done
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    def install(text):
+        folder = tmp_path / "bin"
+        folder.mkdir()
+        program = folder / "magic"
+        program.write_text(text)
+        program.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    return install
+
+
+# DEVICES
+
+def test_unknown_model_names_the_cell(scratch_devices):
+    with pytest.raises(BuildError, match="NOKIT_X1: device MX0 names an unknown model nokit_nmos"):
+        magic.generate("NOKIT_X1", [NMOS, Device("MX0", "nokit_nmos", w=0.54, l=0.13)])
+    assert not list(scratch_devices.glob("*.gds"))
+
+
+def test_unknown_source_names_the_cell(scratch_devices):
+    with pytest.raises(BuildError, match="INV_X1: device MN0 has an unknown source"):
+        magic.generate("INV_X1", [Device("MN0", "sg13_lv_nmos", w=0.54, l=0.13, source="nokit")])
+
+
+@pytest.mark.parametrize("total, fingers, finger", [(0.54, 1, 0.54), (1.68, 2, 0.84), (6.0, 4, 1.5), (2.40, 8, 0.30)])
+def test_finger_divides_total_width(total, fingers, finger):
+    device = Device("MN1", "sg13_hv_nmos", w=total, l=0.45, nf=fingers)
+    assert device.finger == pytest.approx(finger)
+    assert device.parameters()["w"] == pytest.approx(finger)
+    assert device.parameters()["nf"] == fingers
+
+
+def test_devices_of_other_size_get_other_keys():
+    assert NMOS.key() != Device("MN0", "sg13_lv_nmos", w=0.545, l=0.13).key()
+    assert NMOS.key() == Device("MN9", "sg13_lv_nmos", w=0.54, l=0.13).key()
+
+
+# MAGIC RUNS
+
+def test_magic_writing_nothing_names_the_cell(stand_in, scratch_devices):
+    stand_in(SILENT)
+    with pytest.raises(BuildError, match="INV_X1: Magic wrote no GDS for device MN0"):
+        magic.generate("INV_X1", [NMOS])
+    assert not list(scratch_devices.glob("*.gds"))
+
+
+def test_magic_writing_empty_gds_names_the_cell(stand_in, scratch_devices):
+    stand_in(EMPTY)
+    with pytest.raises(BuildError, match="INV_X1: Magic wrote no GDS for device MN0"):
+        magic.generate("INV_X1", [NMOS])
+    assert not list(scratch_devices.glob("*.gds"))
+
+
+def test_missing_magic_names_the_cell(scratch_devices, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BuildError, match="INV_X1: magic is not on PATH"):
+        magic.generate("INV_X1", [NMOS])
+
+
+def test_magic_writes_a_device(scratch_devices):
+    found = magic.generate("INV_X1", [NMOS])
+    assert found["MN0"].stat().st_size > 0
+    assert found["MN0"].parent == scratch_devices

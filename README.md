@@ -1,0 +1,43 @@
+# meso-shift
+
+meso-shift is a radiation-tolerant standard-cell library for the IHP SG13G2 process. It moves signals between 1.2 V core logic and 3.3 V interface logic, and holds the few 1.2 V cells that a routed block around the level shifters needs. Every cell is generated from Python source (the `meso` package and a recipe in `cells/<CELL>/layout.py`), with guard rings and well spacings taken from the hardening rules in `rules/hardening.toml`.
+
+## Cells
+
+Release 0.1 holds these cells. More follow in later releases.
+
+| cell | function | supplies | height |
+|---|---|---|---|
+| INV_X1 | Y = !A | VDD, VSS | one row |
+| TAP_X1 | well and substrate tie, also the row end cap | VDD, VSS | one row |
+| LSUP_X1 | X = A, 1.2 V in, 3.3 V out | VDD, VSS, VDDH, VSSH | two rows |
+
+## Tools
+
+The build and the sign-off need:
+
+- Magic 8.3
+- KLayout with its Python module (`klayout.db`)
+- ngspice 45
+- the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
+- `signoff`, the project's sign-off command
+- Python 3.11 or newer, with GNU make
+
+The Makefile installs the Python packages it needs (klayout, and pytest for the tests) with pip.
+
+## Building and testing
+
+```
+make
+make check
+```
+
+`make` builds every cell into `build/gds/` and `build/lef/` and writes `lef/meso_site.lef`. `make check` builds whatever is missing or out of date and then runs the unit tests in `tests/` with pytest. `make views` copies the built LEF files into the committed `lef/` folder, and `make clean` removes `build/`.
+
+## Sign-off
+
+```
+signoff run signoff/meso.toml
+```
+
+This signs the library off. The last line of a run is the verdict, and only SIGNOFF PASS means the library is signed off. Items that are known not to be met yet are listed in `signoff/pending`, and a run whose failures are all on that list ends with SIGNOFF OPEN. CI (`.ci/run`) runs `make check` and then the whole sign-off on what it has just built.
