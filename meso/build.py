@@ -36,8 +36,16 @@ def build(name: str) -> Path:
     cell = Cell(name, round(module.SITES * SITE_WIDTH, 3), round(rows * ROW_HEIGHT, 3))
     module.draw(cell, devices)
     check_width(name, cell.width, module.needed_width())
-    cell.save(gds_path)
-    lef.write(cell, lef_path)
+    staged_gds, staged_lef = gds_path.with_suffix(".staged"), lef_path.with_suffix(".staged")
+    try:
+        cell.save(staged_gds)
+        lef.write(cell, staged_lef)
+        staged_gds.replace(gds_path)
+        staged_lef.replace(lef_path)
+    except OSError as error:
+        for path in (staged_gds, staged_lef, gds_path, lef_path):
+            path.unlink(missing_ok=True)
+        raise BuildError(f"{name}: could not write its views: {error}") from error
     return gds_path
 
 
@@ -52,6 +60,9 @@ def main(argv: list[str] | None = None) -> int:
             print(f"built {name}: {path.relative_to(ROOT)}")
         except (BuildError, RuleError) as error:
             print(f"error: {error}", file=sys.stderr)
+            failed += 1
+        except Exception as error:
+            print(f"error: {name}: {type(error).__name__}: {error}", file=sys.stderr)
             failed += 1
     return 1 if failed else 0
 

@@ -32,7 +32,10 @@ class Device:
 
     @property
     def finger(self) -> float:
-        return round(self.w / self.nf, 3)
+        width = round(self.w / self.nf, 3)
+        if round(width * 1000) % 5 or abs(width * self.nf - self.w) > 1e-6:
+            raise BuildError(f"device {self.name}: {self.w} um over {self.nf} fingers is off the 5 nm grid")
+        return width
 
     def parameters(self) -> dict[str, object]:
         return {
@@ -94,7 +97,7 @@ def generate(cell: str, devices: list[Device]) -> dict[str, Path]:
             from meso.pcell import draw_pcell
             draw_pcell(cell, device, path)
         if not path.is_file() or path.stat().st_size == 0:
-            raise BuildError(f"{cell}: Magic wrote no GDS for device {device.name} ({device.model})")
+            raise BuildError(f"{cell}: no GDS for device {device.name} ({device.model})")
         found[device.name] = path
     return found
 
@@ -105,7 +108,8 @@ def run(cell: str, devices: list[Device]) -> None:
     work = DEVICE_DIR / f"run_{cell}"
     work.mkdir(parents=True, exist_ok=True)
     partial = work / "partial"
-    partial.mkdir(exist_ok=True)
+    shutil.rmtree(partial, ignore_errors=True)
+    partial.mkdir()
     tcl = work / "devices.tcl"
     tcl.write_text(script(devices, partial))
     environment = dict(os.environ, PDK="ihp-sg13g2")
@@ -117,6 +121,8 @@ def run(cell: str, devices: list[Device]) -> None:
     except subprocess.TimeoutExpired as error:
         raise BuildError(f"{cell}: Magic did not finish in {TIMEOUT} s") from error
     (work / "magic.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BuildError(f"{cell}: Magic exited with {result.returncode}, see {work / 'magic.log'}")
     for device in devices:
         written = partial / f"{device.key()}.gds"
         if not written.is_file() or written.stat().st_size == 0:

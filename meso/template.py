@@ -45,7 +45,10 @@ def kit_rules() -> dict:
     path = kit_rule_file()
     if not path.is_file():
         raise RuleError(f"kit rule values not found at {path}")
-    return json.loads(path.read_text())["drc_rules"]
+    try:
+        return json.loads(path.read_text())["drc_rules"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise RuleError(f"unreadable kit rule values in {path}: {error}") from error
 
 
 def kit_rule_docs() -> list[Path]:
@@ -75,8 +78,11 @@ def kit_documented_rules() -> dict:
 def hardening_rules() -> dict:
     if not HARDENING.is_file():
         raise RuleError(f"hardening rule table not found at {HARDENING}")
-    with HARDENING.open("rb") as stream:
-        table = tomllib.load(stream)
+    try:
+        with HARDENING.open("rb") as stream:
+            table = tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"unreadable hardening rule table {HARDENING}: {error}") from error
     for name, entry in table.items():
         for key in ("value", "kit", "reason"):
             if key not in entry:

@@ -75,6 +75,6 @@ def test_lef_failure_leaves_no_gds(build_dirs, case_cells, monkeypatch):
         raise OSError(28, "No space left on device", str(path))
 
     monkeypatch.setattr(lef, "write", full_disk)
-    with pytest.raises(OSError):
+    with pytest.raises(BuildError, match="EXACT_X1: could not write its views"):
         build.build("EXACT_X1")
     assert_nothing_left(build_dirs, "EXACT_X1")

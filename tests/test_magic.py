@@ -78,3 +78,28 @@ def test_magic_writes_a_device(scratch_devices):
     found = magic.generate("INV_X1", [NMOS])
     assert found["MN0"].stat().st_size > 0
     assert found["MN0"].parent == scratch_devices
+
+
+# PCELL FALLBACK
+
+def test_pcell_draws_the_same_device_as_magic(scratch_devices):
+    from meso.draw import Cell
+    wanted = Device("MN1", "sg13_hv_nmos", w=6.0, l=0.45, nf=2, gate="none")
+    fallback = Device("MN1", "sg13_hv_nmos", w=6.0, l=0.45, nf=2, gate="none", source="pcell")
+    magic_gds = magic.generate("LSUP_X1", [wanted])["MN1"]
+    pcell_gds = magic.generate("LSUP_X1", [fallback])["MN1"]
+    assert magic_gds != pcell_gds
+    placed = [Cell("T", 4).place(device, path, 0, 0) for device, path in ((wanted, magic_gds), (fallback, pcell_gds))]
+    assert placed[0].activ == placed[1].activ
+    assert [gate.x0 for gate in placed[0].gates] == [gate.x0 for gate in placed[1].gates]
+
+
+def test_pcell_for_an_unknown_model_names_the_cell(scratch_devices):
+    from meso.pcell import draw_pcell
+    with pytest.raises(BuildError, match="NOKIT_X1: device MX0 has no SG13_dev PCell"):
+        draw_pcell("NOKIT_X1", Device("MX0", "nokit_nmos", w=0.54, l=0.13, source="pcell"), scratch_devices / "x.gds")
+
+
+def test_off_grid_finger_width_fails():
+    with pytest.raises(BuildError, match="MN0: 1.0 um over 3 fingers is off the 5 nm grid"):
+        Device("MN0", "sg13_lv_nmos", w=1.0, l=0.13, nf=3).finger

@@ -56,7 +56,7 @@ def test_hardening_rule_without_reason_fails(fresh_rules, monkeypatch):
 
 def test_garbled_hardening_table_fails(fresh_rules, monkeypatch):
     monkeypatch.setattr(template, "HARDENING", CASES / "hardening" / "garbled.toml")
-    with pytest.raises(tomllib.TOMLDecodeError):
+    with pytest.raises(RuleError, match="unreadable hardening rule table .*garbled.toml"):
         template.rule("HG.a")
 
 
@@ -68,13 +68,13 @@ def test_missing_kit_rules_fail(fresh_rules, monkeypatch, tmp_path):
 
 def test_garbled_kit_rules_fail(fresh_rules, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(kit_with_rules(tmp_path, (CASES / "kit" / "garbled.json").read_text())))
-    with pytest.raises(json.JSONDecodeError):
+    with pytest.raises(RuleError, match="unreadable kit rule values"):
         template.rule("Act.b")
 
 
 def test_kit_rules_without_table_fail(fresh_rules, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(kit_with_rules(tmp_path, (CASES / "kit" / "no_table.json").read_text())))
-    with pytest.raises(KeyError, match="drc_rules"):
+    with pytest.raises(RuleError, match="unreadable kit rule values.*drc_rules"):
         template.rule("Act.b")
 
 
