@@ -80,10 +80,10 @@ MACRO LSUP_X1
       RECT 8.750 0.490 10.035 0.650 ;
       RECT 1.220 0.580 1.480 0.620 ;
       RECT 1.205 0.620 1.495 0.830 ;
-      RECT 5.800 0.650 6.060 3.720 ;
+      RECT 5.800 0.650 6.060 4.085 ;
       RECT 8.750 0.650 9.010 0.985 ;
       RECT 1.220 0.830 1.480 2.580 ;
-      RECT 4.140 0.860 4.400 3.720 ;
+      RECT 4.140 0.860 4.400 4.085 ;
       RECT 7.920 0.860 8.180 1.945 ;
       RECT 9.360 0.860 9.620 1.945 ;
       RECT 10.190 0.860 10.450 1.010 ;
@@ -100,17 +100,17 @@ MACRO LSUP_X1
       RECT 11.565 1.195 11.825 1.945 ;
       RECT 7.920 1.945 11.825 2.105 ;
       RECT 6.720 2.465 6.880 2.490 ;
-      RECT 6.720 2.490 7.105 2.700 ;
-      RECT 7.170 2.515 8.110 2.675 ;
+      RECT 6.720 2.490 7.305 2.515 ;
+      RECT 6.720 2.515 8.110 2.675 ;
       RECT 0.095 2.555 0.385 2.580 ;
       RECT 0.095 2.580 1.480 2.740 ;
+      RECT 6.720 2.675 7.305 2.700 ;
       RECT 6.720 2.700 6.880 3.905 ;
       RECT 0.095 2.740 0.385 2.765 ;
       RECT 1.220 2.740 1.480 4.450 ;
       RECT 9.695 3.490 9.985 3.515 ;
       RECT 7.965 3.515 11.965 3.675 ;
       RECT 9.695 3.675 9.985 3.700 ;
-      RECT 4.140 3.720 6.060 4.085 ;
       RECT 0.710 3.790 0.970 4.820 ;
       RECT 1.730 3.790 1.990 4.820 ;
       RECT 8.255 4.060 8.545 4.085 ;
@@ -146,11 +146,10 @@ MACRO LSUP_X1
       RECT 9.215 5.810 9.505 5.835 ;
       RECT 4.140 5.835 9.505 5.995 ;
       RECT 10.655 5.960 10.920 6.170 ;
-      RECT 4.140 5.995 6.060 6.360 ;
+      RECT 4.140 5.995 4.400 9.220 ;
+      RECT 5.800 5.995 6.060 9.220 ;
       RECT 9.215 5.995 9.505 6.020 ;
-      RECT 4.140 6.360 4.400 9.220 ;
       RECT 4.970 6.360 5.230 9.860 ;
-      RECT 5.800 6.360 6.060 9.220 ;
       RECT 0.410 6.500 0.670 7.315 ;
       RECT 0.095 7.315 0.670 7.525 ;
       RECT 0.410 7.525 0.670 9.010 ;

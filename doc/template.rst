@@ -1,0 +1,147 @@
+Row template
+============
+
+Every cell of meso-shift sits on the site ``meso_site`` (0.48 x 5.04 um, CLASS CORE, SYMMETRY Y).
+A row is twelve Metal1 tracks high. Rows are flipped in pairs, so two rows share either their VSS
+or their VDD rail. The level shifters are two rows high and always sit on a pair of rows that share
+VDD, so both of their outer edges are VSS.
+
+``meso/template.py`` holds the template. It reads every kit value by rule name from the kit's rule
+file (``sg13g2_tech_default.json`` of the KLayout deck, and the kit's rule tables for the few rules
+that file leaves out, such as M2.c1) and every hardening value from ``rules/hardening.toml``. The
+layer numbers come from the kit's KLayout layer properties by name. The tracks are written once, in
+``block/tracks.tcl``.
+
+Tracks and rails
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - Metal1 and Metal3 tracks
+     - horizontal, pitch 0.42 um, offset 0.21 um (two of the twelve lie under the rails)
+   * - Metal2 and Metal4 tracks
+     - vertical, pitch 0.48 um, offset 0.24 um (one at the centre of each site)
+   * - VDD and VSS rails
+     - Metal1, 0.44 um wide, centred on the row edges
+   * - VDDH and VSSH pins
+     - Metal2, 0.26 um wide, centred on one Metal2 track each, ending 0.36 um inside the outer edges
+
+Rail width
+~~~~~~~~~~
+
+The rails are 0.44 um wide, as in the kit's own cells and in its power grid script. The kit gives a
+Metal1 current density limit of 1 mA per um of width for lines wider than 0.36 um (SG13G2 Process
+Specification, section 2.15, 11 years at 105 C), so one rail may carry 0.44 mA of average current.
+
+We check this against a row of X4 cells. An X4 inverter of the kit has an input capacitance of
+11.2 fF (sg13g2_inv_4, typical Liberty). Driving five such inputs with about 10 fF of its own drain
+and 10 fF of wire, one cell switches about 76 fF. Toggling on every cycle of a 100 MHz block clock at
+1.2 V, it draws C V f = 9.1 uA on average. The block's straps are placed at the kit's grid pitch of
+75.6 um, so one strap feeds the rail for 37.8 um on either side. With X4 cells of about 2.9 um, that
+is 13 cells or 0.12 mA, a quarter of the limit. The resistive drop along the same half pitch, with
+0.115 ohm per square of Metal1, stays below 1 mV.
+
+Edge profile and rings
+----------------------
+
+Every cell has the same profile at its left and right edges, so any two cells abut in any flip. All
+values follow from the rule table at build time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - shape
+     - place
+     - set by
+   * - ptap1 strip, 0.36 um
+     - centred on the side edge, from the VSS rail up to 2.28 um
+     - HG.a, NW.f from the NWell band
+   * - ntap1 strip, 0.36 um
+     - centred on the side edge, from 2.92 um up to the VDD rail
+     - HG.a, HG.e inside the band
+   * - ptap1 under VSS, ntap1 under VDD
+     - centred on the row edges, contacts every site boundary
+     - HG.a
+   * - lv NWell band
+     - from 2.52 um to 0.58 um beyond the VDD edge, and 0.58 um beyond each side edge
+     - HG.e around the edge and rail ntap1 strips
+   * - edge contacts
+     - on the side strips, 0.34 um from each rail
+     - one contact space clear of the rail contacts of a row across the rail
+
+The band reaches 0.58 um beyond the cell edges rather than the planned 0.31 um, because the rail and
+edge ntap1 strips stick out 0.18 um and HG.e asks for 0.40 um of NWell around them in a lone cell.
+Abutted bands merge, since they carry the same net.
+
+Each ptap1 group is closed by a ring drawn with the kit's substrate marker (Substrate, labelled
+``sub!`` on TEXT) and each NWell carries the ``well`` label, so the kit's KLayout LVS also extracts
+the rings as ptap1 and ntap1. The inner strips have no contacts, so Metal1 crosses them and joins an
+NMOS gate to its PMOS gate. Gate poly never crosses a ring. HG.b bounds the distance along a ring
+from any point to a contact, and the edge contacts sit near the rails so the outer Metal2 tracks stay
+usable.
+
+Device widths in a row
+~~~~~~~~~~~~~~~~~~~~~~
+
+With the ring strips placed as above, a gate contact between the Activ and its inner strip leaves
+0.97 um for an lv NMOS finger and 0.81 um for an lv PMOS finger. INV_X1 uses 0.54 um and 0.80 um.
+Wider drives take more fingers.
+
+Level shifters
+--------------
+
+An hv island does not fit in one 5.04 um row, so the shifters are two rows high. LSUP_X1 is laid out
+from left to right as:
+
+- the lv input inverters, in the lv NWell band around the middle VDD rail at the left edge, with
+  their NMOS below and above it;
+- the latch pull-downs MN2 (below the middle rail) and MN1 (above it) in a ringed thick-oxide
+  p-substrate column;
+- the hv island, an NWell at VDDH centred on the middle rail, with its ntap1 ring outside
+  ThickGateOx (HG.e), one row of PMOS below the rail and one above it, and the output pull-downs
+  MN3, MN4 and MN5 in the ringed p-substrate zone beneath it;
+- a gap of at least HW.a to the lv NWell band at the right edge.
+
+The island keeps 1.0 um (half of HW.a) from each outer VSS edge, so a shifter stacked on itself across
+VSS stays legal, and HW.a from the lv NWell bands on both sides, including a neighbour's band that
+reaches 0.58 um into the cell. A ptap1 ring closes the island within HG.d. The middle rail crosses the
+island in Metal1, and every connection across it is made in Metal2. VDDH and VSSH are vertical Metal2
+pins on their own tracks.
+
+``needed_width()`` in the recipe sums the rule table along a line through the cell for the chosen
+circuit, and the build fails when a drawn cell is narrower (``tests/test_width.py``).
+
+Drawn sizes
+-----------
+
+Measured from ``python3 -m meso.build`` on 2026-12-20, commit of this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - size (um)
+     - area (um2)
+     - kit reference (um2)
+   * - INV_X1
+     - 4
+     - 1.92 x 5.04
+     - 9.68
+     - sg13g2_inv_1, 5.44
+   * - TAP_X1
+     - 1
+     - 0.48 x 5.04
+     - 2.42
+     -
+   * - LSUP_X1
+     - 32
+     - 15.36 x 10.08
+     - 154.83
+     - sg13g2_LevelUp, 95.19
+
+LSUP_X1 is over the 16 to 24 sites first estimated. The HW.a gaps on both sides of the island and the
+thick-oxide margins of the ringed pull-down column take most of the width.
