@@ -6,7 +6,7 @@ MACRO LSUP_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN LSUP_X1 0 0 ;
-  SIZE 15.360 BY 10.080 ;
+  SIZE 21.120 BY 10.080 ;
   SYMMETRY X Y ;
   SITE meso_site ;
   PIN A
@@ -14,9 +14,9 @@ MACRO LSUP_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.730 1.490 1.990 2.520 ;
-        RECT 1.730 2.520 2.785 2.680 ;
-        RECT 1.730 2.680 1.990 3.580 ;
+        RECT 3.650 1.280 3.910 2.520 ;
+        RECT 3.650 2.520 4.705 2.680 ;
+        RECT 3.650 2.680 3.910 3.580 ;
     END
   END A
   PIN X
@@ -24,7 +24,7 @@ MACRO LSUP_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.920 5.465 11.180 7.625 ;
+        RECT 16.900 5.465 17.160 7.425 ;
     END
   END X
   PIN VDD
@@ -33,7 +33,7 @@ MACRO LSUP_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 15.360 5.260 ;
+        RECT 0.000 4.820 21.120 5.260 ;
     END
   END VDD
   PIN VDDH
@@ -41,7 +41,7 @@ MACRO LSUP_X1
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 9.710 0.360 9.970 9.720 ;
+        RECT 16.430 0.360 16.690 9.720 ;
     END
   END VDDH
   PIN VSS
@@ -50,8 +50,8 @@ MACRO LSUP_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 15.360 0.220 ;
-        RECT 0.000 9.860 15.360 10.300 ;
+        RECT 0.000 -0.220 21.120 0.220 ;
+        RECT 0.000 9.860 21.120 10.300 ;
     END
   END VSS
   PIN VSSH
@@ -59,135 +59,158 @@ MACRO LSUP_X1
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 11.630 0.360 11.890 9.720 ;
+        RECT 15.950 0.360 16.210 9.720 ;
     END
   END VSSH
   OBS
     LAYER Metal1 ;
       RECT -0.080 0.000 0.000 0.220 ;
-      RECT 15.360 0.000 15.440 0.220 ;
+      RECT 21.120 0.000 21.200 0.220 ;
       RECT -0.080 0.220 0.080 0.470 ;
-      RECT 0.710 0.220 0.970 1.280 ;
-      RECT 1.730 0.220 1.990 1.280 ;
-      RECT 2.320 0.220 2.480 0.470 ;
-      RECT 3.320 0.220 3.480 4.640 ;
-      RECT 4.970 0.220 5.230 3.720 ;
-      RECT 12.840 0.220 13.000 4.640 ;
-      RECT 15.280 0.220 15.440 0.470 ;
-      RECT 4.265 0.465 4.705 0.675 ;
-      RECT 11.135 0.465 11.575 0.675 ;
-      RECT 5.800 0.490 8.360 0.650 ;
-      RECT 8.750 0.490 10.035 0.650 ;
-      RECT 1.220 0.580 1.480 0.620 ;
-      RECT 1.205 0.620 1.495 0.830 ;
-      RECT 5.800 0.650 6.060 4.085 ;
-      RECT 8.750 0.650 9.010 0.985 ;
-      RECT 1.220 0.830 1.480 2.580 ;
-      RECT 4.140 0.860 4.400 4.085 ;
-      RECT 7.920 0.860 8.180 1.945 ;
-      RECT 9.360 0.860 9.620 1.945 ;
-      RECT 10.190 0.860 10.450 1.010 ;
-      RECT 10.735 0.860 10.995 0.985 ;
-      RECT 11.565 0.860 11.825 0.985 ;
-      RECT 8.735 0.985 9.025 1.195 ;
-      RECT 10.655 0.985 10.995 1.010 ;
-      RECT 11.565 0.985 11.905 1.195 ;
-      RECT 10.190 1.010 10.995 1.170 ;
-      RECT 10.190 1.170 10.450 1.620 ;
-      RECT 10.655 1.170 10.995 1.195 ;
-      RECT 8.750 1.195 9.010 1.320 ;
-      RECT 10.735 1.195 10.995 1.320 ;
-      RECT 11.565 1.195 11.825 1.945 ;
-      RECT 7.920 1.945 11.825 2.105 ;
-      RECT 6.720 2.465 6.880 2.490 ;
-      RECT 6.720 2.490 7.305 2.515 ;
-      RECT 6.720 2.515 8.110 2.675 ;
+      RECT 1.610 0.220 1.870 1.070 ;
+      RECT 2.630 0.220 2.890 1.070 ;
+      RECT 3.650 0.220 3.910 1.070 ;
+      RECT 4.240 0.220 4.400 0.470 ;
+      RECT 5.240 0.220 5.400 4.640 ;
+      RECT 6.890 0.220 7.150 3.720 ;
+      RECT 18.820 0.220 18.980 4.640 ;
+      RECT 21.040 0.220 21.200 0.470 ;
+      RECT 6.185 0.465 6.625 0.675 ;
+      RECT 7.720 0.490 12.680 0.650 ;
+      RECT 13.070 0.490 16.755 0.650 ;
+      RECT 2.120 0.580 2.380 0.620 ;
+      RECT 3.140 0.580 3.400 2.580 ;
+      RECT 2.105 0.620 2.395 0.830 ;
+      RECT 7.720 0.650 7.980 4.085 ;
+      RECT 13.070 0.650 13.330 0.985 ;
+      RECT 2.120 0.830 2.380 2.580 ;
+      RECT 6.060 0.860 6.320 4.085 ;
+      RECT 12.240 0.860 12.500 1.945 ;
+      RECT 16.080 0.860 16.340 1.920 ;
+      RECT 16.910 0.860 17.170 1.135 ;
+      RECT 13.055 0.985 13.345 1.195 ;
+      RECT 16.895 1.135 17.185 1.345 ;
+      RECT 13.070 1.195 13.330 1.320 ;
+      RECT 16.910 1.345 17.170 1.620 ;
+      RECT 15.935 1.920 16.340 1.945 ;
+      RECT 12.240 1.945 16.340 2.105 ;
+      RECT 15.935 2.105 16.225 2.130 ;
+      RECT 9.980 2.465 10.140 2.490 ;
+      RECT 9.975 2.490 10.465 2.515 ;
+      RECT 9.975 2.515 18.520 2.675 ;
       RECT 0.095 2.555 0.385 2.580 ;
-      RECT 0.095 2.580 1.480 2.740 ;
-      RECT 6.720 2.675 7.305 2.700 ;
-      RECT 6.720 2.700 6.880 3.905 ;
+      RECT 0.095 2.580 3.400 2.740 ;
+      RECT 9.975 2.675 10.465 2.700 ;
+      RECT 9.980 2.700 10.140 3.905 ;
       RECT 0.095 2.740 0.385 2.765 ;
-      RECT 1.220 2.740 1.480 4.450 ;
-      RECT 9.695 3.490 9.985 3.515 ;
-      RECT 7.965 3.515 11.965 3.675 ;
-      RECT 9.695 3.675 9.985 3.700 ;
-      RECT 0.710 3.790 0.970 4.820 ;
-      RECT 1.730 3.790 1.990 4.820 ;
-      RECT 8.255 4.060 8.545 4.085 ;
-      RECT 4.140 4.085 10.765 4.245 ;
-      RECT 8.255 4.245 8.545 4.270 ;
-      RECT 8.735 4.430 9.175 4.640 ;
-      RECT 9.695 4.430 10.350 4.455 ;
-      RECT 11.135 4.430 11.425 4.455 ;
-      RECT 9.580 4.455 10.350 4.615 ;
-      RECT 10.920 4.455 11.425 4.615 ;
+      RECT 1.100 2.740 1.360 4.290 ;
+      RECT 2.120 2.740 2.380 4.290 ;
+      RECT 3.140 2.740 3.400 4.290 ;
+      RECT 14.015 3.490 14.305 3.515 ;
+      RECT 16.415 3.490 16.705 3.515 ;
+      RECT 11.510 3.515 17.890 3.675 ;
+      RECT 14.015 3.675 14.305 3.700 ;
+      RECT 16.415 3.675 16.705 3.700 ;
+      RECT 0.590 3.790 0.850 4.820 ;
+      RECT 1.610 3.790 1.870 4.820 ;
+      RECT 2.630 3.790 2.890 4.820 ;
+      RECT 3.650 3.790 3.910 4.820 ;
+      RECT 9.045 4.060 9.335 4.085 ;
+      RECT 12.575 4.060 12.865 4.085 ;
+      RECT 6.060 4.085 15.085 4.245 ;
+      RECT 9.045 4.245 9.335 4.270 ;
+      RECT 12.575 4.245 12.865 4.270 ;
+      RECT 13.055 4.430 13.495 4.640 ;
+      RECT 13.900 4.430 14.670 4.640 ;
+      RECT 15.240 4.430 15.745 4.640 ;
+      RECT 11.370 4.440 12.500 4.600 ;
       RECT -0.080 4.570 0.080 4.820 ;
-      RECT 2.320 4.570 2.480 4.820 ;
-      RECT 15.280 4.570 15.440 4.820 ;
-      RECT 9.695 4.615 10.350 4.640 ;
-      RECT 11.135 4.615 11.425 4.640 ;
+      RECT 4.240 4.570 4.400 4.820 ;
+      RECT 21.040 4.570 21.200 4.820 ;
+      RECT 12.240 4.600 12.500 4.615 ;
       RECT -0.080 4.820 0.000 5.260 ;
-      RECT 15.360 4.820 15.440 5.260 ;
+      RECT 21.120 4.820 21.200 5.260 ;
       RECT -0.080 5.260 0.080 5.510 ;
       RECT 0.410 5.260 0.670 6.290 ;
       RECT 1.430 5.260 1.690 6.290 ;
-      RECT 2.320 5.260 2.480 5.510 ;
-      RECT 15.280 5.260 15.440 5.510 ;
-      RECT 3.320 5.440 3.480 9.860 ;
-      RECT 8.255 5.440 8.545 5.465 ;
-      RECT 9.695 5.440 10.350 5.465 ;
-      RECT 12.840 5.440 13.000 9.860 ;
-      RECT 8.255 5.465 9.010 5.625 ;
-      RECT 9.580 5.465 10.350 5.625 ;
-      RECT 8.255 5.625 8.545 5.650 ;
-      RECT 9.695 5.625 10.350 5.650 ;
-      RECT 10.090 5.650 10.350 7.625 ;
-      RECT 0.920 5.790 1.180 9.250 ;
-      RECT 9.215 5.810 9.505 5.835 ;
-      RECT 4.140 5.835 9.505 5.995 ;
-      RECT 10.655 5.960 10.920 6.170 ;
-      RECT 4.140 5.995 4.400 9.220 ;
-      RECT 5.800 5.995 6.060 9.220 ;
-      RECT 9.215 5.995 9.505 6.020 ;
-      RECT 4.970 6.360 5.230 9.860 ;
-      RECT 0.410 6.500 0.670 7.315 ;
-      RECT 0.095 7.315 0.670 7.525 ;
-      RECT 0.410 7.525 0.670 9.010 ;
-      RECT 9.215 7.810 9.505 7.835 ;
-      RECT 11.135 7.810 11.425 7.835 ;
-      RECT 9.215 7.835 11.425 7.995 ;
-      RECT 9.215 7.995 9.505 8.020 ;
-      RECT 11.135 7.995 11.425 8.020 ;
-      RECT 9.695 8.380 9.985 8.405 ;
-      RECT 7.965 8.405 11.965 8.565 ;
-      RECT 9.695 8.565 9.985 8.590 ;
-      RECT 6.720 9.015 6.880 9.860 ;
-      RECT 0.410 9.220 0.670 9.860 ;
-      RECT 1.430 9.220 1.690 9.860 ;
+      RECT 2.450 5.260 2.710 6.290 ;
+      RECT 4.240 5.260 4.400 5.510 ;
+      RECT 21.040 5.260 21.200 5.510 ;
+      RECT 5.240 5.440 5.400 9.860 ;
+      RECT 12.240 5.440 12.865 5.650 ;
+      RECT 13.055 5.440 13.495 5.650 ;
+      RECT 15.455 5.440 15.885 5.650 ;
+      RECT 18.820 5.440 18.980 9.860 ;
+      RECT 13.900 5.465 14.160 6.175 ;
+      RECT 14.730 5.465 14.990 6.515 ;
+      RECT 16.070 5.465 16.330 6.340 ;
+      RECT 0.920 5.790 1.180 7.340 ;
+      RECT 1.940 5.790 2.200 7.340 ;
+      RECT 11.615 5.810 12.055 5.835 ;
+      RECT 6.060 5.835 12.915 5.995 ;
+      RECT 16.895 5.960 16.900 6.170 ;
+      RECT 17.160 5.960 17.185 6.170 ;
+      RECT 6.060 5.995 6.320 9.220 ;
+      RECT 7.720 5.995 7.980 8.690 ;
+      RECT 11.615 5.995 12.055 6.020 ;
+      RECT 13.485 6.175 14.160 6.335 ;
+      RECT 16.070 6.340 16.705 6.550 ;
+      RECT 6.890 6.360 7.150 9.860 ;
+      RECT 0.410 6.500 0.670 6.955 ;
+      RECT 14.315 6.515 14.990 6.675 ;
+      RECT 16.070 6.550 16.330 7.425 ;
+      RECT 14.825 6.855 15.265 7.065 ;
+      RECT 0.095 6.955 0.670 7.165 ;
+      RECT 0.410 7.165 0.670 8.590 ;
+      RECT 0.920 7.340 2.200 7.500 ;
+      RECT 0.920 7.500 1.180 9.250 ;
+      RECT 11.615 7.610 11.905 7.635 ;
+      RECT 15.455 7.610 15.745 7.635 ;
+      RECT 11.615 7.635 16.745 7.795 ;
+      RECT 11.615 7.795 11.905 7.820 ;
+      RECT 15.455 7.795 15.745 7.820 ;
+      RECT 13.055 8.180 13.345 8.205 ;
+      RECT 16.415 8.180 16.705 8.205 ;
+      RECT 11.510 8.205 17.890 8.365 ;
+      RECT 13.055 8.365 13.345 8.390 ;
+      RECT 16.415 8.365 16.705 8.390 ;
+      RECT 7.720 8.690 8.905 8.850 ;
+      RECT 0.410 8.800 0.670 9.860 ;
+      RECT 1.430 8.800 1.690 9.860 ;
+      RECT 7.720 8.850 7.980 9.220 ;
+      RECT 8.215 9.035 8.655 9.245 ;
+      RECT 8.895 9.035 9.335 9.245 ;
+      RECT 9.980 9.155 10.140 9.860 ;
+      RECT 10.440 9.205 18.520 9.365 ;
       RECT 0.905 9.250 1.195 9.460 ;
-      RECT 4.265 9.405 4.705 9.615 ;
+      RECT 6.185 9.405 6.625 9.615 ;
       RECT 0.920 9.460 1.180 9.500 ;
       RECT -0.080 9.610 0.080 9.860 ;
-      RECT 2.320 9.610 2.480 9.860 ;
-      RECT 15.280 9.610 15.440 9.860 ;
+      RECT 4.240 9.610 4.400 9.860 ;
+      RECT 21.040 9.610 21.200 9.860 ;
       RECT -0.080 9.860 0.000 10.080 ;
-      RECT 15.360 9.860 15.440 10.080 ;
+      RECT 21.120 9.860 21.200 10.080 ;
     LAYER Metal2 ;
-      RECT 6.860 -0.145 7.060 2.740 ;
-      RECT 4.460 0.425 4.660 0.625 ;
-      RECT 11.180 0.425 11.380 8.060 ;
-      RECT 1.250 0.580 1.450 0.625 ;
-      RECT 1.250 0.625 4.660 0.825 ;
-      RECT 1.250 0.825 1.450 0.870 ;
-      RECT 8.780 0.945 8.980 4.680 ;
-      RECT 10.700 0.945 10.900 6.210 ;
-      RECT 0.140 2.515 0.340 7.565 ;
-      RECT 8.300 4.020 8.500 5.690 ;
-      RECT 9.260 5.770 9.460 8.060 ;
+      RECT 10.220 -0.145 10.420 2.740 ;
+      RECT 6.380 0.425 6.580 0.625 ;
+      RECT 2.150 0.580 2.350 0.625 ;
+      RECT 2.150 0.625 6.580 0.825 ;
+      RECT 2.150 0.825 2.350 0.870 ;
+      RECT 13.100 0.945 13.300 4.680 ;
+      RECT 16.940 1.095 17.140 6.210 ;
+      RECT 0.140 2.515 0.340 7.205 ;
+      RECT 14.060 3.450 14.260 4.680 ;
+      RECT 9.090 4.020 9.290 9.285 ;
+      RECT 12.620 4.020 12.820 5.690 ;
+      RECT 15.500 4.390 15.700 7.860 ;
+      RECT 15.020 4.895 15.220 7.105 ;
+      RECT 13.100 5.400 13.300 8.430 ;
+      RECT 11.660 5.770 11.860 7.860 ;
+      RECT 8.260 8.995 8.460 9.255 ;
       RECT 0.950 9.210 1.150 9.255 ;
-      RECT 0.950 9.255 4.660 9.455 ;
+      RECT 0.950 9.255 8.460 9.455 ;
       RECT 0.950 9.455 1.150 9.500 ;
-      RECT 4.460 9.455 4.660 9.655 ;
+      RECT 6.380 9.455 6.580 9.655 ;
   END
 END LSUP_X1
 

@@ -163,6 +163,21 @@ class Cell:
         half = size / 2 + rule("M1.c1")
         return Box(round(x - half, 3), round(centre - size / 2, 3), round(x + half, 3), round(centre + size / 2, 3))
 
+    def gate_riser(self, gate: Box, level: float, contact_x: float | None = None) -> Box:
+        """Run one gate finger up in poly from its Activ to a contact centred at level, for a diode or a jumper.
+
+        Returns the contact's Metal1 cover.
+        """
+        size, enclosure = rule("Cnt.a"), rule("Cnt.d")
+        x = gate.xc if contact_x is None else contact_x
+        half = size / 2 + enclosure
+        self.box("GatPoly", gate.x0, gate.y1, gate.x1, round(level + half, 3))
+        self.box("GatPoly", round(min(gate.x0, x - half), 3), round(level - half, 3), round(max(gate.x1, x + half), 3),
+                 round(level + half, 3))
+        self.contact(x, level, endcap="x")
+        cover = size / 2 + rule("M1.c1")
+        return Box(round(x - cover, 3), round(level - size / 2, 3), round(x + cover, 3), round(level + size / 2, 3))
+
     # CONTACTS AND VIAS
 
     def contacts(self, area: Box, metal: bool = True) -> list[Box]:

@@ -60,7 +60,15 @@ def schematic_devices(path, cell: str) -> dict[str, tuple[str, float, float]]:
 
 
 def differences(recipe: list[Device], schematic: dict) -> list[str]:
-    drawn = {device.name: (device.model, device.w, device.l) for device in recipe}
+    drawn = {}
+    for device in recipe:
+        # a recipe device named A+B+C is one Activ holding the schematic's A, B and C, a finger each
+        parts = device.name.split("+")
+        width = device.w if len(parts) == 1 else round(device.w / len(parts), 6)
+        if len(parts) > 1 and len(parts) != device.nf:
+            raise ValueError(f"{device.name} has {device.nf} fingers for {len(parts)} devices")
+        for part in parts:
+            drawn[part] = (device.model, width, device.l)
     found = [f"{name} is in the schematic only" for name in sorted(schematic.keys() - drawn.keys())]
     found += [f"{name} is in the recipe only" for name in sorted(drawn.keys() - schematic.keys())]
     for name in sorted(drawn.keys() & schematic.keys()):
@@ -142,3 +150,16 @@ def test_same_devices_agree():
 ])
 def test_differences_are_reported(recipe, expected):
     assert differences(recipe, SCHEMATIC) == expected
+
+
+def test_merged_recipe_device_splits_into_fingers():
+    merged = [Device("MP2+MP5", "sg13_hv_pmos", w=0.60, l=0.45, nf=2)]
+    schematic = {"MP2": ("sg13_hv_pmos", 0.30, 0.45), "MP5": ("sg13_hv_pmos", 0.30, 0.45)}
+    assert differences(merged, schematic) == []
+    schematic["MP5"] = ("sg13_hv_pmos", 0.35, 0.45)
+    assert differences(merged, schematic) == ["MP5 w 0.3 in the recipe, 0.35 in the schematic"]
+
+
+def test_merged_device_with_wrong_finger_count_fails():
+    with pytest.raises(ValueError, match="MP2\\+MP5 has 3 fingers for 2 devices"):
+        differences([Device("MP2+MP5", "sg13_hv_pmos", w=0.90, l=0.45, nf=3)], {})

@@ -4,25 +4,26 @@ from meso.template import (RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET,
                            snap_up, track)
 
 ROWS = 2
-LV_SITES = 5
+HEIGHT = ROWS * ROW_HEIGHT
 
+# The VDD-off pull-up (MP5, MP6, MP7) shares one Activ with MP2, in series from MP2's source.
 DEVICES = [
-    Device("MN0", "sg13_lv_nmos", w=1.68, l=0.13, nf=2, gate="none"),
-    Device("MP0", "sg13_lv_pmos", w=1.60, l=0.13, nf=2, gate="none"),
-    Device("MN0B", "sg13_lv_nmos", w=0.84, l=0.13, nf=2, gate="none"),
-    Device("MP0B", "sg13_lv_pmos", w=1.28, l=0.13, nf=2, gate="none"),
+    Device("MN0", "sg13_lv_nmos", w=2.52, l=0.13, nf=4, gate="none"),
+    Device("MP0", "sg13_lv_pmos", w=3.84, l=0.13, nf=6, gate="none"),
+    Device("MN0B", "sg13_lv_nmos", w=1.68, l=0.13, nf=2, gate="none"),
+    Device("MP0B", "sg13_lv_pmos", w=2.56, l=0.13, nf=4, gate="none"),
     Device("MN1", "sg13_hv_nmos", w=6.0, l=0.45, nf=2, gate="none"),
     Device("MN2", "sg13_hv_nmos", w=6.0, l=0.45, nf=2, gate="none"),
+    Device("MN5", "sg13_hv_nmos", w=0.30, l=0.45, gate="none"),
+    Device("MP4", "sg13_hv_pmos", w=0.60, l=0.45, nf=2, gate="none"),
     Device("MP1", "sg13_hv_pmos", w=0.30, l=0.45, gate="none"),
-    Device("MP2", "sg13_hv_pmos", w=0.30, l=0.45, gate="none"),
-    Device("MP3", "sg13_hv_pmos", w=2.30, l=0.45, gate="none"),
-    Device("MP4", "sg13_hv_pmos", w=0.30, l=0.45, gate="none"),
-    Device("MN3", "sg13_hv_nmos", w=0.90, l=0.45, gate="none"),
+    Device("MP2+MP7+MP6+MP5", "sg13_hv_pmos", w=1.20, l=0.45, nf=4, gate="none"),
+    Device("MP3", "sg13_hv_pmos", w=2.10, l=0.45, gate="none"),
     Device("MN4", "sg13_hv_nmos", w=0.60, l=0.45, gate="none"),
-    Device("MN5", "sg13_hv_nmos", w=0.60, l=0.45, gate="none"),
+    Device("MN3", "sg13_hv_nmos", w=0.90, l=0.45, gate="none"),
 ]
 BY_NAME = {device.name: device for device in DEVICES}
-HEIGHT = ROWS * ROW_HEIGHT
+CHAIN = "MP2+MP7+MP6+MP5"
 
 
 # DIMENSIONS
@@ -52,14 +53,15 @@ def lv_column() -> float:
 def island_width() -> float:
     """hv island NWell width: ring enclosure, ring, thick-oxide margin, then two devices side by side."""
     ring = rule("HG.e") + rule("HG.a") + hv_margin()
-    lower = activ_length(BY_NAME["MP1"]) + rule("Act.b") + activ_length(BY_NAME["MP4"])
-    upper = activ_length(BY_NAME["MP2"]) + rule("Act.b") + activ_length(BY_NAME["MP3"])
+    lower = activ_length(BY_NAME["MP4"]) + rule("Act.b") + activ_length(BY_NAME["MP1"])
+    upper = activ_length(BY_NAME[CHAIN]) + rule("Act.b") + activ_length(BY_NAME["MP3"])
     return 2 * ring + max(lower, upper)
 
 
 def nmos_column() -> float:
-    """Latch pull-down column: two rings and the wider pull-down with its thick-oxide margins."""
-    return 2 * rule("HG.a") + 2 * hv_margin() + max(activ_length(BY_NAME[name]) for name in ("MN1", "MN2"))
+    """Latch pull-down column: two rings, the pull-down and MN5 beside it, with thick-oxide margins."""
+    devices = activ_length(BY_NAME["MN1"]) + rule("Act.b") + activ_length(BY_NAME["MN5"])
+    return 2 * rule("HG.a") + 2 * hv_margin() + devices
 
 
 def needed_width() -> float:
@@ -78,6 +80,18 @@ def on_track(x: float) -> float:
     return round(offset + steps * pitch, 3)
 
 
+def column_centre() -> float:
+    return rule("Cnt.c") + rule("Cnt.a") / 2
+
+
+def column_pitch(device: Device) -> float:
+    return round(device.l + 2 * rule("Cnt.f") + rule("Cnt.a"), 3)
+
+
+def snap_sites(x: float) -> float:
+    return round(-(-round(x / SITE_WIDTH, 6) // 1) * SITE_WIDTH, 3)
+
+
 class Plan:
     """Column edges (x) and row levels (y) of the cell, in um."""
 
@@ -85,18 +99,20 @@ class Plan:
         shape = profile()
         half, tap = shape.half_tap, shape.tap
         band = half + rule("HG.e")
-        self.lv = LV_SITES * SITE_WIDTH
+        self.lv = snap_sites(lv_column())
 
         # pull-down column
         self.column_left = round(self.lv + band + rule("NW.f"), 3)
         self.column_inner = round(self.column_left + tap, 3)
         self.pulldown_x = round(self.column_inner + hv_margin(), 3)
-        self.column_right = round(self.pulldown_x + activ_length(BY_NAME["MN2"]) + hv_margin(), 3)
+        self.mn5_x = round(self.pulldown_x + activ_length(BY_NAME["MN1"]) + rule("Act.b"), 3)
+        self.column_right = round(self.mn5_x + activ_length(BY_NAME["MN5"]) + hv_margin(), 3)
 
-        # hv island, its first device column on a Metal2 track
+        # hv island, MP4's drain on a Metal2 track
         ring = rule("HG.e") + rule("HG.a") + hv_margin()
+        drain = column_centre() + column_pitch(BY_NAME["MP4"])
         lowest = self.column_right + tap + rule("NW.f") + ring
-        self.island_x = round(on_track(lowest + column_centre()) - column_centre(), 3)
+        self.island_x = round(on_track(lowest + drain) - drain, 3)
         self.island_left = round(self.island_x - ring, 3)
         self.island_right = round(self.island_left + island_width(), 3)
         self.gap_strip = round(self.island_right + rule("NW.f"), 3)
@@ -105,25 +121,17 @@ class Plan:
         # levels
         rail_low, rail_high = ROW_HEIGHT - RAIL_WIDTH / 2, ROW_HEIGHT + RAIL_WIDTH / 2
         pad = rule("V1.a") / 2 + rule("V1.c")
-        small = BY_NAME["MP1"].w
+        small = BY_NAME["MP1"].finger
         self.lower = round(rail_low - rule("M1.b") - pad - small / 2, 3)
         self.upper = round(rail_high + rule("M1.b") + pad - small / 2, 3)
         self.ring_low = round(self.lower - hv_gate_margin() - tap, 3)
         self.nwell_low = round(self.ring_low - rule("HG.e"), 3)
-        top = self.upper + max(BY_NAME[name].w for name in ("MP2", "MP3"))
+        top = self.upper + max(BY_NAME[name].finger for name in (CHAIN, "MP3"))
         self.ring_high = round(top + hv_gate_margin(), 3)
         self.nwell_high = round(self.ring_high + tap + rule("HG.e"), 3)
         self.under_strip = round(self.nwell_low - rule("NW.f") - tap, 3)
         self.floor = round(half + hv_gate_margin(), 3)
         self.ceiling = round(HEIGHT - half - hv_gate_margin(), 3)
-
-
-def column_centre() -> float:
-    return rule("Cnt.c") + rule("Cnt.a") / 2
-
-
-def snap_sites(x: float) -> float:
-    return round(-(-round(x / SITE_WIDTH, 6) // 1) * SITE_WIDTH, 3)
 
 
 SITES = round(Plan().width / SITE_WIDTH)
@@ -193,6 +201,25 @@ def tie_strip(cell: Cell, x0: float, x1: float, y0: float, y1: float) -> None:
     cell.box("Metal1", centre - size / 2, y0 - rule("M1.c1"), centre + size / 2, y1 + rule("M1.c1"))
 
 
+def inverter_columns(cell: Cell, nmos, pmos, to_rail_low: bool) -> None:
+    """Sources of an lv inverter to its rails: NMOS sources to VSS, PMOS sources to VDD."""
+    vss = 0.0 if to_rail_low else HEIGHT
+    for column in nmos.columns[::2]:
+        cell.box("Metal1", column.x0, min(vss, column.y0), column.x1, max(vss, column.y1))
+    for column in pmos.columns[::2]:
+        cell.box("Metal1", column.x0, min(ROW_HEIGHT, column.y0), column.x1, max(ROW_HEIGHT, column.y1))
+
+
+def drain_join(cell: Cell, nmos, pmos, level: float, left: float) -> None:
+    """Every drain column of an lv inverter down or up to one Metal1 bar at level, reaching left to x = left."""
+    half = rule("M1.a") / 2
+    right = left
+    for column in nmos.columns[1::2] + pmos.columns[1::2]:
+        cell.box("Metal1", column.x0, min(level, column.y0), column.x1, max(level, column.y1))
+        right = max(right, column.x1)
+    cell.box("Metal1", left, level - half, right, level + half)
+
+
 def draw(cell: Cell, gds: dict) -> None:
     plan = Plan()
     shape = profile()
@@ -200,6 +227,8 @@ def draw(cell: Cell, gds: dict) -> None:
     width = cell.width
     rail_low, rail_high = ROW_HEIGHT - RAIL_WIDTH / 2, ROW_HEIGHT + RAIL_WIDTH / 2
     wire_half = rule("M1.a") / 2
+    landing = rule("V1.a") / 2 + rule("V1.c1")
+    lift = rule("Cnt.a") + rule("Cnt.b")
 
     # RAILS AND EDGES
     for y, net in ((0.0, "VSS"), (ROW_HEIGHT, "VDD"), (HEIGHT, "VSS")):
@@ -212,15 +241,16 @@ def draw(cell: Cell, gds: dict) -> None:
     edge_band(cell, width)
 
     # P-SUBSTRATE RINGS
-    lift = rule("Cnt.a") + rule("Cnt.b")
     for x in (plan.column_left, plan.gap_strip):
         ptap(cell, Box(x, -half, x + tap, HEIGHT + half))
         tie_strip(cell, x + 0.1, x + tap - 0.1, lift, rail_low - rule("M1.b") - rule("M1.c1"))
         tie_strip(cell, x + 0.1, x + tap - 0.1, rail_high + rule("M1.b") + rule("M1.c1"), HEIGHT - lift)
         for y0, y1 in ((0.0, lift), (HEIGHT - lift, HEIGHT)):
             cell.box("Metal1", round(x + tap / 2 - rule("Cnt.a") / 2, 3), y0, round(x + tap / 2 + rule("Cnt.a") / 2, 3), y1)
+    above = round(plan.nwell_high + rule("NW.f"), 3)
     ptap(cell, Box(plan.column_right, plan.under_strip, plan.column_right + tap, HEIGHT + half))
     ptap(cell, Box(plan.column_right, plan.under_strip, plan.gap_strip + tap, plan.under_strip + tap))
+    ptap(cell, Box(plan.column_right, above, plan.gap_strip + tap, above + tap))
     cell.text("TEXT", "sub!", plan.gap_strip + tap / 2, 0)
 
     # NWELL ISLAND
@@ -232,7 +262,8 @@ def draw(cell: Cell, gds: dict) -> None:
     for strip in (Box(ring.x0, ring.y0, ring.x1, ring.y0 + tap), Box(ring.x0, ring.y1 - tap, ring.x1, ring.y1),
                   Box(ring.x0, ring.y0, ring.x0 + tap, ring.y1), Box(ring.x1 - tap, ring.y0, ring.x1, ring.y1)):
         ntap(cell, strip)
-    for y in (ring.y0 + tap / 2, ring.y1 - tap / 2):
+    ring_bars = (round(ring.y0 + tap / 2, 3), round(ring.y1 - tap / 2, 3))
+    for y in ring_bars:
         cell.contacts(Box(ring.x0 + 0.1, round(y - rule("Cnt.a") / 2, 3), ring.x1 - 0.1, round(y + rule("Cnt.a") / 2, 3)))
     inner = Box(ring.x0 + tap, ring.y0 + tap, ring.x1 - tap, ring.y1 - tap)
     cell.add("ThickGateOx", inner.grown(-rule("TGO.b")))
@@ -248,14 +279,15 @@ def draw(cell: Cell, gds: dict) -> None:
     nmos_low = shape.half_tap + rule("pSD.c1") + rule("pSD.j")
     right = round(plan.lv - half - rule("Act.b"), 3)
     left = round(half + rule("Act.b"), 3)
-    mn0, mp0 = BY_NAME["MN0"], BY_NAME["MP0"]
+    mn0, mp0, mn0b, mp0b = (BY_NAME[name] for name in ("MN0", "MP0", "MN0B", "MP0B"))
     n0 = cell.place(mn0, gds["MN0"], right - activ_length(mn0), nmos_low)
     p0 = cell.place(mp0, gds["MP0"], right - activ_length(mp0), pmos_low)
-    mn0b, mp0b = BY_NAME["MN0B"], BY_NAME["MP0B"]
     n0b = cell.place(mn0b, gds["MN0B"], left, HEIGHT - nmos_low - mn0b.finger)
     p0b = cell.place(mp0b, gds["MP0B"], left, HEIGHT - pmos_low - mp0b.finger)
     for device in (p0, p0b):
         cell.add("pSD", device.activ.grown(rule("pSD.c"), rule("pSD.i")))
+    inverter_columns(cell, n0, p0, True)
+    inverter_columns(cell, n0b, p0b, False)
 
     # input inverter, gate contacts at its right end
     contact_low = cell.gate_bar(n0, "top", n0.columns[-1].xc)
@@ -263,42 +295,33 @@ def draw(cell: Cell, gds: dict) -> None:
     a_strap = Box(n0.columns[-1].x0, contact_low.y0, n0.columns[-1].x1, contact_high.y1)
     cell.pin("A", "Metal1", a_strap)
     arm = round((shape.ptap_inner_top + shape.ntap_inner) / 2, 3)
-    cell.pin("A", "Metal1", Box(a_strap.x0, arm - wire_half, on_track(plan.lv) + rule("V1.a") / 2 + rule("V1.c1"), arm + wire_half))
-    for column in n0.columns[::2]:
-        cell.box("Metal1", column.x0, 0, column.x1, column.y1)
-    for column in p0.columns[::2]:
-        cell.box("Metal1", column.x0, column.y0, column.x1, ROW_HEIGHT)
-    a_n = Box(n0.columns[1].x0, n0.columns[1].y0, n0.columns[1].x1, p0.columns[1].y1)
-    cell.add("Metal1", a_n)
-    join = round(shape.ntap_inner - rule("M1.b") - wire_half, 3)
+    cell.pin("A", "Metal1", Box(a_strap.x0, arm - wire_half, on_track(plan.lv) + landing, arm + wire_half))
     first = track("Metal2", 0)
-    cell.box("Metal1", first - rule("V1.a") / 2 - rule("V1.c1"), join - wire_half, a_n.x1, join + wire_half)
+    join = round(shape.ntap_inner - rule("M1.b") - wire_half, 3)
+    drain_join(cell, n0, p0, join, first - landing)
 
     # second inverter, gate contacts at its left end
     contact_low = cell.gate_bar(p0b, "top", p0b.columns[0].xc)
     contact_high = cell.gate_bar(n0b, "bottom", n0b.columns[0].xc)
     b_strap = Box(p0b.columns[0].x0, contact_low.y0, p0b.columns[0].x1, contact_high.y1)
     cell.add("Metal1", b_strap)
-    for column in n0b.columns[::2]:
-        cell.box("Metal1", column.x0, column.y0, column.x1, HEIGHT)
-    for column in p0b.columns[::2]:
-        cell.box("Metal1", column.x0, ROW_HEIGHT, column.x1, column.y1)
-    a_b = Box(n0b.columns[1].x0, p0b.columns[1].y0, n0b.columns[1].x1, n0b.columns[1].y1)
-    cell.add("Metal1", a_b)
+    drain_join(cell, n0b, p0b, round(HEIGHT - join, 3), p0b.columns[1].x0)
 
     # A_N up to the second inverter
-    level = round(HEIGHT - join, 3)
+    level = round(HEIGHT - join - 2 * rule("M1.b"), 3)
     via(cell, first, join)
     via(cell, first, level)
     cell.box("Metal1", first, level - pad_height() / 2, b_strap.x1, level + pad_height() / 2)
     wire(cell, "Metal2", first, join, first, level)
 
     # LATCH PULL-DOWNS
-    mn2, mn1 = BY_NAME["MN2"], BY_NAME["MN1"]
+    mn2, mn1, mn5 = (BY_NAME[name] for name in ("MN2", "MN1", "MN5"))
     n2 = cell.place(mn2, gds["MN2"], plan.pulldown_x, plan.floor)
     n1 = cell.place(mn1, gds["MN1"], plan.pulldown_x, plan.ceiling - mn1.finger)
+    n5 = cell.place(mn5, gds["MN5"], plan.mn5_x, plan.ceiling - mn5.finger)
     gate_n2 = cell.gate_bar(n2, "bottom", on_track(n2.columns[0].x0))
     gate_n1 = cell.gate_bar(n1, "top", on_track(n1.columns[0].x0))
+    gate_n5 = cell.gate_bar(n5, "bottom", n5.gates[0].xc)
     cell.box("Metal1", n2.columns[1].x0, 0, n2.columns[1].x1, n2.columns[1].y1)
     cell.box("Metal1", n1.columns[1].x0, n1.columns[1].y0, n1.columns[1].x1, HEIGHT)
 
@@ -311,88 +334,126 @@ def draw(cell: Cell, gds: dict) -> None:
     wire(cell, "Metal2", gate_n2.xc, low, gate_n2.xc, gate_n2.yc)
     column = n0b.columns[1]
     high = round(column.y1 - rule("V1.a") / 2 - rule("V1.c1"), 3)
+    source = n5.columns[0]
     via(cell, column.xc, high)
     via(cell, gate_n1.xc, gate_n1.yc, reach=-0.15)
-    wire(cell, "Metal2", column.xc, high, gate_n1.xc, high)
+    via(cell, source.xc, source.yc, reach=0.15)
+    wire(cell, "Metal2", column.xc, high, source.xc, high)
     wire(cell, "Metal2", gate_n1.xc, high, gate_n1.xc, gate_n1.yc)
+    wire(cell, "Metal2", source.xc, high, source.xc, source.yc)
 
     # ISLAND DEVICES
     x = plan.island_x
     space = rule("Act.b")
-    mp4, mp1, mp2, mp3 = (BY_NAME[name] for name in ("MP4", "MP1", "MP2", "MP3"))
+    mp4, mp1, chain, mp3 = (BY_NAME[name] for name in ("MP4", "MP1", CHAIN, "MP3"))
     p4 = cell.place(mp4, gds["MP4"], x, plan.lower)
     p1 = cell.place(mp1, gds["MP1"], x + activ_length(mp4) + space, plan.lower)
-    p2 = cell.place(mp2, gds["MP2"], x, plan.upper)
-    p3 = cell.place(mp3, gds["MP3"], x + activ_length(mp2) + space, plan.upper)
-    tracks = [round(track("Metal2", 0) + index * SITE_WIDTH, 3) for index in range(round(width / SITE_WIDTH))]
-    t = {index - tracks.index(on_track(x)): value for index, value in enumerate(tracks)}
+    pc = cell.place(chain, gds[CHAIN], x, plan.upper)
+    p3 = cell.place(mp3, gds["MP3"], x + activ_length(chain) + space, plan.upper)
+    t0 = on_track(p4.columns[1].x0)
+    t = {index: round(t0 + index * SITE_WIDTH, 3) for index in range(-4, 12)}
 
     # N2 along the lower gate line, N1 along the upper one
-    g4 = cell.gate_bar(p4, "bottom", p4.gates[0].xc)
-    g1 = cell.gate_bar(p1, "bottom", p1.gates[0].xc)
-    g2 = cell.gate_bar(p2, "top", p2.gates[0].xc)
-    g3 = cell.gate_bar(p3, "top", p3.gates[0].xc)
-    n2_line = g4.yc
-    n1_line = g2.yc
-    cell.box("Metal1", n2.columns[0].x0, n2_line - wire_half, g1.x1, n2_line + wire_half)
-    cell.box("Metal1", n1.columns[0].x0, n1_line - wire_half, g2.x1 + 0.08, n1_line + wire_half)
+    lower_gates = []
+    for placed in (p4, p1):
+        for gate in placed.gates:
+            lower_gates.append(cell.gate_bar(single(placed, gate), "bottom", gate.xc))
+    n2_line = lower_gates[0].yc
+    n1_contact = cell.gate_bar(single(pc, pc.gates[0]), "top", pc.gates[0].xc)
+    n1_line = n1_contact.yc
     for column in (n2.columns[0], n2.columns[2]):
-        cell.box("Metal1", column.x0, column.y0, column.x1, n2_line)
+        cell.box("Metal1", column.x0, column.y0, column.x1, n2_line + wire_half)
+    cell.box("Metal1", n2.columns[0].x0, n2_line - wire_half, lower_gates[-1].x1, n2_line + wire_half)
     for column in (n1.columns[0], n1.columns[2]):
-        cell.box("Metal1", column.x0, n1_line, column.x1, column.y1)
+        cell.box("Metal1", column.x0, n1_line - wire_half, column.x1, column.y1)
+    cell.box("Metal1", n1.columns[0].x0, n1_line - wire_half, n1_contact.x1, n1_line + wire_half)
+
+    # MN5: gate from MN1's drain, drain down to N2
+    drain = n1.columns[2]
+    cell.box("Metal1", drain.x0, gate_n5.y0, gate_n5.x1, gate_n5.y1)
+    drain = n5.columns[1]
+    via(cell, drain.xc, drain.yc, reach=-0.15)
+    via(cell, drain.xc, n2_line)
+    wire(cell, "Metal2", drain.xc, n2_line, drain.xc, drain.yc)
 
     # N2 from MP2's drain down to the lower line
-    drain = p2.columns[0]
+    drain = pc.columns[0]
+    cell.box("Metal1", drain.x0, round(drain.yc - pad_height() / 2, 3), t[-1] + landing, round(drain.yc + pad_height() / 2, 3))
     via(cell, t[-1], drain.yc)
-    cell.box("Metal1", t[-1] - rule("V1.a") / 2 - rule("V1.c1"), drain.y0, drain.x1, drain.y1)
     via(cell, t[-1], n2_line)
     wire(cell, "Metal2", t[-1], n2_line, t[-1], drain.yc)
 
-    # N1 from MP2's gate up to MP3's gate, and from MP1's drain
-    via(cell, t[1], n1_line)
-    cell.box("Metal1", g2.x0, g2.y0, t[1] + rule("V1.a") / 2 + rule("V1.c1"), g2.y1)
-    top_line = g3.yc
-    cell.box("Metal1", t[1] - 0.145, top_line - wire_half, t[5] + 0.145, top_line + wire_half)
-    via(cell, t[1], top_line)
-    via(cell, t[5], top_line)
-    wire(cell, "Metal2", t[1], n1_line, t[1], top_line)
+    # N1 from the upper line to the top line, MP1's drain and MN...
+    top_gate = cell.gate_bar(p3, "top", p3.gates[0].xc)
+    top_line = top_gate.yc
+    west = t[-3]
+    via(cell, west, n1_line, reach=0.15)
+    via(cell, west, top_line)
+    wire(cell, "Metal2", west, n1_line, west, top_line)
     drain = p1.columns[1]
-    cell.box("Metal1", drain.x0, drain.y0, t[5] + rule("V1.a") / 2 + rule("V1.c1"), drain.y1)
-    via(cell, t[5], drain.yc)
+    cell.box("Metal1", drain.x0, round(drain.yc - pad_height() / 2, 3), t[5] + landing, round(drain.yc + pad_height() / 2, 3))
+    end = pc.columns[4]
+    for y in (drain.yc, top_line):
+        via(cell, t[5], y)
+    via(cell, t[5], end.yc, reach=0.14)
+    wire(cell, "Metal2", t[5], drain.yc, t[5], top_line)
+    cell.box("Metal1", west - landing, top_line - wire_half, top_gate.x1, top_line + wire_half)
 
-    # VDDH sources
-    for low_device, high_device in ((p4, p1), (p2, p3)):
-        a, b = low_device.columns[1], high_device.columns[0]
-        start = max(a.x0, round(t[2] - rule("V1.a") / 2 - rule("V1.c1"), 3))
-        cell.box("Metal1", start, round(a.yc - pad_height() / 2, 3), b.x1, round(a.yc + pad_height() / 2, 3))
-        via(cell, t[2], a.yc)
-    for y in (ring.y0 + tap / 2, ring.y1 - tap / 2):
-        via(cell, t[2], y)
-    cell.pin("VDDH", "Metal2", Box(t[2] - SUPPLY_PIN_WIDTH / 2, SUPPLY_PIN_INSET, t[2] + SUPPLY_PIN_WIDTH / 2, HEIGHT - SUPPLY_PIN_INSET))
+    # VDD-off pull-up: MP7 and MP6 as diodes, MP5's gate on VDD
+    step = rule("M1.b") + 2 * wire_half
+    diode_low = round(n1_line + step, 3)
+    diode_high = round(diode_low + step, 3)
+    gate_vdd = round(diode_high + wire_half + rule("M1.b") + pad_height() / 2, 3)
+    for gate, column, level in ((pc.gates[1], pc.columns[2], diode_low), (pc.gates[2], pc.columns[3], diode_high)):
+        contact = cell.gate_riser(gate, level)
+        cell.box("Metal1", column.x0, column.y0, column.x1, level + wire_half)
+        cell.box("Metal1", contact.x0, level - wire_half, column.x1, level + wire_half)
+    contact = cell.gate_riser(pc.gates[3], gate_vdd, t[4])
+    via(cell, t[4], gate_vdd, reach=-0.15)
+    via(cell, t[4], ROW_HEIGHT)
+    wire(cell, "Metal2", t[4], ROW_HEIGHT, t[4], gate_vdd)
 
-    # N2B down from MP4's drain
-    drain = p4.columns[0]
-    via(cell, t[0], drain.yc, reach=0.15)
+    # VDDH: ring bars, the lower source bar, MP2's source and MP3's source
+    vddh = t[7]
+    for y in ring_bars:
+        via(cell, vddh, y)
+    source = p3.columns[0]
+    cell.box("Metal1", source.x0, source.yc - pad_height() / 2, vddh + landing, source.yc + pad_height() / 2)
+    via(cell, vddh, source.yc)
+    cell.pin("VDDH", "Metal2", Box(vddh - SUPPLY_PIN_WIDTH / 2, SUPPLY_PIN_INSET, vddh + SUPPLY_PIN_WIDTH / 2, HEIGHT - SUPPLY_PIN_INSET))
+    a, b = p4.columns[2], p1.columns[0]
+    cell.box("Metal1", a.x0, round(a.yc - pad_height() / 2, 3), b.x1, round(a.yc + pad_height() / 2, 3))
+    via(cell, t[2], a.yc)
+    via(cell, t[2], ring_bars[0])
+    wire(cell, "Metal2", t[2], ring_bars[0], t[2], a.yc)
+    source = pc.columns[1]
+    via(cell, t[0], source.yc, reach=0.15)
+    via(cell, t[0], ring_bars[1])
+    wire(cell, "Metal2", t[0], source.yc, t[0], ring_bars[1])
+    # The tie runs M1.e below the rail, because it runs alongside the wide rail for over a micron.
+    source = p4.columns[0]
+    tie = round(ring.x0 + tap / 2, 3)
+    level = round(rail_low - rule("M1.e") - rule("Cnt.a") / 2, 3)
+    cell.contact(tie, level)
+    cell.box("Metal1", tie - rule("Cnt.a") / 2 - rule("M1.c1"), level - wire_half, source.x1, level + wire_half)
 
-    # X down from MP3's drain
+    # X from MP3's drain
     drain = p3.columns[1]
-    x_level = round(drain.y0 + 0.6, 3)
-    cell.box("Metal1", t[4] - rule("V1.a") / 2 - rule("V1.c1"), x_level - 0.105, drain.x1, x_level + 0.105)
-    via(cell, t[4], x_level)
+    x_track = on_track(drain.x0)
     cell.pin("X", "Metal1", drain)
+    x_level = round(drain.y0 + 0.6, 3)
+    cell.box("Metal1", drain.x0, x_level - pad_height() / 2, x_track + landing, x_level + pad_height() / 2)
+    via(cell, x_track, x_level)
 
     # OUTPUT PULL-DOWNS UNDER THE ISLAND
-    mn4, mn3, mn5 = (BY_NAME[name] for name in ("MN4", "MN3", "MN5"))
-    column = rule("Cnt.c") + rule("Cnt.a") / 2
-    gate = activ_length(mn3) / 2
-    n4 = cell.place(mn4, gds["MN4"], round(t[0] - activ_length(mn4) + column, 3), plan.floor)
-    n3 = cell.place(mn3, gds["MN3"], round(t[3] - activ_length(mn3) + column, 3), plan.floor)
-    n5 = cell.place(mn5, gds["MN5"], round(t[5] - gate, 3), plan.floor)
+    mn4, mn3 = BY_NAME["MN4"], BY_NAME["MN3"]
+    offset = column_centre() + column_pitch(mn4)
+    n4 = cell.place(mn4, gds["MN4"], round(t[0] - offset, 3), plan.floor)
+    n3 = cell.place(mn3, gds["MN3"], round(x_track - offset, 3), plan.floor)
     k4 = cell.gate_bar(n4, "bottom", round(n4.columns[0].x1 + 0.05, 3))
     k3 = cell.gate_bar(n3, "bottom", n3.gates[0].xc)
-    k5 = cell.gate_bar(n5, "bottom", t[5])
 
-    # N2 to MN4's gate, N2B to MN3's gate
+    # N2 to MN4's gate, N2B to MN3's gate and up to MP4's drain
     d2 = n2.columns[2]
     cell.box("Metal1", d2.x0, k4.y0, d2.x1, d2.y0)
     cell.box("Metal1", d2.x0, k4.y0, k4.x1, k4.y1)
@@ -400,34 +461,40 @@ def draw(cell: Cell, gds: dict) -> None:
     cell.box("Metal1", d4.x0, k3.y0, d4.x1, d4.y0)
     cell.box("Metal1", d4.x0, k3.y0, k3.x1, k3.y1)
     via(cell, t[0], d4.yc)
-    wire(cell, "Metal2", t[0], d4.yc, t[0], p4.columns[0].yc)
+    via(cell, t[0], p4.columns[1].yc, reach=0.15)
+    wire(cell, "Metal2", t[0], d4.yc, t[0], p4.columns[1].yc)
 
-    # X across MN3 and MN5, N1 to MN5's gate
-    d3, d5 = n3.columns[1], n5.columns[0]
-    cell.box("Metal1", d3.x0, d5.yc - wire_half, d5.x1, d5.yc + wire_half)
-    via(cell, t[4], d5.yc)
-    wire(cell, "Metal2", t[4], d5.yc, t[4], x_level)
-    via(cell, t[5], k5.yc, reach=0.15)
-    wire(cell, "Metal2", t[5], k5.yc, t[5], top_line)
+    # X down to MN3's drain
+    d3 = n3.columns[1]
+    via(cell, x_track, d3.yc)
+    wire(cell, "Metal2", x_track, d3.yc, x_track, x_level)
 
     # VSSH sources
     channel = round(plan.under_strip - rule("M1.b") - 2 * wire_half - 0.05, 3)
-    sources = (n4.columns[0], n3.columns[0], n5.columns[1])
+    vssh = t[6]
+    sources = (n4.columns[0], n3.columns[0])
     for source in sources:
         cell.box("Metal1", source.x0, source.y0, source.x1, channel + wire_half)
-    cell.box("Metal1", sources[0].x0, channel - wire_half, sources[-1].x1, channel + wire_half)
-    via(cell, t[6], n5.columns[1].yc)
-    cell.pin("VSSH", "Metal2", Box(t[6] - SUPPLY_PIN_WIDTH / 2, SUPPLY_PIN_INSET, t[6] + SUPPLY_PIN_WIDTH / 2, HEIGHT - SUPPLY_PIN_INSET))
+    cell.box("Metal1", sources[0].x0, channel - wire_half, vssh + landing, channel + wire_half)
+    via(cell, vssh, channel)
+    cell.pin("VSSH", "Metal2", Box(vssh - SUPPLY_PIN_WIDTH / 2, SUPPLY_PIN_INSET, vssh + SUPPLY_PIN_WIDTH / 2, HEIGHT - SUPPLY_PIN_INSET))
 
-    # VSS ties of the ring beside and under the island
+    # VSS ties of the ring beside, under and above the island
     x0 = plan.column_right
     tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, plan.under_strip + 0.1, round(n2_line - wire_half - rule("M1.b") - rule("M1.c1"), 3))
-    tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, round(plan.nwell_high, 3), HEIGHT - lift)
+    tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, above + 0.1, HEIGHT - lift)
     cell.box("Metal1", x0 + tap / 2 - rule("Cnt.a") / 2, HEIGHT - lift, x0 + tap / 2 + rule("Cnt.a") / 2, HEIGHT)
-    strip_y = plan.under_strip + tap / 2
-    cell.contacts(Box(x0 + tap + 0.1, strip_y - rule("Cnt.a") / 2, t[-1] - 0.2, strip_y + rule("Cnt.a") / 2))
+    for y in (plan.under_strip + tap / 2, above + tap / 2):
+        cell.contacts(Box(x0 + tap + 0.1, y - rule("Cnt.a") / 2, plan.gap_strip - 0.1, y + rule("Cnt.a") / 2))
     tie = on_track(x0)
+    strip_y = plan.under_strip + tap / 2
     via(cell, tie, 0)
-    via(cell, tie, strip_y, reach=0.2)
+    via(cell, tie, strip_y, reach=-0.2)
     wire(cell, "Metal2", tie, 0, tie, strip_y)
     cell.boundary()
+
+
+def single(placed, gate):
+    """A view of one finger of a placed device, for its own gate bar."""
+    from meso.draw import Placed
+    return Placed(placed.device, placed.activ, [], [gate], [])
