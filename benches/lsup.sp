@@ -33,10 +33,15 @@ let vin_half = v(vdd)[0] / 2
 let vout_half = v(vddh)[0] / 2
 let vout_high = 0.9 * v(vddh)[0]
 let vout_low = 0.1 * v(vddh)[0]
+
+* Measures print to /dev/null, because every name = value line in the log is taken as a figure
 meas tran rise_s trig v(a) val=$&vin_half rise=1 targ v(x) val=$&vout_half td=1n rise=1 > /dev/null
 meas tran fall_s trig v(a) val=$&vin_half fall=1 targ v(x) val=$&vout_half td=11n fall=1 > /dev/null
+
+* X is sampled just before the next input edge
 meas tran x_after_rise find v(x) at=10.9n > /dev/null
 meas tran x_after_fall find v(x) at=20.9n > /dev/null
+
 let tpd_ps = 1e12 * (rise_s * (rise_s ge fall_s) + fall_s * (fall_s gt rise_s))
 let works = (x_after_rise gt vout_high) * (x_after_fall lt vout_low)
 

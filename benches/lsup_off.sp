@@ -1,5 +1,8 @@
 LSUP_X1 with VDD off and VDDH stepped on
 
+* Gear integration, because trapezoidal ringing puts several hundred nA of noise on i(VDDH) at the sample
+.option method=gear
+
 * SUPPLIES
 VDD vdd 0 {vdd}
 VDDH vddh 0 PWL(0 0 10p {vddh})
@@ -13,9 +16,10 @@ CX x vss 10f
 
 .control
 tran 100p 2u uic
-meas tran x_end find v(x) at=2u > /dev/null
+
+* Measures print to /dev/null, because every name = value line in the log is taken as a figure
+meas tran x_v find v(x) at=2u > /dev/null
 meas tran ivddh_end find i(vddh) at=2u > /dev/null
-let x_v = x_end
 let ivddh_na = -1e9 * ivddh_end
 
 echo "x_v = $&x_v"

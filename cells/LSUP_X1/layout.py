@@ -6,7 +6,7 @@ from meso.template import (RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET,
 ROWS = 2
 HEIGHT = ROWS * ROW_HEIGHT
 
-# The VDD-off pull-up (MP5, MP6, MP7) shares one Activ with MP2, in series from MP2's source.
+# The VDD-off pull-up MP7, MP6 and MP5 shares one Activ with MP2, in series from MP2's source to N1.
 DEVICES = [
     Device("MN0", "sg13_lv_nmos", w=2.52, l=0.13, nf=4, gate="none"),
     Device("MP0", "sg13_lv_pmos", w=3.84, l=0.13, nf=6, gate="none"),
@@ -17,10 +17,10 @@ DEVICES = [
     Device("MN5", "sg13_hv_nmos", w=0.30, l=0.45, gate="none"),
     Device("MP4", "sg13_hv_pmos", w=0.60, l=0.45, nf=2, gate="none"),
     Device("MP1", "sg13_hv_pmos", w=0.30, l=0.45, gate="none"),
-    Device("MP2+MP7+MP6+MP5", "sg13_hv_pmos", w=1.20, l=0.45, nf=4, gate="none"),
-    Device("MP3", "sg13_hv_pmos", w=2.10, l=0.45, gate="none"),
-    Device("MN4", "sg13_hv_nmos", w=0.60, l=0.45, gate="none"),
-    Device("MN3", "sg13_hv_nmos", w=0.90, l=0.45, gate="none"),
+    Device("MP2+MP7+MP6+MP5", "sg13_hv_pmos", w=1.60, l=0.45, nf=4, gate="none"),
+    Device("MP3", "sg13_hv_pmos", w=2.30, l=0.45, gate="none"),
+    Device("MN4", "sg13_hv_nmos", w=1.20, l=0.45, nf=2, gate="none"),
+    Device("MN3", "sg13_hv_nmos", w=0.875, l=0.45, gate="none"),
 ]
 BY_NAME = {device.name: device for device in DEVICES}
 CHAIN = "MP2+MP7+MP6+MP5"
@@ -247,10 +247,14 @@ def draw(cell: Cell, gds: dict) -> None:
         tie_strip(cell, x + 0.1, x + tap - 0.1, rail_high + rule("M1.b") + rule("M1.c1"), HEIGHT - lift)
         for y0, y1 in ((0.0, lift), (HEIGHT - lift, HEIGHT)):
             cell.box("Metal1", round(x + tap / 2 - rule("Cnt.a") / 2, 3), y0, round(x + tap / 2 + rule("Cnt.a") / 2, 3), y1)
-    above = round(plan.nwell_high + rule("NW.f"), 3)
     ptap(cell, Box(plan.column_right, plan.under_strip, plan.column_right + tap, HEIGHT + half))
     ptap(cell, Box(plan.column_right, plan.under_strip, plan.gap_strip + tap, plan.under_strip + tap))
-    ptap(cell, Box(plan.column_right, above, plan.gap_strip + tap, above + tap))
+
+    # a strip over the island only where the top rail strip lies farther than HG.d from it
+    above = None
+    if HEIGHT - half - plan.nwell_high > rule("HG.d"):
+        above = round(plan.nwell_high + rule("NW.f"), 3)
+        ptap(cell, Box(plan.column_right, above, plan.gap_strip + tap, above + tap))
     cell.text("TEXT", "sub!", plan.gap_strip + tap / 2, 0)
 
     # NWELL ISLAND
@@ -315,15 +319,25 @@ def draw(cell: Cell, gds: dict) -> None:
     wire(cell, "Metal2", first, join, first, level)
 
     # LATCH PULL-DOWNS
+    # Sources outside and the drain shared in the middle, which keeps N1 and N2 light.
+    bar = rule("Gat.d") + rule("Cnt.d") + rule("Cnt.a") / 2
+    n1_line = round(plan.upper + BY_NAME[CHAIN].finger + bar, 3)
+    n2_line = round(plan.lower - bar, 3)
     mn2, mn1, mn5 = (BY_NAME[name] for name in ("MN2", "MN1", "MN5"))
     n2 = cell.place(mn2, gds["MN2"], plan.pulldown_x, plan.floor)
     n1 = cell.place(mn1, gds["MN1"], plan.pulldown_x, plan.ceiling - mn1.finger)
-    n5 = cell.place(mn5, gds["MN5"], plan.mn5_x, plan.ceiling - mn5.finger)
-    gate_n2 = cell.gate_bar(n2, "bottom", on_track(n2.columns[0].x0))
-    gate_n1 = cell.gate_bar(n1, "top", on_track(n1.columns[0].x0))
+    n5 = cell.place(mn5, gds["MN5"], plan.mn5_x, round(n1_line + bar, 3))
+    gate_n2 = cell.gate_bar(n2, "bottom", n2.columns[1].xc)
+    gate_n1 = cell.gate_bar(n1, "top", n1.columns[1].xc)
     gate_n5 = cell.gate_bar(n5, "bottom", n5.gates[0].xc)
-    cell.box("Metal1", n2.columns[1].x0, 0, n2.columns[1].x1, n2.columns[1].y1)
-    cell.box("Metal1", n1.columns[1].x0, n1.columns[1].y0, n1.columns[1].x1, HEIGHT)
+    for column in (n2.columns[0], n2.columns[2]):
+        cell.box("Metal1", column.x0, 0, column.x1, column.y1)
+    for column in (n1.columns[0], n1.columns[2], n5.columns[0]):
+        cell.box("Metal1", column.x0, column.y0, column.x1, HEIGHT)
+    drain = n2.columns[1]
+    cell.box("Metal1", drain.x0, drain.y0, drain.x1, n2_line + wire_half)
+    drain = n1.columns[1]
+    cell.box("Metal1", drain.x0, n1_line - wire_half, drain.x1, drain.y1)
 
     # A_N and A_B across to the pull-down gates, in Metal2
     column = n0.columns[1]
@@ -334,13 +348,10 @@ def draw(cell: Cell, gds: dict) -> None:
     wire(cell, "Metal2", gate_n2.xc, low, gate_n2.xc, gate_n2.yc)
     column = n0b.columns[1]
     high = round(column.y1 - rule("V1.a") / 2 - rule("V1.c1"), 3)
-    source = n5.columns[0]
     via(cell, column.xc, high)
     via(cell, gate_n1.xc, gate_n1.yc, reach=-0.15)
-    via(cell, source.xc, source.yc, reach=0.15)
-    wire(cell, "Metal2", column.xc, high, source.xc, high)
+    wire(cell, "Metal2", column.xc, high, gate_n1.xc, high)
     wire(cell, "Metal2", gate_n1.xc, high, gate_n1.xc, gate_n1.yc)
-    wire(cell, "Metal2", source.xc, high, source.xc, source.yc)
 
     # ISLAND DEVICES
     x = plan.island_x
@@ -349,7 +360,7 @@ def draw(cell: Cell, gds: dict) -> None:
     p4 = cell.place(mp4, gds["MP4"], x, plan.lower)
     p1 = cell.place(mp1, gds["MP1"], x + activ_length(mp4) + space, plan.lower)
     pc = cell.place(chain, gds[CHAIN], x, plan.upper)
-    p3 = cell.place(mp3, gds["MP3"], x + activ_length(chain) + space, plan.upper)
+    p3 = cell.place(mp3, gds["MP3"], pc.activ.x1 + space, plan.upper)
     t0 = on_track(p4.columns[1].x0)
     t = {index: round(t0 + index * SITE_WIDTH, 3) for index in range(-4, 12)}
 
@@ -358,19 +369,12 @@ def draw(cell: Cell, gds: dict) -> None:
     for placed in (p4, p1):
         for gate in placed.gates:
             lower_gates.append(cell.gate_bar(single(placed, gate), "bottom", gate.xc))
-    n2_line = lower_gates[0].yc
     n1_contact = cell.gate_bar(single(pc, pc.gates[0]), "top", pc.gates[0].xc)
-    n1_line = n1_contact.yc
-    for column in (n2.columns[0], n2.columns[2]):
-        cell.box("Metal1", column.x0, column.y0, column.x1, n2_line + wire_half)
-    cell.box("Metal1", n2.columns[0].x0, n2_line - wire_half, lower_gates[-1].x1, n2_line + wire_half)
-    for column in (n1.columns[0], n1.columns[2]):
-        cell.box("Metal1", column.x0, n1_line - wire_half, column.x1, column.y1)
-    cell.box("Metal1", n1.columns[0].x0, n1_line - wire_half, n1_contact.x1, n1_line + wire_half)
+    assert (lower_gates[0].yc, n1_contact.yc) == (n2_line, n1_line), "gate lines off their planned levels"
+    cell.box("Metal1", n2.columns[1].x0, n2_line - wire_half, lower_gates[-1].x1, n2_line + wire_half)
+    cell.box("Metal1", n1.columns[1].x0, n1_line - wire_half, n1_contact.x1, n1_line + wire_half)
 
-    # MN5: gate from MN1's drain, drain down to N2
-    drain = n1.columns[2]
-    cell.box("Metal1", drain.x0, gate_n5.y0, gate_n5.x1, gate_n5.y1)
+    # MN5: gate on the N1 line, drain down to N2
     drain = n5.columns[1]
     via(cell, drain.xc, drain.yc, reach=-0.15)
     via(cell, drain.xc, n2_line)
@@ -383,21 +387,22 @@ def draw(cell: Cell, gds: dict) -> None:
     via(cell, t[-1], n2_line)
     wire(cell, "Metal2", t[-1], n2_line, t[-1], drain.yc)
 
-    # N1 from the upper line to the top line, MP1's drain and MN...
+    # N1: the upper line up to the top line, MP1's drain up to the pull-up's end
     top_gate = cell.gate_bar(p3, "top", p3.gates[0].xc)
     top_line = top_gate.yc
     west = t[-3]
     via(cell, west, n1_line, reach=0.15)
     via(cell, west, top_line)
     wire(cell, "Metal2", west, n1_line, west, top_line)
-    drain = p1.columns[1]
-    cell.box("Metal1", drain.x0, round(drain.yc - pad_height() / 2, 3), t[5] + landing, round(drain.yc + pad_height() / 2, 3))
-    end = pc.columns[4]
-    for y in (drain.yc, top_line):
-        via(cell, t[5], y)
-    via(cell, t[5], end.yc, reach=0.14)
-    wire(cell, "Metal2", t[5], drain.yc, t[5], top_line)
     cell.box("Metal1", west - landing, top_line - wire_half, top_gate.x1, top_line + wire_half)
+    end = pc.columns[-1]
+    cell.box("Metal1", end.x0, end.y0, end.x1, top_line)
+    rise = on_track(end.x0)
+    drain = p1.columns[1]
+    cell.box("Metal1", drain.x0, round(drain.yc - pad_height() / 2, 3), rise + landing, round(drain.yc + pad_height() / 2, 3))
+    via(cell, rise, drain.yc)
+    via(cell, rise, end.yc, reach=0.14)
+    wire(cell, "Metal2", rise, drain.yc, rise, end.yc)
 
     # VDD-off pull-up: MP7 and MP6 as diodes, MP5's gate on VDD
     step = rule("M1.b") + 2 * wire_half
@@ -408,13 +413,16 @@ def draw(cell: Cell, gds: dict) -> None:
         contact = cell.gate_riser(gate, level)
         cell.box("Metal1", column.x0, column.y0, column.x1, level + wire_half)
         cell.box("Metal1", contact.x0, level - wire_half, column.x1, level + wire_half)
-    contact = cell.gate_riser(pc.gates[3], gate_vdd, t[4])
-    via(cell, t[4], gate_vdd, reach=-0.15)
-    via(cell, t[4], ROW_HEIGHT)
-    wire(cell, "Metal2", t[4], ROW_HEIGHT, t[4], gate_vdd)
 
-    # VDDH: ring bars, the lower source bar, MP2's source and MP3's source
-    vddh = t[7]
+    # MP5's gate keeps M2.b from the Metal2 of MP1's drain
+    jumper = round(rise - rule("M2.a") - rule("M2.b"), 3)
+    cell.gate_riser(pc.gates[3], gate_vdd, jumper)
+    via(cell, jumper, gate_vdd, reach=-0.15)
+    via(cell, jumper, ROW_HEIGHT)
+    wire(cell, "Metal2", jumper, ROW_HEIGHT, jumper, gate_vdd)
+
+    # VDDH: ring bars, both source bars and MP3's source
+    vddh = on_track(p3.columns[0].x1)
     for y in ring_bars:
         via(cell, vddh, y)
     source = p3.columns[0]
@@ -426,10 +434,11 @@ def draw(cell: Cell, gds: dict) -> None:
     via(cell, t[2], a.yc)
     via(cell, t[2], ring_bars[0])
     wire(cell, "Metal2", t[2], ring_bars[0], t[2], a.yc)
-    source = pc.columns[1]
-    via(cell, t[0], source.yc, reach=0.15)
+    level = pc.columns[1].yc
+    via(cell, t[0], level, reach=0.15)
     via(cell, t[0], ring_bars[1])
-    wire(cell, "Metal2", t[0], source.yc, t[0], ring_bars[1])
+    wire(cell, "Metal2", t[0], level, t[0], ring_bars[1])
+
     # The tie runs M1.e below the rail, because it runs alongside the wide rail for over a micron.
     source = p4.columns[0]
     tie = round(ring.x0 + tap / 2, 3)
@@ -450,13 +459,12 @@ def draw(cell: Cell, gds: dict) -> None:
     offset = column_centre() + column_pitch(mn4)
     n4 = cell.place(mn4, gds["MN4"], round(t[0] - offset, 3), plan.floor)
     n3 = cell.place(mn3, gds["MN3"], round(x_track - offset, 3), plan.floor)
-    k4 = cell.gate_bar(n4, "bottom", round(n4.columns[0].x1 + 0.05, 3))
+    k4 = cell.gate_bar(n4, "bottom", t[-1])
     k3 = cell.gate_bar(n3, "bottom", n3.gates[0].xc)
 
-    # N2 to MN4's gate, N2B to MN3's gate and up to MP4's drain
-    d2 = n2.columns[2]
-    cell.box("Metal1", d2.x0, k4.y0, d2.x1, d2.y0)
-    cell.box("Metal1", d2.x0, k4.y0, k4.x1, k4.y1)
+    # N2 down to MN4's gate, N2B to MN3's gate and up to MP4's drain
+    via(cell, t[-1], k4.yc, reach=-0.15)
+    wire(cell, "Metal2", t[-1], k4.yc, t[-1], n2_line)
     d4 = n4.columns[1]
     cell.box("Metal1", d4.x0, k3.y0, d4.x1, d4.y0)
     cell.box("Metal1", d4.x0, k3.y0, k3.x1, k3.y1)
@@ -471,8 +479,8 @@ def draw(cell: Cell, gds: dict) -> None:
 
     # VSSH sources
     channel = round(plan.under_strip - rule("M1.b") - 2 * wire_half - 0.05, 3)
-    vssh = t[6]
-    sources = (n4.columns[0], n3.columns[0])
+    vssh = on_track(n3.columns[0].x0)
+    sources = (n4.columns[0], n4.columns[2], n3.columns[0])
     for source in sources:
         cell.box("Metal1", source.x0, source.y0, source.x1, channel + wire_half)
     cell.box("Metal1", sources[0].x0, channel - wire_half, vssh + landing, channel + wire_half)
@@ -482,9 +490,10 @@ def draw(cell: Cell, gds: dict) -> None:
     # VSS ties of the ring beside, under and above the island
     x0 = plan.column_right
     tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, plan.under_strip + 0.1, round(n2_line - wire_half - rule("M1.b") - rule("M1.c1"), 3))
-    tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, above + 0.1, HEIGHT - lift)
+    top_tie = plan.nwell_high if above is None else above + 0.1
+    tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, top_tie, HEIGHT - lift)
     cell.box("Metal1", x0 + tap / 2 - rule("Cnt.a") / 2, HEIGHT - lift, x0 + tap / 2 + rule("Cnt.a") / 2, HEIGHT)
-    for y in (plan.under_strip + tap / 2, above + tap / 2):
+    for y in [plan.under_strip + tap / 2] + ([] if above is None else [above + tap / 2]):
         cell.contacts(Box(x0 + tap + 0.1, y - rule("Cnt.a") / 2, plan.gap_strip - 0.1, y + rule("Cnt.a") / 2))
     tie = on_track(x0)
     strip_y = plan.under_strip + tap / 2
