@@ -33,7 +33,7 @@ site: | $(DEPS)
 	$(PYTHON) -c 'from pathlib import Path; from meso.lef import write_site; write_site(Path("build/lef/meso_site.lef"))'
 
 # TESTS
-check: library | $(TEST_DEPS)
+check: all | $(TEST_DEPS)
 	$(PYTHON) -m pytest
 
 # PACKAGES

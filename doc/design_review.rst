@@ -76,6 +76,36 @@ First review
    * - R10
      - With VDD at 0 V and VDDH on, X of LSUP_X1 drifts to VDDH.
      - medium
-     - A pull-down that is on whenever N1 is high.
+     - MN5 pulls N2 to VSS whenever N1 is high, so N2B is high and MN3 holds X low.
      - ``signoff run``, spec rows lsup_vdd_off and lsup_vdd_off_current (bench lsup_off at vddh 3.0
        and 3.6 V, -40 and 125 C, tt and ss) on the extracted netlist.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised one case, which we simulated before
+fixing it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - result
+     - fix
+     - covered by
+   * - 4.1
+     - LSUP_X1 keeps X high when VDD is turned off while A is high. MP2 holds N2 at VDDH, MP1 is off
+       and MN1 leaks more than MP1, so N1 stays low and MP3 holds X high. The locked rows start every
+       node at 0 V and miss it.
+     - held on the planned circuit (tt, 25 C, 1.2 / 3.3 V, ngspice on the schematic: N1 at 0.04 V
+       and X at 3.3 V after 10 ms)
+     - A stack of three hv PMOS from VDDH to N1, MP7 and MP6 as diodes and MP5 gated by VDD. With VDD
+       on, the stack carries nanoamperes. With VDD off, it lifts N1, MN5 clears N2 and X goes low. A
+       weak pull-up alone would need a channel several hundred um long, and hv leakage ratios swing
+       by three decades over the sections, so neither was used.
+     - Own rows lsup_vdd_off_after_high, its current and its 20-sample mismatch row (bench
+       lsup_off_high, VDD and A ramped off over 100 us, sampled at 2 ms), and lsup_vdd_off_leak with
+       its current (bench lsup_off_leak, 1 nA forced onto N1 and N2 in each direction, from high and
+       from 0 V), all in ``signoff run`` on the extracted netlist.

@@ -96,20 +96,24 @@ Level shifters
 An hv island does not fit in one 5.04 um row, so the shifters are two rows high. LSUP_X1 is laid out
 from left to right as:
 
-- the lv input inverters, in the lv NWell band around the middle VDD rail at the left edge, with
-  their NMOS below and above it;
+- the lv input inverters, with their PMOS in the lv NWell band around the middle VDD rail at the left
+  edge and their NMOS below and above it;
 - the latch pull-downs MN2 (below the middle rail) and MN1 (above it) in a ringed thick-oxide
-  p-substrate column;
+  p-substrate column, each with its drain shared between two fingers so N1 and N2 stay light, and MN5
+  beside MN1 with its gate on the N1 line;
 - the hv island, an NWell at VDDH centred on the middle rail, with its ntap1 ring outside
-  ThickGateOx (HG.e), one row of PMOS below the rail and one above it, and the output pull-downs
-  MN3, MN4 and MN5 in the ringed p-substrate zone beneath it;
+  ThickGateOx (HG.e), one row of PMOS below the rail (MP4, MP1) and one above it (MP2 with the VDD-off
+  stack MP7, MP6, MP5 on one Activ, then MP3), and the output pull-downs MN4 and MN3 in the ringed
+  p-substrate zone beneath it;
 - a gap of at least HW.a to the lv NWell band at the right edge.
 
 The island keeps 1.0 um (half of HW.a) from each outer VSS edge, so a shifter stacked on itself across
 VSS stays legal, and HW.a from the lv NWell bands on both sides, including a neighbour's band that
-reaches 0.58 um into the cell. A ptap1 ring closes the island within HG.d. The middle rail crosses the
-island in Metal1, and every connection across it is made in Metal2. VDDH and VSSH are vertical Metal2
-pins on their own tracks.
+reaches 0.58 um into the cell. A ptap1 ring closes the island within HG.d, and an extra strip is drawn
+over it only where the top rail strip lies farther away. The middle rail crosses the island in Metal1,
+and every connection across it is made in Metal2. VDDH and VSSH are vertical Metal2 pins on their own
+tracks. Long ring strips that signals cross in Metal1 are tied to VSS by Metal1 straps near the rails
+or by a Metal2 strap, so every point of a ring stays within HG.b of a contact.
 
 ``needed_width()`` in the recipe sums the rule table along a line through the cell for the chosen
 circuit, and the build fails when a drawn cell is narrower (``tests/test_width.py``).
@@ -117,7 +121,7 @@ circuit, and the build fails when a drawn cell is narrower (``tests/test_width.p
 Drawn sizes
 -----------
 
-Measured from ``python3 -m meso.build`` on 2026-12-20, commit of this note.
+Measured from ``python3 -m meso.build`` on 2026-12-20, at the commit that adds this table.
 
 .. list-table::
    :header-rows: 1
@@ -138,10 +142,13 @@ Measured from ``python3 -m meso.build`` on 2026-12-20, commit of this note.
      - 2.42
      -
    * - LSUP_X1
-     - 32
-     - 15.36 x 10.08
-     - 154.83
+     - 44
+     - 21.12 x 10.08
+     - 212.89
      - sg13g2_LevelUp, 95.19
 
-LSUP_X1 is over the 16 to 24 sites first estimated. The HW.a gaps on both sides of the island and the
-thick-oxide margins of the ringed pull-down column take most of the width.
+The rule sum for LSUP_X1 gives 20.44 um; the drawn cell rounds it up to whole sites and puts the
+first island drain on a Metal2 track. LSUP_X1 is far over the 16 to 24 sites first estimated, and
+over twice the kit's level shifter. The cell holds 16 devices against the plan's 12, the lv input
+inverters need 9 sites for their 3.84 um and 2.56 um PMOS, and the HW.a gaps on both sides of the
+island and the thick-oxide margins of the ringed pull-down column take most of the rest.

@@ -60,6 +60,10 @@ class Placed:
     def name(self) -> str:
         return self.device.name
 
+    def finger(self, gate: Box) -> "Placed":
+        """A view of one finger, for a gate bar of its own."""
+        return Placed(self.device, self.activ, [], [gate], [])
+
 
 class Cell:
     def __init__(self, name: str, width: float, height: float = ROW_HEIGHT):
@@ -326,3 +330,59 @@ def row(cell: Cell, y: float, flipped: bool, left: float, right: float, nwell: b
             low, high = span(offset, inward)
             cell.box("Metal1", cut.x0, low, cut.x1, high)
 
+
+# SHIFTER HELPERS
+
+def via(cell: Cell, x: float, y: float, reach: float = 0.0) -> None:
+    """Via1 at (x, y); reach widens its Metal1 landing to the left (negative) or right to keep M1.d."""
+    cell.via1(x, y)
+    if reach:
+        half = rule("V1.a") / 2 + rule("V1.c1")
+        low = round(y - rule("V1.a") / 2 - rule("V1.c"), 3)
+        high = round(y + rule("V1.a") / 2 + rule("V1.c"), 3)
+        cell.box("Metal1", round(x - half + min(reach, 0), 3), low, round(x + half + max(reach, 0), 3), high)
+
+
+def pad_height() -> float:
+    return rule("V1.a") + 2 * rule("V1.c")
+
+
+def wire(cell: Cell, layer_name: str, x0: float, y0: float, x1: float, y1: float) -> Box:
+    """A straight wire between two centre points, Metal1 or Metal2 at its minimum width."""
+    half = (rule("M1.a") if layer_name == "Metal1" else rule("M2.a")) / 2
+    shape = Box(round(min(x0, x1) - half, 3), round(min(y0, y1) - half, 3), round(max(x0, x1) + half, 3),
+                round(max(y0, y1) + half, 3))
+    return cell.add(layer_name, shape)
+
+
+def edge_band(cell: Cell, x: float, height: float) -> None:
+    """Edge profile of a double-height cell at x: ptap1 below and above, ntap1 in the lv NWell band."""
+    shape = profile()
+    half = shape.half_tap
+    ptap(cell, Box(x - half, -half, x + half, shape.ptap_inner_top))
+    ptap(cell, Box(x - half, height - shape.ptap_inner_top, x + half, height + half))
+    ntap(cell, Box(x - half, shape.ntap_inner, x + half, height - shape.ntap_inner))
+    cell.box("NWell", x - shape.nwell_beyond, shape.nwell_bottom, x + shape.nwell_beyond, height - shape.nwell_bottom)
+    cell.text("TEXT", "well", x, ROW_HEIGHT)
+    lift = rule("Cnt.a") + rule("Cnt.b")
+    for rail, inward in ((0.0, lift), (ROW_HEIGHT, ROW_HEIGHT - lift), (ROW_HEIGHT, ROW_HEIGHT + lift),
+                         (height, height - lift)):
+        cut = cell.contact(x, inward, endcap="y")
+        cell.box("Metal1", cut.x0, min(rail, inward), cut.x1, max(rail, inward))
+
+
+def rail_contacts(cell: Cell, y: float, left: float, right: float) -> None:
+    steps = round((right - left) / SITE_WIDTH)
+    for step in range(1, steps):
+        cell.contact(round(left + step * SITE_WIDTH, 3), y)
+
+
+def tie_strip(cell: Cell, x0: float, x1: float, y0: float, y1: float) -> None:
+    """Contacts along a vertical strip, in a Metal1 strap that ends at y0 and y1."""
+    size, space = rule("Cnt.a"), rule("Cnt.b")
+    centre = round((x0 + x1) / 2, 3)
+    count = int((y1 - y0 - size) // (size + space)) + 1
+    for index in range(count):
+        y = round(y0 + size / 2 + index * (size + space), 3)
+        cell.box("Cont", centre - size / 2, y - size / 2, centre + size / 2, y + size / 2)
+    cell.box("Metal1", centre - size / 2, y0 - rule("M1.c1"), centre + size / 2, y1 + rule("M1.c1"))

@@ -1,4 +1,4 @@
-from meso.draw import Box, Cell, ntap, ptap, row
+from meso.draw import Box, Cell, edge_band, ntap, pad_height, ptap, rail_contacts, row, tie_strip, via, wire
 from meso.magic import Device
 from meso.template import (RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH, profile, rule,
                            snap_up, track)
@@ -139,68 +139,6 @@ SITES = round(Plan().width / SITE_WIDTH)
 
 # DRAWING
 
-def strap(cell: Cell, x0: float, x1: float, y0: float, y1: float) -> None:
-    """Metal1 over a ring strip, with a column of contacts tying it down."""
-    cell.contacts(Box(x0, y0, x1, y1))
-
-
-def via(cell: Cell, x: float, y: float, reach: float = 0.0) -> None:
-    """Via1 at (x, y); reach widens its Metal1 landing to the left (negative) or right to keep M1.d."""
-    cell.via1(x, y)
-    if reach:
-        half = rule("V1.a") / 2 + rule("V1.c1")
-        low = round(y - rule("V1.a") / 2 - rule("V1.c"), 3)
-        high = round(y + rule("V1.a") / 2 + rule("V1.c"), 3)
-        cell.box("Metal1", round(x - half + min(reach, 0), 3), low, round(x + half + max(reach, 0), 3), high)
-
-
-def pad_height() -> float:
-    return rule("V1.a") + 2 * rule("V1.c")
-
-
-def wire(cell: Cell, layer_name: str, x0: float, y0: float, x1: float, y1: float, net: str | None = None) -> Box:
-    """A straight wire between two centre points, Metal1 or Metal2 at its minimum width."""
-    half = (rule("M1.a") if layer_name == "Metal1" else rule("M2.a")) / 2
-    shape = Box(round(min(x0, x1) - half, 3), round(min(y0, y1) - half, 3), round(max(x0, x1) + half, 3),
-                round(max(y0, y1) + half, 3))
-    if net:
-        return cell.pin(net, layer_name, shape)
-    return cell.add(layer_name, shape)
-
-
-def edge_band(cell: Cell, x: float) -> None:
-    """Edge profile of a double-height cell at x: ptap1 below and above, ntap1 in the lv NWell band."""
-    shape = profile()
-    half = shape.half_tap
-    ptap(cell, Box(x - half, -half, x + half, shape.ptap_inner_top))
-    ptap(cell, Box(x - half, HEIGHT - shape.ptap_inner_top, x + half, HEIGHT + half))
-    ntap(cell, Box(x - half, shape.ntap_inner, x + half, HEIGHT - shape.ntap_inner))
-    cell.box("NWell", x - shape.nwell_beyond, shape.nwell_bottom, x + shape.nwell_beyond, HEIGHT - shape.nwell_bottom)
-    cell.text("TEXT", "well", x, ROW_HEIGHT)
-    lift = rule("Cnt.a") + rule("Cnt.b")
-    for rail, inward in ((0.0, lift), (ROW_HEIGHT, ROW_HEIGHT - lift), (ROW_HEIGHT, ROW_HEIGHT + lift),
-                         (HEIGHT, HEIGHT - lift)):
-        cut = cell.contact(x, inward, endcap="y")
-        cell.box("Metal1", cut.x0, min(rail, inward), cut.x1, max(rail, inward))
-
-
-def rail_contacts(cell: Cell, y: float, left: float, right: float) -> None:
-    steps = round((right - left) / SITE_WIDTH)
-    for step in range(1, steps):
-        cell.contact(round(left + step * SITE_WIDTH, 3), y)
-
-
-def tie_strip(cell: Cell, x0: float, x1: float, y0: float, y1: float) -> None:
-    """Contacts along a vertical strip, in a Metal1 strap that ends at y0 and y1."""
-    size, space = rule("Cnt.a"), rule("Cnt.b")
-    centre = round((x0 + x1) / 2, 3)
-    count = int((y1 - y0 - size) // (size + space)) + 1
-    for index in range(count):
-        y = round(y0 + size / 2 + index * (size + space), 3)
-        cell.box("Cont", centre - size / 2, y - size / 2, centre + size / 2, y + size / 2)
-    cell.box("Metal1", centre - size / 2, y0 - rule("M1.c1"), centre + size / 2, y1 + rule("M1.c1"))
-
-
 def inverter_columns(cell: Cell, nmos, pmos, to_rail_low: bool) -> None:
     """Sources of an lv inverter to its rails: NMOS sources to VSS, PMOS sources to VDD."""
     vss = 0.0 if to_rail_low else HEIGHT
@@ -238,7 +176,7 @@ def draw(cell: Cell, gds: dict) -> None:
     for y in (0.0, HEIGHT):
         ptap(cell, Box(plan.lv - half, y - half, width + half, y + half))
         rail_contacts(cell, y, plan.lv, width)
-    edge_band(cell, width)
+    edge_band(cell, width, HEIGHT)
 
     # P-SUBSTRATE RINGS
     for x in (plan.column_left, plan.gap_strip):
@@ -368,8 +306,8 @@ def draw(cell: Cell, gds: dict) -> None:
     lower_gates = []
     for placed in (p4, p1):
         for gate in placed.gates:
-            lower_gates.append(cell.gate_bar(single(placed, gate), "bottom", gate.xc))
-    n1_contact = cell.gate_bar(single(pc, pc.gates[0]), "top", pc.gates[0].xc)
+            lower_gates.append(cell.gate_bar(placed.finger(gate), "bottom", gate.xc))
+    n1_contact = cell.gate_bar(pc.finger(pc.gates[0]), "top", pc.gates[0].xc)
     assert (lower_gates[0].yc, n1_contact.yc) == (n2_line, n1_line), "gate lines off their planned levels"
     cell.box("Metal1", n2.columns[1].x0, n2_line - wire_half, lower_gates[-1].x1, n2_line + wire_half)
     cell.box("Metal1", n1.columns[1].x0, n1_line - wire_half, n1_contact.x1, n1_line + wire_half)
@@ -501,9 +439,3 @@ def draw(cell: Cell, gds: dict) -> None:
     via(cell, tie, strip_y, reach=-0.2)
     wire(cell, "Metal2", tie, 0, tie, strip_y)
     cell.boundary()
-
-
-def single(placed, gate):
-    """A view of one finger of a placed device, for its own gate bar."""
-    from meso.draw import Placed
-    return Placed(placed.device, placed.activ, [], [gate], [])
