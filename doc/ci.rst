@@ -17,10 +17,9 @@ run must end within 60 minutes on this machine.
 Measured times
 --------------
 
-Run on 2026-12-20 at 00:34 UTC, on 8 cores, in a fresh clone of commit
-``550ee6e`` with ``pyproject.toml``, ``Makefile``, ``.ci/run`` and ``tests/``
-added. The device cache (``build/devices``) was empty at the start of each
-build from clean.
+Run on 2026-12-20 at 02:28 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
+of commit ``4a92653`` with a copy of the shared folder beside it. Another simulation job shared the
+cores during the sign-off step.
 
 .. list-table::
    :header-rows: 1
@@ -30,45 +29,21 @@ build from clean.
      - wall time
      - result
    * - install
-     - ``.ci/run``, first step, HOME unset
-     - 6 s
+     - ``make test-deps``
+     - 8 s
      - passed
-   * - library
-     - ``make``
-     - 5 s
-     - INV_X1 and TAP_X1 built, stopped at LSUP_X1 (no recipe)
-   * - library, existing recipes
-     - ``make CELLS="INV_X1 TAP_X1"``
-     - 6 s
-     - passed
-   * - unit tests from clean
-     - ``make check CELLS="INV_X1 TAP_X1"``
-     - 10 s (pytest 1.1 s)
-     - 81 passed, 2 failed
-   * - unit tests, library built
-     - ``make check CELLS="INV_X1 TAP_X1"``
-     - 2 s
-     - 81 passed, 2 failed
-   * - unit tests
-     - ``make check``
-     - 3 s
-     - stopped at LSUP_X1 (no recipe)
+   * - library and unit tests
+     - ``make check`` (builds INV_X1, TAP_X1, LSUP_X1 and the site view, then pytest)
+     - 14 s
+     - 101 passed
    * - sign-off
      - ``signoff run signoff/meso.toml``
-     - not yet measured
-     - not reached
+     - 177 s (drc 31 s, abutment 68 s, spec 172 s, faults 4 s, checks run in parallel)
+     - SIGNOFF OPEN, open items all in ``signoff/pending``
+   * - whole run
+     - ``bash .ci/run``
+     - 199 s
+     - exit 0
 
-``CELLS`` on the make command line replaces the list read from
-``meso/build.py``. We used it to time the tests while ``cells/LSUP_X1`` has no
-``layout.py``.
-
-The two failing tests are expected to fail until the code is mended:
-
-- ``test_every_listed_cell_has_a_recipe[LSUP_X1]`` fails because LSUP_X1 is in
-  ``meso.build.CELLS`` without a recipe.
-- ``test_lef_failure_leaves_no_gds`` fails because ``meso.build.build`` writes
-  the GDS before the LEF, so a LEF write that fails leaves the new GDS behind.
-
-The sign-off time is not yet measured because ``make check`` stops at the
-LSUP_X1 build, so ``.ci/run`` never reaches the sign-off step. It will be
-recorded here from the first run that gets past ``make check``.
+The run stays far inside the 60 minute budget. The 20-sample mismatch row of the VDD-off bench is the
+longest part of the spec check.

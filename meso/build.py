@@ -30,6 +30,14 @@ def build(name: str) -> Path:
     gds_path, lef_path = GDS_DIR / f"{name}.gds", LEF_DIR / f"{name}.lef"
     for stale in (gds_path, lef_path):
         stale.unlink(missing_ok=True)
+    try:
+        return draw(name, gds_path, lef_path)
+    except RuleError as error:
+        message = str(error)
+        raise RuleError(message if message.startswith(f"{name}:") else f"{name}: {message}") from error
+
+
+def draw(name: str, gds_path: Path, lef_path: Path) -> Path:
     module = recipe(name)
     devices = generate(name, getattr(module, "DEVICES", []))
     rows = getattr(module, "ROWS", 1)

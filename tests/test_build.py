@@ -78,3 +78,14 @@ def test_lef_failure_leaves_no_gds(build_dirs, case_cells, monkeypatch):
     with pytest.raises(BuildError, match="EXACT_X1: could not write its views"):
         build.build("EXACT_X1")
     assert_nothing_left(build_dirs, "EXACT_X1")
+
+
+def test_missing_rule_names_the_cell(build_dirs, case_cells):
+    with pytest.raises(RuleError, match=r"^NORULE_X1: rule HG\.x is missing from hardening\.toml"):
+        build.build("NORULE_X1")
+    assert_nothing_left(build_dirs, "NORULE_X1")
+
+
+def test_main_reports_the_cell_of_a_missing_rule(build_dirs, case_cells, capsys):
+    assert build.main(["NORULE_X1"]) == 1
+    assert "error: NORULE_X1: rule HG.x is missing" in capsys.readouterr().err
