@@ -18,7 +18,7 @@ Measured times
 --------------
 
 Run on 2026-12-20 at 02:28 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
-of commit ``4a92653`` with a copy of the shared folder beside it. Another simulation job shared the
+of commit ``67c714e`` with a copy of the shared folder beside it. Another simulation job shared the
 cores during the sign-off step.
 
 .. list-table::
