@@ -1,5 +1,3 @@
-"""Build cell layouts and LEF views from the recipes in cells/."""
-
 import argparse
 import importlib.util
 import sys

@@ -1,5 +1,3 @@
-"""Cell drawing on klayout.db: devices, rings, implants, wiring and pins."""
-
 from dataclasses import dataclass, field
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""LEF abstracts written from the drawn geometry."""
-
 from pathlib import Path
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""Device layouts from the kit's Magic generators, one GDS per device."""
-
 import hashlib
 import os
 import shutil

@@ -1,5 +1,3 @@
-"""Fallback device layouts from the kit's SG13_dev PCells in KLayout."""
-
 import os
 import shutil
 import subprocess

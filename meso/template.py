@@ -1,5 +1,3 @@
-"""Row template of meso-shift: site, tracks, rails, edge profile and rings."""
-
 import json
 import os
 import re
