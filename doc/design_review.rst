@@ -109,3 +109,67 @@ fixing it.
        lsup_off_high, VDD and A ramped off over 100 us, sampled at 2 ms), and lsup_vdd_off_leak with
        its current (bench lsup_off_leak, 1 nA forced onto N1 and N2 in each direction, from high and
        from 0 V), all in ``signoff run`` on the extracted netlist.
+
+Review of the changed shifter
+-----------------------------
+
+The 16-device LSUP_X1 (MN5 and the VDD-off stack MP7, MP6, MP5) was reviewed once more by a reviewer
+who read only the requirements, the plan and the changed circuit, and who ran ngspice on the
+schematic. Every locked row and every project row passed in those runs. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - case and evidence
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - The stack sets the static current, which rises steeply with VDDH minus VDD and with
+       temperature: 97 nA at tt, 125 C, 1.2 / 3.3 V, 221 nA at tt, 125 C, 1.2 / 3.6 V, and 430 nA at
+       ff, 125 C, 1.32 / 3.6 V (schematic). The locked row samples only the two corners' own
+       supplies and passes.
+     - medium
+     - Not fixed here. A fourth stack device or a longer stack cuts the current 25 to 40 times but
+       loses the VDD-off recovery at ss, -40 C, VDDH 3.0 V (see S2), so the stack wants a redesign,
+       for instance one VDD-absent signal in the VDDH domain that sees the whole VDD swing.
+     - Own row lsup_static_hot (bench lsup at VDDH 3.6 V, 125 C, tt and ss), open in
+       ``signoff/pending`` with its measured figures.
+   * - S2
+     - With VDD off the stack lifts N1 only to about 1.5 to 1.6 V, and the MP2 and MN5 trip point is
+       1.28 V at ss and 1.32 V at sf (-40 C). A uniform hv PMOS threshold shift of 0.25 V, as total
+       dose may bring, leaves X at VDDH in lsup_off_high at ss, -40 C, 3.0 V (schematic).
+     - medium
+     - Not fixed here, for the same reason as S1. Lowering the trip point (MP2 at 0.30 um or a
+       wider MN5) would give a weaker stack room, and must be weighed against S3.
+     - Open in ``signoff/pending`` (``weakness:lsup_vdd_off_margin``). No row models a threshold
+       shift yet.
+   * - S3
+     - MN5 holds N2 low while N1 falls, so at ss, -40 C, 0.9 / 3.6 V the rising delay roughly doubles
+       (2.5 ns against 1.2 ns without MN5 and the stack, schematic). No locked row bounds the delay
+       at 0.9 V, and lsup_low_vdd still passes.
+     - low
+     - Accepted. The architecture's 1.38 ns figure at that point no longer applies.
+     - ``signoff run``, spec row lsup_low_vdd.
+   * - S4
+     - With VDD browning out while A is high, VDDH draws 7 to 23 uA at VDD 0.45 to 0.58 V, and 1.22 uA
+       remains at VDD 0.36 V (ff, 125 C, schematic). The 1 uA limit is defined at VDD = 0 V only.
+     - low
+     - Not fixed. The VDD level that counts as off is not stated by the specification.
+     - Named in the closing note of this change.
+   * - S5
+     - LSUP_X1 at 44 sites is 2.2 times the kit's level shifter. The input inverters were enlarged
+       (3.84 um and 2.56 um PMOS) to keep the typical delay under 400 ps, which with the plan's sizes
+       the schematic meets by a margin that extraction takes away.
+     - low
+     - Accepted, recorded in the row template note. The post-layout margin is 3 ps (397 ps at tt).
+     - ``signoff run``, spec row lsup_tpd_typical.
+   * - S6
+     - MP5's gate is tied directly to the VDD rail, where the plan ties gates only through a device
+       in its TIE cell. The thick gate oxide sees at most 1.32 V there.
+     - low
+     - Accepted and stated in the schematic comment. The rule is the TIE cell's, which guards thin
+       gates against a rail that a supply event can pull high.
+     - None needed.

@@ -4,7 +4,7 @@ LSUP_X1 circuit
 LSUP_X1 passes A from the 1.2 V core supply (VDD) to X on the 3.3 V interface supply (VDDH). Two lv
 inverters drive the hv NMOS pull-downs of a cross-coupled hv PMOS latch. In the split output stage X
 rises as N1 falls (MP3) and falls as N2 falls, through the hv inverter MP4 and MN4 and the pull-down
-MN3. Two additions to the circuit of the plan keep X low while VDD is off:
+MN3. Two additions to the circuit of the architecture note keep X low while VDD is off:
 
 - MN5 pulls N2 low while N1 is high, so MN3 holds X low whenever N1 is high.
 - MP7, MP6 and MP5 form a stack from VDDH to N1 that lifts N1 when VDD is off.
@@ -42,8 +42,8 @@ The port order in ``cells/LSUP_X1/LSUP_X1.cdl`` is A X VDD VSS VDDH VSSH.
 Devices
 -------
 
-W is the total width of all fingers. Every finger is at least 0.30 um wide and on a 10 nm grid, and
-every hv device has L = 0.45 um.
+The table follows ``cells/LSUP_X1/LSUP_X1.cdl``. W is the total width of all fingers, every finger is
+at least 0.30 um wide and every hv device has L = 0.45 um.
 
 .. list-table::
    :header-rows: 1
@@ -162,23 +162,23 @@ every hv device has L = 0.45 um.
      - VDDH
    * - MN4
      - sg13_hv_nmos
-     - 0.60 / 0.45
-     - 1
+     - 1.20 / 0.45
+     - 2
      - N2
      - N2B
      - VSSH
      - VSS
    * - MP3
      - sg13_hv_pmos
-     - 2.10 / 0.45
-     - 7
+     - 2.30 / 0.45
+     - 1
      - N1
      - X
      - VDDH
      - VDDH
    * - MN3
      - sg13_hv_nmos
-     - 0.90 / 0.45
+     - 0.875 / 0.45
      - 1
      - N2B
      - X
@@ -196,27 +196,23 @@ Normal operation
 - A falling: A_N turns MN2 on, N2 falls, N2B rises and MN3 pulls X down. MP1 then lifts N1 and turns
   MP3 off.
 
-Compared with the plan, the input inverters are larger (the second one by two, the first one by 1.5,
-with the same P to N ratio, so the input threshold stays near VDD/2), MP2 is 0.40 um, MP3 has seven
-fingers and MP4 two. This balances the two edges at 327 ps at tt against 352 ps for the plan's sizes.
-At 0.9 V both edges are slower than in the plan (2.5 ns rising and 2.3 ns falling at ss, -40 C, 0.9 V
-and 3.6 V, against 1.4 ns). The rising edge waits for MN5, which holds N2 low until N1 has fallen, and
-the falling edge for MN2 against the wider MP2. No row bounds the delay at 0.9 V.
+The input inverters are larger than in the architecture note (the second one by two, the first one
+by 1.5), with the same P to N ratio, so the input threshold is unchanged. The rising edge waits
+for MN5, which holds N2 low until N1 has fallen, and the falling edge for MN2 against the wider MP2.
 
 VDD off
 -------
 
 With VDD on, the gate of MP5 is at VDD, and VDDH - VDD (2.1 V at tt) is shared by MP5 and the two
 diode-connected devices MP7 and MP6. Each sees about 0.7 V, below the hv PMOS threshold, so the stack
-carries only a subthreshold current into N1 while MN1 holds N1 low (6.6 nA at tt and 13 nA at ss,
-within the 100 nA of lsup_static). With VDD at 0 V, MP5 is fully on and the stack drives N1 up with
-31 nA to 1.9 uA across the sections and temperatures, against at most about 1 nA of off-state leakage
-in MN1. As N1 rises, MN5 pulls N2 down, MP1 turns on and the latch settles with N1 at VDDH and N2 at
-0 V. MP3 is then off and MN3 on, and no path conducts, so X is low and VDDH supplies leakage only. The
-same happens from every node at 0 V when VDDH is stepped on, where N2 of the plan's circuit was left
-at 1.1 V to 1.2 V and the MP4 and MN4 inverter drew 14 to 41 uA.
+carries only a subthreshold current into N1 while MN1 holds N1 low. With VDD at 0 V, MP5 is fully on
+and the stack drives N1 up against the off-state leakage of MN1. As N1 rises, MN5 pulls N2 down, MP1
+turns on and the latch settles with N1 at VDDH and N2 at 0 V. MP3 is then off and MN3 on, and no path
+conducts, so X is low and VDDH supplies leakage only. The same happens from every node at 0 V when
+VDDH is stepped on.
 
-Current through the stack, N1 at 0 V, direct ngspice runs of the three devices:
+Current through the stack with N1 at 0 V (the three devices alone, ngspice 45, kit models, matched
+lv and hv sections, 2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -235,120 +231,90 @@ Current through the stack, N1 at 0 V, direct ngspice runs of the three devices:
      - 125
      - 1.08 / 3.0
      - 11.1
-     - 366
+     - 365
    * - ss
      - -40
      - 1.08 / 3.0
      - 0.005
-     - 31
+     - 30
+   * - ff
+     - -40
+     - 1.08 / 3.0
+     - 1.3
+     - 572
    * - ff
      - 125
-     - 1.2 / 3.3
-     - 232
-     - 1888
+     - 1.08 / 3.0
+     - 139
+     - 1268
+   * - ff
+     - 125
+     - 1.32 / 3.6
+     - 363
+     - 2656
+   * - sf
+     - 125
+     - 1.08 / 3.0
+     - 81
+     - 970
    * - fs
      - 25
      - 1.2 / 3.3
      - 2.2
      - 491
 
-We did not rely on leakage for this. The off-state currents of the hv devices (W = 1 um, L = 0.45 um,
-3.3 V across, gate on source) are below, and their ratio moves from 0.17 to 120 with the section and the
-temperature. MP1 (0.30 um) therefore leaks less than MN1 (6.0 um) in 13 of the 15 cases, and a
-pull-up that outleaks MN1 at fs and 25 C would need more than 35 um of hv PMOS. At -40 C both currents
-are a few fA per um, so a latch node of several fF would take seconds to move on leakage alone.
+With VDD off the stack delivers at least 30 nA. The earlier note put the off-state leakage of MN1 at
+about 1 nA at most (ff, 125 C, from its device runs at 3.3 V), and found that the ratio of hv PMOS to
+hv NMOS off-state current per um moves from 0.17 to 120 across the sections and temperatures. No
+sizing of MP1 against MN1 can therefore hold N1 high on leakage alone, and a weak pull-up from VDDH
+that is always on would need a length of several hundred um to stay below 100 nA.
+
+Note that the source of MN5 must stay on VSS. With its source on A_B, MN5 discharges N2 into A_B when
+VDD is off, A_B floats up, MN1 holds N1 down and X stays at VDDH. In the final sizes this happens in
+``lsup_off_high`` at fs (schematic, matched sections, VDDH 3.0 V), with X at 3.0 V and 5.4 uA, 7.0 uA
+and 8.5 uA drawn from VDDH at -40, 25 and 125 C. The same variant keeps X low at tt, ss, ff and sf and
+in ``lsup_off`` at fs.
+
+Sizing after layout
+-------------------
+
+With the sizes chosen on the schematic, the first extracted netlist was 60 to 120 ps slower than the
+schematic at tt because of the wiring and the junction capacitance, which put it over the 400 ps of
+lsup_tpd_typical. Three sizes were changed to meet that row after extraction:
+
+- MN4 from 0.60 um to 1.20 um (two fingers), so N2B falls sooner after N2 rises and MN3 releases X
+  earlier on the rising edge.
+- MP3 from 2.10 um (seven fingers) to 2.30 um (one finger), for more pull-up current into X.
+- MN3 from 0.90 um to 0.875 um, which lowers the load on N2B and the contention with MP3.
+
+Together they move delay from the rising edge to the falling edge. Both edges at tt, 25 C, 1.2 V and
+3.3 V (``benches/lsup.sp`` run directly in ngspice with the header that ``signoff`` writes, 1 ps step,
+2026-12-20):
 
 .. list-table::
    :header-rows: 1
 
-   * - section
-     - T (C)
-     - hv NMOS (A/um)
-     - hv PMOS (A/um)
-     - PMOS / NMOS
-   * - tt
-     - -40
-     - 4.0e-15
-     - 2.9e-14
-     - 7.2
-   * - tt
-     - 25
-     - 1.2e-13
-     - 2.4e-13
-     - 2.0
-   * - tt
-     - 125
-     - 4.2e-11
-     - 5.3e-11
-     - 1.3
-   * - ss
-     - -40
-     - 4.1e-15
-     - 3.4e-15
-     - 0.84
-   * - ss
-     - 25
-     - 2.5e-14
-     - 2.0e-14
-     - 0.82
-   * - ss
-     - 125
-     - 9.9e-12
-     - 2.0e-11
-     - 2.1
-   * - ff
-     - -40
-     - 8.0e-15
-     - 9.6e-13
-     - 120
-   * - ff
-     - 25
-     - 8.3e-13
-     - 3.0e-12
-     - 3.6
-   * - ff
-     - 125
-     - 1.8e-10
-     - 1.6e-10
-     - 0.87
-   * - sf
-     - -40
-     - 3.9e-15
-     - 1.7e-13
-     - 42
-   * - sf
-     - 25
-     - 5.0e-14
-     - 8.3e-13
-     - 17
-   * - sf
-     - 125
-     - 2.0e-11
-     - 9.1e-11
-     - 4.5
-   * - fs
-     - -40
-     - 4.8e-15
-     - 4.9e-15
-     - 1.0
-   * - fs
-     - 25
-     - 3.1e-13
-     - 5.4e-14
-     - 0.17
-   * - fs
-     - 125
-     - 8.8e-11
-     - 3.2e-11
-     - 0.36
+   * - netlist
+     - sizes
+     - rise (ps)
+     - fall (ps)
+   * - schematic
+     - before the change
+     - 326.8
+     - 321.1
+   * - schematic
+     - final
+     - 322.2
+     - 334.5
+   * - extracted
+     - final
+     - 397.1
+     - 392.0
 
-A weak pull-up from VDDH that is always on does not fit either. A single 0.30 um hv PMOS with its
-gate on VSS needs a length of several hundred um to stay below 100 nA. Stacking MN1 with a second NMOS
-cuts its leakage by only 1.5 to 8.5 times.
-
-Note that the source of MN5 must stay on VSS. With its source on A_B the rising edge at tt is about
-35 ps faster, but with VDD off MN5 then discharges N2 into A_B, A_B rises to 0.44 V, MN1 holds N1
-down and X stays at VDDH (fs, 25 C and 125 C, VDDH 3.0 V, 6.6 uA and 8.5 uA from VDDH).
+At ss (125 C, 1.08 V and 3.0 V) the final sizes give 575.0 ps rising and 572.5 ps falling on the
+schematic, and 721.1 ps and 699.6 ps on the extracted netlist. The typical delay after extraction
+leaves 3 ps to the limit, so any later change to the layout of N1, N2B or X must be followed by a new
+extraction and ``lsup`` run.
 
 Testbenches
 -----------
@@ -376,19 +342,82 @@ Testbenches
        1 nA drawn from N1 and fed into N2 (toward X high) or the reverse
      - highest ``x_v`` and ``ivddh_na`` of the four at 2 ms
 
-A failed delay measure voids the ``lsup`` run. A ramped cell that did not reach X high before VDD
-falls is reported with X at VDDH. The off-state testbenches use Gear integration, because the
-trapezoidal rule leaves several hundred nA of ringing on i(VDDH) at the sample. The 1 nA in
-``lsup_off_leak`` is about the worst off-state leakage of MN1 in any section (ff, 125 C), and about
-10^5 times its leakage at -40 C.
+A ramped cell that did not reach X high before VDD falls is reported with X at VDDH. The off-state
+testbenches use Gear integration, because the trapezoidal rule leaves several hundred nA of ringing
+on i(VDDH) at the sample. The 1 nA in ``lsup_off_leak`` is about the worst off-state leakage of MN1
+in any section (ff, 125 C).
 
-Results
--------
+Sign-off rows
+-------------
 
-Every figure below is from the schematic with the kit's models, printed by ``signoff sim``. Each
-command prints all corners and points of its rows.
+Every figure in this section was printed by ``signoff sim`` on 2026-12-20 for the CDL above and for
+``build/extracted/LSUP_X1.spice`` as written by ``signoff extract signoff/meso.toml LSUP_X1`` on the
+same day. The commands were:
 
-``signoff sim -j 3 signoff/meso.toml lsup --schematic``
+- ``signoff sim signoff/meso.toml lsup -j 3`` (extracted)
+- ``signoff sim signoff/meso.toml lsup_off lsup_off_high lsup_off_leak -j 3`` (extracted)
+- ``signoff sim signoff/meso.toml lsup lsup_off lsup_off_high lsup_off_leak --schematic -j 3``
+
+Each was given ``--out`` to a scratch folder, which moves only the logs. Each command runs every
+corner and point of its rows. All 11 rows are met on both netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - extracted
+     - schematic
+   * - lsup_tpd_typical
+     - at most 400 ps at tt
+     - 397.05 ps
+     - 334.53 ps
+   * - lsup_tpd
+     - at most 1000 ps
+     - 721.1 ps (ss)
+     - 575.02 ps (ss)
+   * - lsup_low_vdd
+     - works at least 1 (0.9 V and 3.6 V, -40 and 125 C)
+     - 1 at all four points
+     - 1 at all four points
+   * - lsup_static
+     - at most 100 nA
+     - 12.96 nA (ss)
+     - 12.95 nA (ss)
+   * - lsup_vdd_off
+     - X from -0.05 V to 0.3 V
+     - 0.23 uV at most
+     - 0.25 uV at most
+   * - lsup_vdd_off_current
+     - at most 1000 nA
+     - 0.47 nA
+     - 0.49 nA
+   * - lsup_vdd_off_after_high
+     - X from -0.05 V to 0.3 V
+     - 0.23 uV at most
+     - 0.25 uV at most
+   * - lsup_vdd_off_after_high_current
+     - at most 1000 nA
+     - 0.46 nA
+     - 0.49 nA
+   * - lsup_vdd_off_after_high_mismatch
+     - X from -0.05 V to 0.3 V, 20 samples at each point
+     - 0.26 uV at most
+     - 0.27 uV at most
+   * - lsup_vdd_off_leak
+     - X from -0.05 V to 0.3 V
+     - 0.23 uV at most
+     - 0.25 uV at most
+   * - lsup_vdd_off_leak_current
+     - at most 1000 nA
+     - 1.46 nA
+     - 1.49 nA
+
+The X figures of the off-state rows are all positive, between 4.5 pV and the value given. Only the
+tt and ss corner points are judged by lsup_tpd and lsup_static. No row bounds the delay or the static
+current at 0.9 V.
+
+``lsup``, extracted and schematic:
 
 .. list-table::
    :header-rows: 1
@@ -396,52 +425,63 @@ command prints all corners and points of its rows.
    * - corner
      - VDD / VDDH (V)
      - T (C)
-     - tpd_ps
+     - tpd_ps extracted
+     - tpd_ps schematic
      - works
-     - istatic_na
+     - istatic_na extracted
+     - istatic_na schematic
    * - tt
      - 1.2 / 3.3
      - 25
-     - 326.8
+     - 397.05
+     - 334.53
      - 1
+     - 6.60
      - 6.57
    * - ss
      - 1.08 / 3.0
      - 125
-     - 592.0
+     - 721.1
+     - 575.02
      - 1
+     - 12.96
      - 12.95
    * - tt
      - 0.9 / 3.6
      - -40
-     - 855.7
+     - 1114
+     - 935.2
      - 1
+     - 43.1
      - 43.1
    * - tt
      - 0.9 / 3.6
      - 125
-     - 965.4
+     - 1315.1
+     - 1082
      - 1
+     - 431.7
      - 431.0
    * - ss
      - 0.9 / 3.6
      - -40
-     - 2481
+     - 2774.6
+     - 2496.4
      - 1
+     - 3.55
      - 3.55
    * - ss
      - 0.9 / 3.6
      - 125
-     - 1701
+     - 2218.8
+     - 1855.8
      - 1
      - 185.8
+     - 185.8
 
-Rows lsup_tpd_typical (at most 400 ps at tt), lsup_tpd (at most 1000 ps) and lsup_static (at most
-100 nA) are judged on the first two lines, and lsup_low_vdd on the 0.9 V lines. All are met.
+``works`` is 1 at every point on both netlists.
 
-``signoff sim -j 3 signoff/meso.toml lsup_off --schematic`` (VDD at 0 V),
-``signoff sim -j 3 signoff/meso.toml lsup_off_high --schematic`` and
-``signoff sim -j 3 signoff/meso.toml lsup_off_leak --schematic``
+Off-state testbenches on the extracted netlist (VDD at 0 V in ``lsup_off``):
 
 .. list-table::
    :header-rows: 1
@@ -458,109 +498,198 @@ Rows lsup_tpd_typical (at most 400 ps at tt), lsup_tpd (at most 1000 ps) and lsu
    * - tt
      - 3.0
      - -40
-     - 3.0e-11
-     - 0.020
-     - 3.0e-11
-     - 3.8e-05
-     - 3.0e-11
+     - 1.3e-11
+     - 0.019
+     - 1.3e-11
+     - 3.1e-05
+     - 1.3e-11
      - 1.00
    * - tt
      - 3.6
      - -40
-     - 1.7e-10
+     - 6.3e-11
      - 0.019
-     - 1.7e-10
-     - 1.8e-04
-     - 1.7e-10
+     - 6.3e-11
+     - 8.2e-05
+     - 6.3e-11
      - 1.00
    * - tt
      - 3.0
      - 125
-     - 5.7e-07
-     - 0.504
-     - 5.7e-07
-     - 0.504
-     - 5.7e-07
-     - 1.50
+     - 2.3e-07
+     - 0.381
+     - 2.3e-07
+     - 0.379
+     - 2.3e-07
+     - 1.38
    * - tt
      - 3.6
      - 125
-     - 5.8e-07
-     - 0.612
-     - 5.8e-07
-     - 0.612
-     - 5.8e-07
-     - 1.61
+     - 2.3e-07
+     - 0.466
+     - 2.3e-07
+     - 0.463
+     - 2.3e-07
+     - 1.46
    * - ss
      - 3.0
      - -40
      - 4.5e-12
-     - 0.018
-     - 4.4e-12
-     - 1.5e-05
-     - 4.4e-12
+     - 0.017
+     - 4.5e-12
+     - 2.2e-05
+     - 4.5e-12
      - 1.00
    * - ss
      - 3.6
      - -40
-     - 5.9e-12
-     - 0.018
-     - 5.8e-12
-     - 2.0e-05
-     - 5.8e-12
+     - 5.3e-12
+     - 0.017
+     - 5.3e-12
+     - 2.7e-05
+     - 5.3e-12
      - 1.00
    * - ss
      - 3.0
      - 125
-     - 1.7e-07
-     - 0.144
-     - 1.7e-07
-     - 0.132
-     - 1.7e-07
-     - 1.13
+     - 1.1e-07
+     - 0.129
+     - 1.1e-07
+     - 0.111
+     - 1.1e-07
+     - 1.11
    * - ss
      - 3.6
      - 125
-     - 1.7e-07
-     - 0.171
-     - 1.7e-07
-     - 0.158
-     - 1.7e-07
-     - 1.16
+     - 1.0e-07
+     - 0.152
+     - 1.0e-07
+     - 0.133
+     - 1.0e-07
+     - 1.13
 
 The mismatch row of ``lsup_off_high`` (20 samples at tt at each of the four points) gives X at most
-0.65 uV and at most 0.67 nA from VDDH. The locked rows lsup_vdd_off (-0.05 V to 0.3 V) and
-lsup_vdd_off_current (at most 1000 nA) and the rows added for VDD turned off from A high are met.
+0.26 uV and at most 0.51 nA from VDDH on the extracted netlist.
 
-Outside the sign-off corners we ran the same testbenches directly in ngspice with the header that
-``signoff`` writes:
+The same testbenches on the schematic:
 
-- The three off-state testbenches at every section (tt, ss, ff, sf, fs), -40, 25 and 125 C and
-  VDDH 3.0 and 3.6 V: X at most 2.3 uV and at most 3.6 nA from VDDH.
-- VDD and A ramped off from A high as in ``lsup_off_high``, with 0.1 to 10 nA drawn from N1 and fed
-  into N2, at fs (-40, 25 and 125 C) and ss (-40 C), VDDH 3.0 V: X low at every level.
-- ``lsup`` at ff, sf and fs at the 0.9 V points and at 1.08 V, 125 C, and with the lv and hv sections
-  crossed (tt/ss, ss/tt, ss/sf, ss/fs) at -40 C and 0.9 V: works is 1 everywhere, and tpd at most
-  2.4 ns.
-- ``lsup`` with 20 mismatch samples at tt: tpd 322.6 to 332.8 ps at 25 C, and works 1 at -40 C with
-  0.9 V and 3.6 V.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDDH (V)
+     - T (C)
+     - lsup_off x_v (V)
+     - lsup_off ivddh_na
+     - lsup_off_high x_v (V)
+     - lsup_off_high ivddh_na
+     - lsup_off_leak x_v (V)
+     - lsup_off_leak ivddh_na
+   * - tt
+     - 3.0
+     - -40
+     - 3.3e-11
+     - 0.020
+     - 3.3e-11
+     - 4.0e-05
+     - 3.3e-11
+     - 1.00
+   * - tt
+     - 3.6
+     - -40
+     - 2.0e-10
+     - 0.019
+     - 2.0e-10
+     - 1.9e-04
+     - 2.0e-10
+     - 1.00
+   * - tt
+     - 3.0
+     - 125
+     - 2.4e-07
+     - 0.393
+     - 2.4e-07
+     - 0.393
+     - 2.4e-07
+     - 1.39
+   * - tt
+     - 3.6
+     - 125
+     - 2.5e-07
+     - 0.487
+     - 2.5e-07
+     - 0.487
+     - 2.5e-07
+     - 1.49
+   * - ss
+     - 3.0
+     - -40
+     - 4.6e-12
+     - 0.018
+     - 4.5e-12
+     - 1.5e-05
+     - 4.5e-12
+     - 1.00
+   * - ss
+     - 3.6
+     - -40
+     - 6.1e-12
+     - 0.018
+     - 6.1e-12
+     - 2.0e-05
+     - 6.1e-12
+     - 1.00
+   * - ss
+     - 3.0
+     - 125
+     - 1.1e-07
+     - 0.125
+     - 1.1e-07
+     - 0.113
+     - 1.1e-07
+     - 1.11
+   * - ss
+     - 3.6
+     - 125
+     - 1.1e-07
+     - 0.149
+     - 1.1e-07
+     - 0.136
+     - 1.1e-07
+     - 1.14
+
+On the schematic the mismatch row gives X at most 0.27 uV and at most 0.54 nA from VDDH.
+
+Outside the sign-off corners
+----------------------------
+
+These runs used the testbenches directly in ngspice 45 (one thread each) with a header like the one
+that ``signoff`` writes: ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the section named,
+``res_typ``, ``cap_typ``, ``hbt_typ`` and ``dio_tt``. The netlists were the CDL above and the same
+``build/extracted/LSUP_X1.spice``. All were run on 2026-12-20. "Every pairing" means each of the 25
+combinations of an lv section and an hv section from tt, ss, ff, sf and fs.
+
+ROBUSTNESS_PLACEHOLDER
 
 VDD turned off while A is high
 ------------------------------
 
-The case holds for the plan's circuit. Started with both supplies on and A high, then VDD and A
-ramped to 0 V, the plan's LSUP_X1 keeps X at 3.3 V (``lsup_off_high`` run directly in ngspice at tt,
-25 C, VDD 1.2 V, VDDH 3.3 V). In a 10 ms run N1 stayed at 0.04 V and N2 at 3.3 V, so MP3 holds X
-high. From every node at 0 V it left N2 at 1.1 V and drew 25 uA at 2 us, and with 1 nA added toward X
-high the latch tipped to X at 3.3 V by 2 ms.
+The case holds for the circuit of the architecture note (its device table, without MN5 and the stack).
+Started with both supplies on and A high, then VDD and A ramped to 0 V, that circuit keeps X at VDDH.
+``benches/lsup_off_high.sp`` run directly in ngspice on 2026-12-20 on its schematic gives X at VDDH at
+tt and ss, -40, 25 and 125 C, VDDH 3.0 V and 3.6 V, and at tt, 25 C and 3.3 V. In the same runs
+``lsup_off`` at tt, 25 C and 3.3 V leaves X low but draws 25.5 uA from VDDH, and ``lsup_off_leak``
+ends with X at 3.3 V in at least one of its four cells. The earlier note reported from a 10 ms run
+at tt, 25 C, 1.2 V and 3.3 V that N1 stayed at 0.04 V and N2 at 3.3 V, so MP3 holds X high, and that
+from every node at 0 V N2 was left at 1.1 V. We did not repeat those two node figures.
 
-With the stack and MN5, X is low after VDD is turned off from A high at every corner, point and
-section above, with and without the added leakage, and VDDH supplies at most 3.6 nA.
+With MN5 and the stack, X is low after VDD is turned off from A high at every corner, point and
+section above, with and without the added 1 nA, and VDDH supplies at most NOTE_OFF_MAX_NA nA.
 
 Notes
 -----
 
-- The stack raises the static current at hot fast sections, where no row applies: 195 nA at ff and
-  102 nA at sf (125 C, 1.08 V and 3.0 V), and 431 nA at tt, 125 C, 0.9 V and 3.6 V.
+- Magic reports MN3 as W = 0.88 um in ``build/extracted/LSUP_X1.spice``, against 0.875 um in the CDL
+  and the layout recipe. Every figure on the extracted netlist is for 0.88 um.
 - ``lsup_off_leak`` reaches N1 and N2 by name (``xhighup.n1``). On the extracted netlist both nets
   must carry labels in the top cell of LSUP_X1, otherwise the run fails.

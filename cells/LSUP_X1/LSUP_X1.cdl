@@ -14,8 +14,9 @@ MP2 N2 N1 VDDH VDDH sg13_hv_pmos m=1 w=0.40u l=0.45u ng=1
 * The source stays on VSS. On A_B it would lift A_B with VDD off and turn MN1 on.
 MN5 N2 N1 VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 * VDD OFF PULL-UP
-* With VDD on, the three PMOS share VDDH - VDD below threshold and carry a few nA.
-* With VDD off, MP5 turns fully on and lifts N1, and the latch settles with X low.
+* With VDD on, the three PMOS share VDDH - VDD near threshold: a few nA at 25 C, up to hundreds of nA
+* hot at VDDH 3.6 V. With VDD off, MP5 turns on and lifts N1, and the latch settles with X low.
+* MP5's thick gate sits on the VDD rail directly and sees at most 1.32 V.
 MP7 DROP1 DROP1 VDDH VDDH sg13_hv_pmos m=1 w=0.40u l=0.45u ng=1
 MP6 DROP2 DROP2 DROP1 VDDH sg13_hv_pmos m=1 w=0.40u l=0.45u ng=1
 MP5 N1 VDD DROP2 VDDH sg13_hv_pmos m=1 w=0.40u l=0.45u ng=1
