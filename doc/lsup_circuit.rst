@@ -178,7 +178,7 @@ at least 0.30 um wide and every hv device has L = 0.45 um.
      - VDDH
    * - MN3
      - sg13_hv_nmos
-     - 0.875 / 0.45
+     - 0.88 / 0.45
      - 1
      - N2B
      - X
@@ -211,8 +211,8 @@ turns on and the latch settles with N1 at VDDH and N2 at 0 V. MP3 is then off an
 conducts, so X is low and VDDH supplies leakage only. The same happens from every node at 0 V when
 VDDH is stepped on.
 
-Current through the stack with N1 at 0 V (the three devices alone, ngspice 45, kit models, matched
-lv and hv sections, 2026-12-20):
+Current through the stack with N1 at 0 V (the three devices alone in ngspice 45 with the kit's
+models, 2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -269,11 +269,11 @@ hv NMOS off-state current per um moves from 0.17 to 120 across the sections and 
 sizing of MP1 against MN1 can therefore hold N1 high on leakage alone, and a weak pull-up from VDDH
 that is always on would need a length of several hundred um to stay below 100 nA.
 
-Note that the source of MN5 must stay on VSS. With its source on A_B, MN5 discharges N2 into A_B when
-VDD is off, A_B floats up, MN1 holds N1 down and X stays at VDDH. In the final sizes this happens in
-``lsup_off_high`` at fs (schematic, matched sections, VDDH 3.0 V), with X at 3.0 V and 5.4 uA, 7.0 uA
-and 8.5 uA drawn from VDDH at -40, 25 and 125 C. The same variant keeps X low at tt, ss, ff and sf and
-in ``lsup_off`` at fs.
+Note that the source of MN5 must stay on VSS. With its source on A_B, A_B floats once VDD is off and
+the latch can stay in its A high state. With the final sizes and the source moved to A_B, X stays at
+VDDH in ``lsup_off_high`` at fs (schematic, VDDH 3.0 V), with 5.4 uA, 7.0 uA and 8.5 uA drawn from
+VDDH at -40, 25 and 125 C. At 25 C N1 is left at 1.40 V and N2 at 2.80 V. The same variant keeps X
+low at tt, ss, ff and sf and in ``lsup_off`` at fs.
 
 Sizing after layout
 -------------------
@@ -285,11 +285,11 @@ lsup_tpd_typical. Three sizes were changed to meet that row after extraction:
 - MN4 from 0.60 um to 1.20 um (two fingers), so N2B falls sooner after N2 rises and MN3 releases X
   earlier on the rising edge.
 - MP3 from 2.10 um (seven fingers) to 2.30 um (one finger), for more pull-up current into X.
-- MN3 from 0.90 um to 0.875 um, which lowers the load on N2B and the contention with MP3.
+- MN3 from 0.90 um to 0.88 um, which lowers the load on N2B and the contention with MP3.
 
 Together they move delay from the rising edge to the falling edge. Both edges at tt, 25 C, 1.2 V and
-3.3 V (``benches/lsup.sp`` run directly in ngspice with the header that ``signoff`` writes, 1 ps step,
-2026-12-20):
+3.3 V (``benches/lsup.sp`` with the switching cell only, run directly in ngspice with a header like
+the one that ``signoff`` writes, 1 ps step, 2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -663,33 +663,144 @@ On the schematic the mismatch row gives X at most 0.27 uV and at most 0.54 nA fr
 Outside the sign-off corners
 ----------------------------
 
-These runs used the testbenches directly in ngspice 45 (one thread each) with a header like the one
-that ``signoff`` writes: ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the section named,
+We ran the testbenches directly in ngspice 45 (one thread each) with a header like the one that
+``signoff`` writes: ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the section named,
 ``res_typ``, ``cap_typ``, ``hbt_typ`` and ``dio_tt``. The netlists were the CDL above and the same
 ``build/extracted/LSUP_X1.spice``. All were run on 2026-12-20. "Every pairing" means each of the 25
 combinations of an lv section and an hv section from tt, ss, ff, sf and fs.
 
-ROBUSTNESS_PLACEHOLDER
+Switching at 0.9 V and 3.6 V, every pairing at -40, 25 and 125 C (``lsup`` with the switching cell
+only and a 10 ps step, which moves tpd by about 1 ps against the 1 ps step of ``signoff``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - runs
+     - works
+     - tpd_ps
+     - slowest
+   * - extracted
+     - 75
+     - 1 in every run
+     - 632 to 2868
+     - ss/ss, 25 C
+   * - schematic
+     - 75
+     - 1 in every run
+     - 526 to 2550
+     - fs/ss, 25 C
+
+The slowest extracted delay at 0.9 V is at 25 C and not at -40 C, where the sign-off point lies
+(2774.6 ps). No row bounds it.
+
+Off-state testbenches (``lsup_off`` with VDD at 0 V, ``lsup_off_high`` and ``lsup_off_leak`` with VDD
+at 1.2 V before it is turned off). At VDDH 3.0 V every pairing was run, and at VDDH 3.6 V the five
+matched sections, each at -40, 25 and 125 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - VDDH (V)
+     - runs of each testbench
+     - highest x_v (V)
+     - highest ivddh_na
+   * - extracted
+     - 3.0
+     - 75
+     - 6.0e-07 (hv ff, 125 C)
+     - 1.6 (``lsup_off``), 2.5 (``lsup_off_leak``)
+   * - schematic
+     - 3.0
+     - 75
+     - 6.3e-07 (hv ff, 125 C)
+     - 1.6 (``lsup_off``), 2.5 (``lsup_off_leak``)
+   * - extracted
+     - 3.6
+     - 15
+     - 5.8e-07 (ff, 125 C)
+     - 1.8 (``lsup_off``), 2.8 (``lsup_off_leak``)
+   * - schematic
+     - 3.6
+     - 15
+     - 6.5e-07 (ff, 125 C)
+     - 1.9 (``lsup_off``), 2.9 (``lsup_off_leak``)
+
+X is low in every run, and we found no VDD-off failure. We did not run VDDH 3.6 V with mixed
+sections.
+
+Static current at 125 C (operating point of the two static cells of ``lsup``, larger state, VDD plus
+VDDH). The larger state is always A high, where the stack carries current from VDDH through MP5 into
+N1 and MN1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - lv/hv section
+     - VDD / VDDH (V)
+     - extracted (nA)
+     - of which VDDH (nA)
+     - schematic (nA)
+   * - ff/ff
+     - 1.08 / 3.0
+     - 204
+     - 141
+     - 195
+   * - ff/ff
+     - 1.32 / 3.6
+     - 439
+     - 365
+     - 430
+   * - sf/sf
+     - 1.08 / 3.0
+     - 105
+     - 81
+     - 102
+   * - sf/sf
+     - 1.32 / 3.6
+     - 268
+     - 240
+     - 265
+   * - tt/tt
+     - 1.08 / 3.0
+     - 56
+     - 44
+     - 55
+   * - tt/tt
+     - 1.32 / 3.6
+     - 164
+     - 150
+     - 164
+
+These exceed the 100 nA of lsup_static, which is judged only at tt (25 C) and ss (125 C). Over every
+pairing at 125 C, 8 of 25 extracted cases are above 100 nA at 1.08 V and 3.0 V, 13 at 1.2 V and
+3.3 V, and 19 at 1.32 V and 3.6 V. Every pairing with the hv section at ff is above it at all three
+supply pairs. The sign-off run itself prints 431.7 nA at tt, 125 C, 0.9 V and 3.6 V, a point that only
+lsup_low_vdd judges. The hot static current is the cost of the stack, and we must state it in the
+Liberty leakage and to the users of the library.
 
 VDD turned off while A is high
 ------------------------------
 
 The case holds for the circuit of the architecture note (its device table, without MN5 and the stack).
 Started with both supplies on and A high, then VDD and A ramped to 0 V, that circuit keeps X at VDDH.
-``benches/lsup_off_high.sp`` run directly in ngspice on 2026-12-20 on its schematic gives X at VDDH at
-tt and ss, -40, 25 and 125 C, VDDH 3.0 V and 3.6 V, and at tt, 25 C and 3.3 V. In the same runs
-``lsup_off`` at tt, 25 C and 3.3 V leaves X low but draws 25.5 uA from VDDH, and ``lsup_off_leak``
-ends with X at 3.3 V in at least one of its four cells. The earlier note reported from a 10 ms run
-at tt, 25 C, 1.2 V and 3.3 V that N1 stayed at 0.04 V and N2 at 3.3 V, so MP3 holds X high, and that
-from every node at 0 V N2 was left at 1.1 V. We did not repeat those two node figures.
+``benches/lsup_off_high.sp`` run directly in ngspice on its schematic on 2026-12-20 starts with X high
+and ends with X at VDDH at tt and ss, at -40, 25 and 125 C and at VDDH 3.0 V and 3.6 V. At tt, 25 C,
+1.2 V and 3.3 V, N1 is at 2 mV and N2 at 3.3 V after 2 ms, so MP3 holds X high. The earlier note saw
+the same in a 10 ms run, with N1 at 0.04 V. In the same set of runs:
+
+- ``lsup_off`` at tt, 25 C and 3.3 V leaves X low, but N2 stays at 1.09 V with the MP4 and MN4
+  inverter partly on, and 25.5 uA is drawn from VDDH.
+- ``lsup_off_leak`` at tt, 25 C and 3.3 V ends with X at 3.3 V in both cells that have the 1 nA toward
+  X high, the one ramped off from A high and the one started from every node at 0 V.
 
 With MN5 and the stack, X is low after VDD is turned off from A high at every corner, point and
-section above, with and without the added 1 nA, and VDDH supplies at most NOTE_OFF_MAX_NA nA.
+section above, with and without the added 1 nA, and VDDH supplies at most 2.9 nA.
 
 Notes
 -----
 
-- Magic reports MN3 as W = 0.88 um in ``build/extracted/LSUP_X1.spice``, against 0.875 um in the CDL
-  and the layout recipe. Every figure on the extracted netlist is for 0.88 um.
-- ``lsup_off_leak`` reaches N1 and N2 by name (``xhighup.n1``). On the extracted netlist both nets
-  must carry labels in the top cell of LSUP_X1, otherwise the run fails.
+- ``lsup_off_leak`` reaches N1 and N2 by name (``xhighup.n1``). The extracted netlist keeps the
+  schematic's net names, so the rows run on it. Under a planted layout fault only labelled nets could
+  be reached, and no fault runs that bench.

@@ -24,5 +24,5 @@ MP5 N1 VDD DROP2 VDDH sg13_hv_pmos m=1 w=0.40u l=0.45u ng=1
 MP4 N2B N2 VDDH VDDH sg13_hv_pmos m=1 w=0.60u l=0.45u ng=2
 MN4 N2B N2 VSSH VSS sg13_hv_nmos m=1 w=1.20u l=0.45u ng=2
 MP3 X N1 VDDH VDDH sg13_hv_pmos m=1 w=2.30u l=0.45u ng=1
-MN3 X N2B VSSH VSS sg13_hv_nmos m=1 w=0.875u l=0.45u ng=1
+MN3 X N2B VSSH VSS sg13_hv_nmos m=1 w=0.88u l=0.45u ng=1
 .ENDS

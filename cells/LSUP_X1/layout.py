@@ -20,7 +20,7 @@ DEVICES = [
     Device("MP2+MP7+MP6+MP5", "sg13_hv_pmos", w=1.60, l=0.45, nf=4, gate="none"),
     Device("MP3", "sg13_hv_pmos", w=2.30, l=0.45, gate="none"),
     Device("MN4", "sg13_hv_nmos", w=1.20, l=0.45, nf=2, gate="none"),
-    Device("MN3", "sg13_hv_nmos", w=0.875, l=0.45, gate="none"),
+    Device("MN3", "sg13_hv_nmos", w=0.88, l=0.45, gate="none"),
 ]
 BY_NAME = {device.name: device for device in DEVICES}
 CHAIN = "MP2+MP7+MP6+MP5"
