@@ -17,9 +17,8 @@ run must end within 60 minutes on this machine.
 Measured times
 --------------
 
-Run on 2026-12-20 at 02:28 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
-of commit ``67c714e`` with a copy of the shared folder beside it. Another simulation job shared the
-cores during the sign-off step.
+Run on 2026-12-20 at 03:00 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
+of commit ``37c26d9`` with a copy of the shared folder beside it.
 
 .. list-table::
    :header-rows: 1
@@ -30,20 +29,20 @@ cores during the sign-off step.
      - result
    * - install
      - ``make test-deps``
-     - 8 s
+     - 6 s
      - passed
    * - library and unit tests
      - ``make check`` (builds INV_X1, TAP_X1, LSUP_X1 and the site view, then pytest)
-     - 14 s
-     - 101 passed
+     - 11 s
+     - 103 passed
    * - sign-off
      - ``signoff run signoff/meso.toml``
-     - 177 s (drc 31 s, abutment 68 s, spec 172 s, faults 4 s, checks run in parallel)
-     - SIGNOFF OPEN, open items all in ``signoff/pending``
+     - 118 s
+     - SIGNOFF OPEN, every open item in ``signoff/pending``
    * - whole run
      - ``bash .ci/run``
-     - 199 s
+     - 135 s
      - exit 0
 
-The run stays far inside the 60 minute budget. The 20-sample mismatch row of the VDD-off bench is the
-longest part of the spec check.
+The run stays far inside the 60 minute budget. The spec check, with the 20-sample mismatch row of the
+VDD-off bench, is the longest step, followed by the abutment check.
