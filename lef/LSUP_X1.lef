@@ -24,7 +24,9 @@ MACRO LSUP_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.900 5.465 17.160 7.625 ;
+        RECT 16.900 5.465 17.160 6.945 ;
+        RECT 16.900 6.945 18.145 7.105 ;
+        RECT 16.900 7.105 17.160 7.625 ;
     END
   END X
   PIN VDD

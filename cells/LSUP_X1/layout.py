@@ -388,6 +388,8 @@ def draw(cell: Cell, gds: dict) -> None:
     drain = p3.columns[1]
     x_track = on_track(drain.x0)
     cell.pin("X", "Metal1", drain)
+    arm = round(drain.y1 - 0.6, 3)
+    cell.pin("X", "Metal1", Box(drain.x0, arm - wire_half, round(x_track + 2 * SITE_WIDTH + landing, 3), arm + wire_half))
     x_level = round(drain.y0 + 0.6, 3)
     cell.box("Metal1", drain.x0, x_level - pad_height() / 2, x_track + landing, x_level + pad_height() / 2)
     via(cell, x_track, x_level)
