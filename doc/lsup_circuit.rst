@@ -361,6 +361,11 @@ same day. The commands were:
 Each was given ``--out`` to a scratch folder, which moves only the logs. Each command runs every
 corner and point of its rows. All 11 rows are met on both netlists.
 
+The output pin got a Metal1 arm to two free Metal2 tracks after these runs. The ``signoff run`` that
+followed on the same day gives 397.38 ps for lsup_tpd_typical and 721.5 ps for lsup_tpd, and the
+other rows as below. It also runs the hot static-current row lsup_static_hot, which is open at
+221.8 nA (tt) and 111.7 nA (ss).
+
 .. list-table::
    :header-rows: 1
 
