@@ -113,9 +113,9 @@ fixing it.
 Review of the changed shifter
 -----------------------------
 
-The 16-device LSUP_X1 (MN5 and the VDD-off stack MP7, MP6, MP5) was reviewed once more by a reviewer
-who read only the requirements, the plan and the changed circuit, and who ran ngspice on the
-schematic. Every locked row and every project row passed in those runs. The findings:
+The 16-device LSUP_X1 (MN5 and the VDD-off stack MP7, MP6, MP5) went to one more reader, who was
+given only the requirements, the plan and the changed circuit, and who ran ngspice on the schematic.
+The layout and the code were not part of that reading. Every locked row and every project row passed in those runs. The findings:
 
 .. list-table::
    :header-rows: 1
