@@ -60,7 +60,7 @@ First review
      - OpenROAD stops with DRT-0307 on VDDH and VSSH.
      - medium
      - The LEF keeps USE POWER and GROUND, the block flow sets the nets to SIGNAL before routing.
-     - The routed block, not built yet (``block:routed``, ``meso:routed``).
+     - The routed block, not built yet (``meso:routed``).
    * - R8
      - The pin access checker and the hardening deck pass on input that holds nothing to check.
      - medium

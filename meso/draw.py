@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from meso.magic import BuildError, Device
-from meso.template import DBU, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, layer, nm, profile, rule, snap
+from meso.template import DBU, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, layer, nm, profile, rule, snap, snap_up
 
 DEVICE_LAYERS_DROPPED = ("NWell", "pSD", "nSD", "ThickGateOx")
 
@@ -71,7 +71,6 @@ class Cell:
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
-        self.devices: dict[str, Placed] = {}
         self.pins: dict[str, list[tuple[str, Box]]] = {}
 
     def index(self, name: str) -> int:
@@ -134,7 +133,6 @@ class Cell:
         placed.gates = sorted((Box.of(piece.bbox()) for piece in gates.each()), key=lambda gate: gate.x0)
         if len(placed.columns) != device.nf + 1 or len(placed.gates) != device.nf:
             raise BuildError(f"{self.name}: device {device.name} has {len(placed.columns)} S/D columns and {len(placed.gates)} gates")
-        self.devices[device.name] = placed
         return placed
 
     def gate_bar(self, placed: Placed, side: str, contact_x: float | None = None) -> Box:
@@ -182,7 +180,7 @@ class Cell:
 
     # CONTACTS AND VIAS
 
-    def contacts(self, area: Box, metal: bool = True) -> list[Box]:
+    def contacts(self, area: Box) -> list[Box]:
         """Fill an area with a centred row or column of contacts at the kit's pitch."""
         size, space = rule("Cnt.a"), rule("Cnt.b")
         found = []
@@ -195,16 +193,15 @@ class Cell:
                 x = round(x0 + column * (size + space), 3)
                 y = round(y0 + row * (size + space), 3)
                 found.append(self.box("Cont", x, y, x + size, y + size))
-        if metal:
-            left = min(box.x0 for box in found)
-            bottom = min(box.y0 for box in found)
-            right = max(box.x1 for box in found)
-            top = max(box.y1 for box in found)
-            endcap = rule("M1.c1")
-            if right - left >= top - bottom:
-                self.box("Metal1", left - endcap, bottom, right + endcap, top)
-            else:
-                self.box("Metal1", left, bottom - endcap, right, top + endcap)
+        left = min(box.x0 for box in found)
+        bottom = min(box.y0 for box in found)
+        right = max(box.x1 for box in found)
+        top = max(box.y1 for box in found)
+        endcap = rule("M1.c1")
+        if right - left >= top - bottom:
+            self.box("Metal1", left - endcap, bottom, right + endcap, top)
+        else:
+            self.box("Metal1", left, bottom - endcap, right, top + endcap)
         return found
 
     def contact(self, x: float, y: float, endcap: str = "x") -> Box:
@@ -238,9 +235,9 @@ class Cell:
 
     def save(self, path: Path) -> None:
         path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_suffix(".partial.gds")
-        self.layout.write(str(partial))
-        partial.replace(path)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(path), options)
 
 
 # ROW FRAME
@@ -258,6 +255,22 @@ def ptap(cell: Cell, strip: Box) -> None:
 
 def ntap(cell: Cell, strip: Box) -> None:
     cell.add("Activ", strip)
+
+
+def edge_contact(cell: Cell, x: float, rail: float, inward: float) -> None:
+    """A contact on an edge strip at height inward, its Metal1 run to the rail at height rail."""
+    cut = cell.contact(x, inward, endcap="y")
+    cell.box("Metal1", cut.x0, min(rail, inward), cut.x1, max(rail, inward))
+
+
+def lv_nmos_low() -> float:
+    """Lowest lv NMOS Activ in a row: pSD.j from the rail ptap1 strip's implant."""
+    return profile().half_tap + rule("pSD.c1") + rule("pSD.j")
+
+
+def lv_pmos_low() -> float:
+    """Lowest lv PMOS Activ in a row, with a gate contact between it and the inner ntap1 strip."""
+    return snap_up(profile().ntap_inner_top + rule("Gat.d") + rule("Cnt.d") + rule("Cnt.a") + rule("Cnt.e"))
 
 
 def row(cell: Cell, y: float, flipped: bool, left: float, right: float, nwell: bool = True, ptap_inner: bool = True,
@@ -316,17 +329,12 @@ def row(cell: Cell, y: float, flipped: bool, left: float, right: float, nwell: b
         cell.text("TEXT", "well", left, at(ROW_HEIGHT))
 
     # rail and edge contacts
-    pitch = SITE_WIDTH
-    count = round((right - left) / pitch)
     lift = edge_contact_height()
     for offset in (0.0, ROW_HEIGHT):
-        for step in range(1, count):
-            cell.contact(round(left + step * pitch, 3), at(offset))
+        rail_contacts(cell, at(offset), left, right)
         inward = lift if offset == 0.0 else ROW_HEIGHT - lift
         for x in (left, right):
-            cut = cell.contact(x, at(inward), endcap="y")
-            low, high = span(offset, inward)
-            cell.box("Metal1", cut.x0, low, cut.x1, high)
+            edge_contact(cell, x, at(offset), at(inward))
 
 
 # SHIFTER HELPERS
@@ -362,11 +370,10 @@ def edge_band(cell: Cell, x: float, height: float) -> None:
     ntap(cell, Box(x - half, shape.ntap_inner, x + half, height - shape.ntap_inner))
     cell.box("NWell", x - shape.nwell_beyond, shape.nwell_bottom, x + shape.nwell_beyond, height - shape.nwell_bottom)
     cell.text("TEXT", "well", x, ROW_HEIGHT)
-    lift = rule("Cnt.a") + rule("Cnt.b")
+    lift = edge_contact_height()
     for rail, inward in ((0.0, lift), (ROW_HEIGHT, ROW_HEIGHT - lift), (ROW_HEIGHT, ROW_HEIGHT + lift),
                          (height, height - lift)):
-        cut = cell.contact(x, inward, endcap="y")
-        cell.box("Metal1", cut.x0, min(rail, inward), cut.x1, max(rail, inward))
+        edge_contact(cell, x, rail, inward)
 
 
 def rail_contacts(cell: Cell, y: float, left: float, right: float) -> None:
@@ -375,10 +382,9 @@ def rail_contacts(cell: Cell, y: float, left: float, right: float) -> None:
         cell.contact(round(left + step * SITE_WIDTH, 3), y)
 
 
-def tie_strip(cell: Cell, x0: float, x1: float, y0: float, y1: float) -> None:
-    """Contacts along a vertical strip, in a Metal1 strap that ends at y0 and y1."""
+def tie_strip(cell: Cell, centre: float, y0: float, y1: float) -> None:
+    """Contacts up a vertical strip centred at x = centre, in a Metal1 strap that ends at y0 and y1."""
     size, space = rule("Cnt.a"), rule("Cnt.b")
-    centre = round((x0 + x1) / 2, 3)
     count = int((y1 - y0 - size) // (size + space)) + 1
     for index in range(count):
         y = round(y0 + size / 2 + index * (size + space), 3)

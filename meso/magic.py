@@ -42,8 +42,6 @@ class Device:
             "nf": self.nf,
             "topc": int(self.gate in ("top", "both")),
             "botc": int(self.gate in ("bottom", "both")),
-            "gtc": int(self.gate != "none"),
-            "gbc": int(self.gate != "none"),
             "viasrc": 0,
             "viadrn": 0,
             "viagate": 0,

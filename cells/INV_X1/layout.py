@@ -1,6 +1,6 @@
-from meso.draw import Box, Cell, row
+from meso.draw import Box, Cell, lv_nmos_low, lv_pmos_low, row
 from meso.magic import Device
-from meso.template import SITE_WIDTH, profile, rule, snap_up, track
+from meso.template import profile, rule, track
 
 SITES = 4
 
@@ -22,10 +22,8 @@ def draw(cell: Cell, gds: dict) -> None:
 
     # devices
     x = shape.half_tap + rule("Act.b")
-    nmos_y = shape.half_tap + rule("pSD.c1") + rule("pSD.j")
-    pmos_y = snap_up(shape.ntap_inner_top + rule("Gat.d") + rule("Cnt.d") + rule("Cnt.a") + rule("Cnt.e"))
-    nmos = cell.place(DEVICES[0], gds["MN0"], x, nmos_y)
-    pmos = cell.place(DEVICES[1], gds["MP0"], x, pmos_y)
+    nmos = cell.place(DEVICES[0], gds["MN0"], x, lv_nmos_low())
+    pmos = cell.place(DEVICES[1], gds["MP0"], x, lv_pmos_low())
     cell.add("pSD", pmos.activ.grown(rule("pSD.c"), rule("pSD.i")))
 
     # supplies

@@ -1,7 +1,7 @@
-from meso.draw import Box, Cell, edge_band, ntap, pad_height, ptap, rail_contacts, row, tie_strip, via, wire
+from meso.draw import (Box, Cell, edge_band, edge_contact_height, lv_nmos_low, lv_pmos_low, ntap, pad_height, ptap,
+                       rail_contacts, row, tie_strip, via, wire)
 from meso.magic import Device
-from meso.template import (RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH, profile, rule,
-                           snap_up, track)
+from meso.template import RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH, profile, rule, track
 
 ROWS = 2
 HEIGHT = ROWS * ROW_HEIGHT
@@ -166,7 +166,7 @@ def draw(cell: Cell, gds: dict) -> None:
     rail_low, rail_high = ROW_HEIGHT - RAIL_WIDTH / 2, ROW_HEIGHT + RAIL_WIDTH / 2
     wire_half = rule("M1.a") / 2
     landing = rule("V1.a") / 2 + rule("V1.c1")
-    lift = rule("Cnt.a") + rule("Cnt.b")
+    lift = edge_contact_height()
 
     # RAILS AND EDGES
     for y, net in ((0.0, "VSS"), (ROW_HEIGHT, "VDD"), (HEIGHT, "VSS")):
@@ -181,8 +181,8 @@ def draw(cell: Cell, gds: dict) -> None:
     # P-SUBSTRATE RINGS
     for x in (plan.column_left, plan.gap_strip):
         ptap(cell, Box(x, -half, x + tap, HEIGHT + half))
-        tie_strip(cell, x + 0.1, x + tap - 0.1, lift, rail_low - rule("M1.b") - rule("M1.c1"))
-        tie_strip(cell, x + 0.1, x + tap - 0.1, rail_high + rule("M1.b") + rule("M1.c1"), HEIGHT - lift)
+        tie_strip(cell, x + tap / 2, lift, rail_low - rule("M1.b") - rule("M1.c1"))
+        tie_strip(cell, x + tap / 2, rail_high + rule("M1.b") + rule("M1.c1"), HEIGHT - lift)
         for y0, y1 in ((0.0, lift), (HEIGHT - lift, HEIGHT)):
             cell.box("Metal1", round(x + tap / 2 - rule("Cnt.a") / 2, 3), y0, round(x + tap / 2 + rule("Cnt.a") / 2, 3), y1)
     ptap(cell, Box(plan.column_right, plan.under_strip, plan.column_right + tap, HEIGHT + half))
@@ -217,8 +217,7 @@ def draw(cell: Cell, gds: dict) -> None:
     cell.add("ThickGateOx", Box(zone.x0, zone.y0, round(plan.gap_strip - rule("TGO.b"), 3), round(plan.under_strip - rule("TGO.b"), 3)))
 
     # LV INVERTERS
-    pmos_low = snap_up(shape.ntap_inner_top + rule("Gat.d") + rule("Cnt.d") + rule("Cnt.a") + rule("Cnt.e"))
-    nmos_low = shape.half_tap + rule("pSD.c1") + rule("pSD.j")
+    pmos_low, nmos_low = lv_pmos_low(), lv_nmos_low()
     right = round(plan.lv - half - rule("Act.b"), 3)
     left = round(half + rule("Act.b"), 3)
     mn0, mp0, mn0b, mp0b = (BY_NAME[name] for name in ("MN0", "MP0", "MN0B", "MP0B"))
@@ -429,9 +428,9 @@ def draw(cell: Cell, gds: dict) -> None:
 
     # VSS ties of the ring beside, under and above the island
     x0 = plan.column_right
-    tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, plan.under_strip + 0.1, round(n2_line - wire_half - rule("M1.b") - rule("M1.c1"), 3))
+    tie_strip(cell, x0 + tap / 2, plan.under_strip + 0.1, round(n2_line - wire_half - rule("M1.b") - rule("M1.c1"), 3))
     top_tie = plan.nwell_high if above is None else above + 0.1
-    tie_strip(cell, x0 + 0.1, x0 + tap - 0.1, top_tie, HEIGHT - lift)
+    tie_strip(cell, x0 + tap / 2, top_tie, HEIGHT - lift)
     cell.box("Metal1", x0 + tap / 2 - rule("Cnt.a") / 2, HEIGHT - lift, x0 + tap / 2 + rule("Cnt.a") / 2, HEIGHT)
     for y in [plan.under_strip + tap / 2] + ([] if above is None else [above + tap / 2]):
         cell.contacts(Box(x0 + tap + 0.1, y - rule("Cnt.a") / 2, plan.gap_strip - 0.1, y + rule("Cnt.a") / 2))

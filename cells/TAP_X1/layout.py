@@ -1,5 +1,5 @@
-from meso.draw import Box, Cell, row
-from meso.template import ROW_HEIGHT, profile, rule
+from meso.draw import Box, Cell, ntap, ptap, row
+from meso.template import ROW_HEIGHT, profile
 
 SITES = 1
 DEVICES = []
@@ -15,9 +15,6 @@ def draw(cell: Cell, gds: dict) -> None:
     row(cell, 0, False, 0, cell.width, ptap_inner=False, ntap_inner=False)
 
     # one tap column, since two half strips one site apart leave less than Act.b between them
-    ptap = Box(-half, -half, cell.width + half, shape.ptap_inner_top)
-    cell.add("Activ", ptap)
-    cell.add("pSD", ptap.grown(rule("pSD.c1")))
-    cell.add("Substrate", ptap)
-    cell.add("Activ", Box(-half, shape.ntap_inner, cell.width + half, ROW_HEIGHT + half))
+    ptap(cell, Box(-half, -half, cell.width + half, shape.ptap_inner_top))
+    ntap(cell, Box(-half, shape.ntap_inner, cell.width + half, ROW_HEIGHT + half))
     cell.boundary()
