@@ -5,8 +5,9 @@ from pathlib import Path
 from types import ModuleType
 
 from meso import lef
+from meso.device import BuildError
 from meso.draw import Cell
-from meso.magic import BuildError, generate
+from meso.magic import generate
 from meso.template import ROOT, ROW_HEIGHT, SITE_WIDTH, RuleError, check_width
 
 CELLS = ["INV_X1", "TAP_X1", "LSUP_X1"]

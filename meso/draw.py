@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from meso.magic import BuildError, Device
+from meso.device import BuildError, Device
 from meso.template import DBU, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, layer, nm, profile, rule, snap, snap_up
 
 DEVICE_LAYERS_DROPPED = ("NWell", "pSD", "nSD", "ThickGateOx")

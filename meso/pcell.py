@@ -3,8 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from meso import magic
-from meso.magic import TIMEOUT, BuildError, Device
+from meso.device import DEVICE_DIR, TIMEOUT, BuildError, Device
 from meso.template import kit_root
 
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -33,7 +32,7 @@ def draw_pcell(cell: str, device: Device, path: Path) -> None:
         raise BuildError(f"{cell}: device {device.name} has no SG13_dev PCell for {device.model}")
     if shutil.which("klayout") is None:
         raise BuildError(f"{cell}: klayout is not on PATH")
-    work = magic.DEVICE_DIR / f"pcell_{cell}"
+    work = DEVICE_DIR / f"pcell_{cell}"
     work.mkdir(parents=True, exist_ok=True)
     script = work / "device.py"
     script.write_text(SCRIPT)

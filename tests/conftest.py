@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from meso import build, magic, template
+from meso import build, magic, pcell, template
 
 CASES = Path(__file__).resolve().parent / "cases"
 RECIPES = sorted(path.parent.name for path in (template.ROOT / "cells").glob("*/layout.py"))
@@ -42,4 +42,5 @@ def case_cells(monkeypatch):
 def scratch_devices(tmp_path, monkeypatch):
     folder = tmp_path / "devices"
     monkeypatch.setattr(magic, "DEVICE_DIR", folder)
+    monkeypatch.setattr(pcell, "DEVICE_DIR", folder)
     return folder

@@ -1,7 +1,7 @@
 import pytest
 
 from meso import build, lef
-from meso.magic import BuildError
+from meso.device import BuildError
 from meso.template import ROOT, RuleError
 
 

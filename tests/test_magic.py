@@ -1,7 +1,7 @@
 import pytest
 
 from meso import magic
-from meso.magic import BuildError, Device
+from meso.device import BuildError, Device
 
 NMOS = Device("MN0", "sg13_lv_nmos", w=0.54, l=0.13)
 

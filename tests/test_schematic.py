@@ -4,7 +4,7 @@ import pytest
 
 from conftest import CASES, RECIPES
 from meso import build
-from meso.magic import Device
+from meso.device import Device
 from meso.template import ROOT
 
 SCALE = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6}  # to um; a bare CDL length is in metres

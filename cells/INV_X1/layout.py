@@ -1,5 +1,5 @@
 from meso.draw import Box, Cell, lv_nmos_low, lv_pmos_low, row
-from meso.magic import Device
+from meso.device import Device
 from meso.template import profile, rule, track
 
 SITES = 4

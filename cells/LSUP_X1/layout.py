@@ -1,6 +1,6 @@
 from meso.draw import (Box, Cell, edge_band, edge_contact_height, lv_nmos_low, lv_pmos_low, ntap, pad_height, ptap,
                        rail_contacts, row, tie_strip, via, wire)
-from meso.magic import Device
+from meso.device import Device
 from meso.template import RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH, profile, rule, track
 
 ROWS = 2

@@ -1,5 +1,5 @@
 from meso.draw import Cell, row
-from meso.magic import Device
+from meso.device import Device
 
 SITES = 4
 DEVICES = [
