@@ -10,17 +10,28 @@ endif
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
-SOURCES = $(wildcard meso/*.py) rules/hardening.toml block/tracks.tcl
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+SOURCES = $(addprefix meso/,template.py device.py magic.py pcell.py draw.py lef.py build.py) rules/hardening.toml block/tracks.tcl
+
+# Liberty files by corner, named as the locked limits name them; the first corner is the typical one.
+LIBRARIES := $(shell $(PYTHON) -c 'from meso.characterise import corners, library_name; print(*(library_name(corner) for corner in corners()))')
+ifeq ($(strip $(LIBRARIES)),)
+$(error no corners found in signoff/meso.limits.toml)
+endif
+LIBS = $(LIBRARIES:%=build/lib/%.lib)
+TYPICAL = build/lib/$(firstword $(LIBRARIES)).lib
+VERILOG = $(CELLS:%=build/verilog/%.v)
+KIT_CELLS = sg13g2_inv_1 sg13g2_LevelUp
 DEPS = build/packages
 TEST_DEPS = build/test-packages
 
 REQUIRES = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*(repr(name) for name in project["dependencies"]))')
 TEST_REQUIRES = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*(repr(name) for name in project["optional-dependencies"]["test"]))')
 
-.PHONY: all library site check deps test-deps views clean
+.PHONY: all library site models check deps test-deps views compare clean
 .DELETE_ON_ERROR:
 
-all: library site
+all: library site models
 
 # LIBRARY
 library: $(GDS) $(LEF)
@@ -31,6 +42,31 @@ build/gds/%.gds build/lef/%.lef: $$(wildcard cells/$$*/layout.py) $(SOURCES) | $
 
 site: | $(DEPS)
 	$(PYTHON) -c 'from pathlib import Path; from meso.lef import write_site; write_site(Path("build/lef/meso_site.lef"))'
+
+# CHARACTERISATION
+# signoff extract writes the flat netlist that signoff's own model checks simulate.
+models: $(LIBS) $(VERILOG)
+
+build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl signoff/meso.toml
+	signoff extract signoff/meso.toml $*
+
+build/char/done: $(EXTRACTED) meso/characterise.py signoff/meso.limits.toml $(LEF) | $(DEPS)
+	$(PYTHON) -m meso.characterise $(CELLS)
+	touch $@
+
+build/lib/%.lib: build/char/done meso/liberty.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m meso.liberty --out $@ $(CELLS:%=build/char/$(word 3,$(subst _, ,$*))/%.json)
+
+$(VERILOG) &: $(TYPICAL) meso/verilog.py
+	@mkdir -p build/verilog
+	$(PYTHON) -m meso.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
+
+# KIT COMPARISON
+compare: build/char/done
+	signoff extract signoff/meso.toml sg13g2_inv_1
+	$(PYTHON) -m meso.characterise $(KIT_CELLS)
+	$(PYTHON) -m meso.compare --out doc/kit_comparison.rst
 
 # TESTS
 check: all | $(TEST_DEPS)
@@ -50,8 +86,11 @@ $(TEST_DEPS): $(DEPS)
 	@mkdir -p $(@D) && touch $@
 
 # VIEWS
-views: $(LEF) site
+views: $(LEF) site models
 	cp $(LEF) build/lef/meso_site.lef lef/
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 clean:
 	rm -rf build .pytest_cache
