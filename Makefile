@@ -71,6 +71,7 @@ compare: build/char/done
 # TESTS
 check: all | $(TEST_DEPS)
 	$(PYTHON) -m pytest
+	$(PYTHON) -m meso.crosscheck
 
 # PACKAGES
 deps: $(DEPS)

@@ -140,10 +140,16 @@ def netlist_path(spec: CellSpec) -> Path:
 
 
 def subckt_ports(text: str, cell: str) -> list[str]:
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
     raise CharacteriseError(f"{cell}: the netlist has no .subckt {cell}")
 
 
@@ -153,6 +159,9 @@ def instance(spec: CellSpec, ports: list[str], nodes: dict[str, str], name: str 
     missing = [pin for pin in wanted if pin not in named]
     if missing:
         raise CharacteriseError(f"{spec.name}: port {', '.join(missing)} is missing from {spec.netlist}")
+    unknown = [port for port in named if port not in wanted]
+    if unknown:
+        raise CharacteriseError(f"{spec.name}: {spec.netlist} has port {', '.join(unknown)}, which is no pin of the cell")
     return f"{name} " + " ".join(nodes.get(pin, pin.lower()) for pin in named) + f" {spec.name}"
 
 
@@ -314,9 +323,13 @@ def parse(text: str, names: list[str], where: str) -> dict[str, float]:
         if not line.startswith("result"):
             continue
         match = RESULT.match(line)
+        if not match and line.split()[1:2] and len(line.split()) == 2:
+            raise CharacteriseError(f"{where}: measure {line.split()[1]} failed")
         if not match:
             raise CharacteriseError(f"{where}: garbled result line {line!r}")
         name, value = match.groups()
+        if name not in names:
+            raise CharacteriseError(f"{where}: ngspice printed {name}, which no measure asked for")
         try:
             number = float(value)
         except ValueError:
@@ -355,6 +368,11 @@ def simulate(job: Job) -> dict[str, float]:
     (job.folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise CharacteriseError(f"{job.where}: ngspice exited with {result.returncode}, see {job.folder / 'run.log'}")
+
+    # ngspice drops a line it can't read with a warning and goes on without it
+    for line in log.splitlines():
+        if re.match(r"\s*(warning|error)\b", line, re.I):
+            raise CharacteriseError(f"{job.where}: ngspice says {line.strip()!r}, see {job.folder / 'run.log'}")
     return parse(result.stdout, job.names, job.where)
 
 
@@ -410,6 +428,8 @@ def edge_figures(spec: CellSpec, corner: dict, arc: tuple[str, str, str], load_p
         }
         swing = levels[spec.pin(source).power]
         charge = -result[f"qin_{edge}"] if edge == "rise" else result[f"qin_{edge}"]
+        if charge <= 0:
+            raise CharacteriseError(f"{where}: input charge of the {edge} edge is {charge:.4g} C")
         figures[f"input_{edge}_pf"] = charge / swing * 1e12
     return figures
 
@@ -490,9 +510,9 @@ def table_jobs(spec: CellSpec, setting: Corner, ports: list[str], slews: list[fl
 
 
 def characterise(names: list[str], corners_found: list[dict]) -> list[dict]:
-    settings = reference_capacitance(corners_found)
     specs = [CELLS[name] for name in names]
     ports = {spec.name: subckt_ports(read_netlist(spec), spec.name) for spec in specs}
+    settings = reference_capacitance(corners_found)
 
     # base grid and leakage
     slews = {(spec.name, setting.corner["name"]): sorted(SLEWS_NS) for spec in specs for setting in settings}
@@ -522,8 +542,9 @@ def characterise(names: list[str], corners_found: list[dict]) -> list[dict]:
             for setting in settings:
                 key = (spec.name, setting.corner["name"])
                 points = slews[key]
-                if len(points) < MAX_SLEWS:
-                    segments[key] = [(low, high) for low, high in zip(points, points[1:]) if (key, low, high) not in tried]
+                untried = [(low, high) for low, high in zip(points, points[1:]) if (key, low, high) not in tried]
+                untried.sort(key=lambda segment: (segment[0] - segment[1], segment[0]))
+                segments[key] = untried[:MAX_SLEWS - len(points)]
         pending = {}
         for spec in specs:
             for setting in settings:
@@ -542,8 +563,7 @@ def characterise(names: list[str], corners_found: list[dict]) -> list[dict]:
                     tried.add((key, low, high))
                     if any(bent(tables, key, arc, low, midpoint(low, high), high) for arc in arcs_of(spec)):
                         added.append(midpoint(low, high))
-                room = MAX_SLEWS - len(slews[key])
-                slews[key] = sorted(slews[key] + added[:room])
+                slews[key] = sorted(slews[key] + added)
 
     return [record(spec, setting, slews[(spec.name, setting.corner["name"])], tables, leaks)
             for spec in specs for setting in settings]
@@ -600,8 +620,9 @@ def record(spec: CellSpec, setting: Corner, slews: list[float], tables: dict, le
             "rise_energy_pj": energy("rise"), "fall_energy_pj": energy("fall"),
         })
         at_middle = tables[key + (arc, middle, 0)]
-        pins[source]["rise_capacitance_pf"] = round(at_middle["input_rise_pf"], 7)
-        pins[source]["fall_capacitance_pf"] = round(at_middle["input_fall_pf"], 7)
+        for edge in ("rise", "fall"):
+            name = f"{edge}_capacitance_pf"
+            pins[source][name] = max(pins[source].get(name, 0.0), round(at_middle[f"input_{edge}_pf"], 7))
     leakage_states = []
     for state in states(spec):
         if spec.physical_only:

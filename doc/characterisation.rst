@@ -1,0 +1,116 @@
+Characterisation
+================
+
+We characterise every cell with our own ngspice runs on ``build/extracted/<CELL>.spice``, the flat
+netlist with wiring capacitance that ``signoff extract signoff/meso.toml`` writes and that signoff's
+own model checks simulate. ``meso/characterise.py`` runs the decks, writes one record per cell and
+corner to ``build/char/<corner>/<CELL>.json``, and ``meso/liberty.py`` and ``meso/verilog.py`` turn the
+records into the committed views. ``make`` rebuilds all of it, and ``make views`` copies the views
+into ``lib/`` and ``verilog/``.
+
+A cell with two supplies is characterised as such. Each pin is measured against the supply that
+powers it, energy is split by supply pin, and leakage is given per input state and per supply.
+
+Corners and files
+-----------------
+
+The corners are those of the locked limits file, with the kit's model sections of the same names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - VDD
+     - VDDH
+     - temperature
+     - Liberty file
+   * - tt
+     - ``mos_tt``, ``res_typ``, ``cap_typ``
+     - 1.2 V
+     - 3.3 V
+     - 25 C
+     - ``lib/meso_sg13g2_tt_1p20V_3p30V_25C.lib``
+   * - ss
+     - ``mos_ss``, ``res_wcs``, ``cap_wcs``
+     - 1.08 V
+     - 3.0 V
+     - 125 C
+     - ``lib/meso_sg13g2_ss_1p08V_3p00V_125C.lib``
+
+Each Liberty file has a ``voltage_map`` for VDD, VDDH, VSS and VSSH, ``pg_pin`` groups with their
+``pg_type``, and ``related_power_pin`` and ``related_ground_pin`` on every signal pin. LSUP_X1 carries
+the level shifter attributes (``is_level_shifter``, ``level_shifter_type : LH``, input range 1.08 to
+1.32 V, output range 3.0 to 3.6 V, ``level_shifter_data_pin`` and ``input_signal_level : VDD`` on A,
+``power_down_function : "!VDDH + VSSH"`` on X). VDD is its ``std_cell_main_rail``. TAP_X1 has its
+area and supply pins only, and ``dont_use`` and ``dont_touch`` keep synthesis from mapping to it.
+
+The Verilog models take their ``specify`` delays from the tt file at the 0.1 ns slew and fan-out 5.
+Supply ports are declared under ``ifdef USE_POWER_PINS``.
+
+Thresholds and indices
+----------------------
+
+Delays are measured from 50 % of the input pin's supply to 50 % of the output pin's supply, and
+slews from 10 to 90 % of the pin's own supply. LSUP_X1's input edges therefore swing VDD and its
+output edges VDDH. The input is a straight ramp, so a 10 to 90 % slew s is a ramp of s / 0.8 from
+rail to rail.
+
+- Index 1 is the input slew: 0.02, 0.1 and 0.4 ns. Where a table bends, midpoints are added (below).
+- Index 2 is the output load: fan-out 1, 5 and 11 of INV_X1's input capacitance at that corner,
+  after the load definition of the test chip in section 2.5.1 of the reference thesis (Study on
+  Improving the Performance of LSIs for ASICs). The capacitance is measured first at each corner,
+  with INV_X1 driving a second INV_X1 and A ramped at 0.1 ns. It is the larger of the rising and
+  falling charge over swing. The Liberty header comment gives it and the three loads.
+
+Slew refinement
+---------------
+
+After the three base slews, each segment between two neighbouring slews is tried at its midpoint,
+at all three loads. When a delay or transition at the midpoint lies off the straight line between
+its neighbours by more than 2 % and by more than 1 ps, the midpoint stays in the table and its two
+new segments are tried in turn. A cell stops at seven slew points. INV_X1 and sg13g2_inv_1 take
+extra points between 0.02 and 0.1 ns, where the output transition is set by the load alone at
+the fast slews and starts to follow the input above them. LSUP_X1 keeps the three base slews.
+
+Energy and leakage
+------------------
+
+Each transient has a rising and a falling input edge, each followed by a window in which the output
+settles to within 1 % of its swing (2 ns for INV_X1, 6 ns for the shifters). A run that has not
+settled at the end of a window stops the characterisation. For each supply pin the energy of an
+edge is the supply voltage times the charge drawn over the window, less the static current at the
+end of the window over the same time. On the edge where the output rises, the load's C·V² is taken
+off the energy of the output pin's supply, so that ``rise_power`` plus ``fall_power`` is the energy
+the cell itself spends in a cycle. Tables are given per supply pin with ``related_pg_pin``, so
+LSUP_X1 has VDD and VDDH tables on the arc from A to X.
+
+Leakage is one operating point per input state. Each supply pin's leakage is its voltage times the
+current it delivers. The input source's gate current is not counted. ``cell_leakage_power`` is the
+largest total over the states.
+
+Runs
+----
+
+Every ngspice run has its own folder under ``build/char``, its own ``.spiceinit`` with one thread,
+and the runs share the cores through a pool of ``nproc`` workers. Nothing is limited in seconds.
+A run that exits non-zero, prints no value for a measure, or prints a line the parser can't read
+stops the characterisation with the cell, corner and arc in the message.
+
+The maximum time step is 2 ps. With 1 ps, ngspice 45 aborted 23 of 30 shifter runs at their stop
+time ("Timestep too small"), and with 0.5 ps and 2 ps none, while delays and slews agreed within
+0.03 ps between 0.5 and 2 ps.
+
+Checks on the figures
+---------------------
+
+signoff's arcs check simulates delays, slews, pin capacitance, energy and leakage again. Two
+figures are not simulated again by it, and ``python3 -m meso.crosscheck`` (run by ``make check``)
+compares each with a second calculation at one point:
+
+- the reference capacitance that sets the loads, against charge over swing integrated in Python
+  from a transient of INV_X1 at tt,
+- the VDDH energy of LSUP_X1 at tt, 0.1 ns and fan-out 5, against C·VDDH² of the load plus the
+  VDDH energy of the same run without load.
+
+The comparison with the kit's cells is in ``doc/kit_comparison.rst``.
