@@ -257,7 +257,6 @@ def transient(spec: CellSpec, corner: dict, ports: list[str], arc: tuple[str, st
         for pin in spec.pg_pins:
             if spec.pg_pins[pin] == "primary_power":
                 measure(f"q_{pin.lower()}_{edge}", f"integ i(v{pin.lower()}) from={start}n to={end:.6g}n")
-                measure(f"i_{pin.lower()}_{edge}", f"find i(v{pin.lower()}) at={end:.6g}n")
     lines += [f'echo "result {name} $&{name}"' for name in names]
     lines += ['echo "result done 1"', ".endc", ".end", ""]
     return "\n".join(lines), names + ["done"]
@@ -398,7 +397,8 @@ def bends(low: list[float], middle: list[float], high: list[float]) -> bool:
 
 
 def edge_figures(spec: CellSpec, corner: dict, arc: tuple[str, str, str], load_pf: float,
-                 result: dict[str, float], where: str) -> dict:
+                 result: dict[str, float], where: str, static: dict[str, dict[str, float]]) -> dict:
+    """Figures of both input edges; static holds the supply currents of the state after each edge."""
     source, target, sense = arc
     levels = voltages(corner)
     high_out = levels[spec.pin(target).power]
@@ -416,8 +416,7 @@ def edge_figures(spec: CellSpec, corner: dict, arc: tuple[str, str, str], load_p
                 continue
             volts = levels[pin]
             drawn = -result[f"q_{pin.lower()}_{edge}"]
-            static = -result[f"i_{pin.lower()}_{edge}"] * window
-            energy = volts * (drawn - static)
+            energy = volts * (drawn - static[edge][pin] * window)
             if pin == spec.pin(target).power and output_edge == "rise":
                 energy -= load_pf * 1e-12 * volts ** 2
             energies[pin] = energy * 1e12
@@ -531,8 +530,8 @@ def characterise(names: list[str], corners_found: list[dict]) -> list[dict]:
                 leak_jobs[(spec.name, setting.corner["name"], when(state))] = Job(
                     where, job_folder(setting.corner, spec.name, f"leak_{when(state).replace('!', 'n').replace('&', '_')}"),
                     deck, names_printed)
-    evaluate(pending, tables)
     leaks = dict(zip(leak_jobs, run_all(list(leak_jobs.values()))))
+    evaluate(pending, tables, leaks)
 
     # slew points where the tables bend
     tried: set = set()
@@ -554,7 +553,7 @@ def characterise(names: list[str], corners_found: list[dict]) -> list[dict]:
                         pending[key + job_key] = (spec, setting, job)
         if not pending:
             break
-        evaluate(pending, tables)
+        evaluate(pending, tables, leaks)
         for spec in specs:
             for setting in settings:
                 key = (spec.name, setting.corner["name"])
@@ -573,13 +572,18 @@ def midpoint(low: float, high: float) -> float:
     return round((low + high) / 2, 6)
 
 
-def evaluate(pending: dict, tables: dict) -> None:
+def evaluate(pending: dict, tables: dict, leaks: dict) -> None:
     keys = list(pending)
     results = run_all([pending[key][2] for key in keys])
     for key, result in zip(keys, results):
         spec, setting, job = pending[key]
         arc, slew, index = key[2:]
-        tables[key] = edge_figures(spec, setting.corner, arc, setting.loads_pf[index], result, job.where)
+        static = {}
+        for edge, level in (("rise", 1), ("fall", 0)):
+            state = {pin.name: (level if pin.name == arc[0] else 0) for pin in spec.inputs}
+            drawn = leaks[(spec.name, setting.corner["name"], when(state))]
+            static[edge] = {pin: -drawn[f"i_{pin.lower()}"] for pin, kind in spec.pg_pins.items() if kind == "primary_power"}
+        tables[key] = edge_figures(spec, setting.corner, arc, setting.loads_pf[index], result, job.where, static)
 
 
 def bent(tables: dict, key: tuple, arc: tuple, low: float, middle: float, high: float) -> bool:

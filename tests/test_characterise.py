@@ -45,7 +45,7 @@ def canned_runs(vdd):
 
 
 def flat_tables(asked, input_pf=None):
-    def evaluate(pending, tables):
+    def evaluate(pending, tables, leaks):
         for key in pending:
             asked.add(key[3])
             figures = {"delay_ns": 0.05, "slew_ns": 0.05, "energy_pj": {"VDD": 0.001}}
@@ -55,11 +55,14 @@ def flat_tables(asked, input_pf=None):
     return evaluate
 
 
+STATIC = {"rise": {"VDD": 1e-12}, "fall": {"VDD": 1e-12}}
+
+
 def edge_result(**changes):
     result = {}
     for edge, vout, charge in (("rise", 0.0, -3.6e-15), ("fall", 1.2, 3.6e-15)):
         result |= {f"delay_{edge}": 20e-12, f"slew_{edge}": 30e-12, f"vout_{edge}": vout,
-                   f"qin_{edge}": charge, f"q_vdd_{edge}": -5e-15, f"i_vdd_{edge}": -1e-12}
+                   f"qin_{edge}": charge, f"q_vdd_{edge}": -5e-15}
     return result | changes
 
 
@@ -109,16 +112,18 @@ def test_malformed_line_fails_the_run(tmp_path):
         characterise.simulate(job)
 
 
-def failing_runs(vdd):
+def failing_runs(vdd, passing=("reference",)):
     def simulate(job):
         if "reference" in job.where:
             return reference_result(vdd)
+        if "leakage" in job.where and "leakage" in passing:
+            return {"i_vdd": -1e-12, "done": 1.0}
         raise CharacteriseError(f"{job.where}: ngspice exited with 1")
     return simulate
 
 
 def test_failed_table_run_stops_characterise(monkeypatch, tt):
-    monkeypatch.setattr(characterise, "simulate", failing_runs(tt["vdd"]))
+    monkeypatch.setattr(characterise, "simulate", failing_runs(tt["vdd"], passing=("reference", "leakage")))
     with pytest.raises(CharacteriseError, match="INV_X1 A to Y at tt, slew 0.02 ns, fan-out 1: ngspice"):
         characterise.characterise(["INV_X1"], [tt])
 
@@ -227,14 +232,14 @@ def test_bends(centre, error, bent):
 def test_edge_figures_refuse_no_time(tt, name, value):
     spec = characterise.CELLS["INV_X1"]
     with pytest.raises(CharacteriseError, match=re.escape(WHERE) + f": {name} of the output fall"):
-        characterise.edge_figures(spec, tt, ("A", "Y", "negative_unate"), 0.003, edge_result(**{f"{name}_rise": value}), WHERE)
+        characterise.edge_figures(spec, tt, ("A", "Y", "negative_unate"), 0.003, edge_result(**{f"{name}_rise": value}), WHERE, STATIC)
 
 
 @pytest.mark.parametrize("name", ["delay", "slew"])
 def test_edge_figures_take_short_time(tt, name):
     spec = characterise.CELLS["INV_X1"]
     figures = characterise.edge_figures(spec, tt, ("A", "Y", "negative_unate"), 0.003,
-                                        edge_result(**{f"{name}_rise": 1e-15}), WHERE)
+                                        edge_result(**{f"{name}_rise": 1e-15}), WHERE, STATIC)
     assert figures["fall"][f"{name}_ns"] == pytest.approx(1e-6)
     assert figures["input_rise_pf"] == pytest.approx(REFERENCE_PF)
 
