@@ -159,8 +159,9 @@ def revision() -> str:
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                                 text=True, check=True).stdout.strip()
+        # the report itself is left out, so that rewriting it does not mark the tree as changed
+        changes = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc/kit_comparison.rst"],
+                                 cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise CompareError(f"cannot name the commit of {ROOT}: {error}") from error
     return f"commit {commit}" + (" with uncommitted changes" if changes else "")
