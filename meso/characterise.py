@@ -210,6 +210,17 @@ def ramp(slew_ns: float) -> float:
     return slew_ns * 100.0 / (THRESHOLDS["slew_high_pct"] - THRESHOLDS["slew_low_pct"])
 
 
+def pulse(high: float, spec: CellSpec, slew_ns: float) -> str:
+    full = ramp(slew_ns)
+    rise_at = EDGE_START_NS
+    fall_at = EDGE_START_NS + spec.window_ns
+    return f"PWL(0 0 {rise_at:g}n 0 {rise_at + full:.6g}n {high:g} {fall_at:g}n {high:g} {fall_at + full:.6g}n 0)"
+
+
+def preamble(spec: CellSpec, corner: dict, title: str) -> list[str]:
+    return [f"* {title}", header(corner), f".include {netlist_path(spec)}", *supplies(spec, corner)]
+
+
 def transient(spec: CellSpec, corner: dict, ports: list[str], arc: tuple[str, str, str],
               slew_ns: float, load_pf: float) -> tuple[str, list[str]]:
     source, target, sense = arc
@@ -219,19 +230,13 @@ def transient(spec: CellSpec, corner: dict, ports: list[str], arc: tuple[str, st
     window = spec.window_ns
     rise_at, fall_at = EDGE_START_NS, EDGE_START_NS + window
     stop = EDGE_START_NS + 2 * window
-    full = ramp(slew_ns)
     finish = end_time(stop)
     out = target.lower()
-    wave = (f"PWL(0 0 {rise_at}n 0 {rise_at + full:.6g}n {high_in:g} "
-            f"{fall_at}n {high_in:g} {fall_at + full:.6g}n 0)")
     low_pct, high_pct, delay_pct = (THRESHOLDS[key] / 100 for key in ("slew_low_pct", "slew_high_pct", "delay_pct"))
     input_edges = {"rise": (rise_at, fall_at), "fall": (fall_at, stop)}
     lines = [
-        f"* {spec.name} {source} to {target} at {corner['name']}, slew {slew_ns:g} ns, load {load_pf:.6g} pF",
-        header(corner),
-        f".include {netlist_path(spec)}",
-        *supplies(spec, corner),
-        f"V{source} {source.lower()} 0 {wave}",
+        *preamble(spec, corner, f"{spec.name} {source} to {target} at {corner['name']}, slew {slew_ns:g} ns, load {load_pf:.6g} pF"),
+        f"V{source} {source.lower()} 0 {pulse(high_in, spec, slew_ns)}",
         instance(spec, ports, {}),
         f"CLOAD {out} 0 {load_pf:.6g}p",
         ".control",
@@ -265,10 +270,7 @@ def transient(spec: CellSpec, corner: dict, ports: list[str], arc: tuple[str, st
 def leakage(spec: CellSpec, corner: dict, ports: list[str], state: dict[str, int]) -> tuple[str, list[str]]:
     levels = voltages(corner)
     lines = [
-        f"* {spec.name} leakage at {corner['name']}, " + " ".join(f"{pin}={value}" for pin, value in state.items()),
-        header(corner),
-        f".include {netlist_path(spec)}",
-        *supplies(spec, corner),
+        *preamble(spec, corner, f"{spec.name} leakage at {corner['name']}, " + " ".join(f"{pin}={value}" for pin, value in state.items())),
         *(f"V{pin} {pin.lower()} 0 {levels[spec.pin(pin).power] * value:g}" for pin, value in state.items()),
         instance(spec, ports, {}),
         ".control",
@@ -288,14 +290,10 @@ def reference(corner: dict, ports: list[str]) -> tuple[str, list[str]]:
     spec = CELLS[REFERENCE[0]]
     high = corner["vdd"]
     window = spec.window_ns
-    full = ramp(SLEWS_NS[1])
     fall_at = EDGE_START_NS + window
     lines = [
-        f"* {spec.name} input capacitance at {corner['name']}, driving one {spec.name}",
-        header(corner),
-        f".include {netlist_path(spec)}",
-        *supplies(spec, corner),
-        f"VA a 0 PWL(0 0 {EDGE_START_NS}n 0 {EDGE_START_NS + full:.6g}n {high:g} {fall_at}n {high:g} {fall_at + full:.6g}n 0)",
+        *preamble(spec, corner, f"{spec.name} input capacitance at {corner['name']}, driving one {spec.name}"),
+        f"VA a 0 {pulse(high, spec, SLEWS_NS[1])}",
         instance(spec, ports, {}),
         instance(spec, ports, {"A": "y", "Y": "yload"}, name="XLOAD"),
         ".control",

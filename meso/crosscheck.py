@@ -8,8 +8,7 @@ from pathlib import Path
 
 from meso import characterise
 from meso.characterise import (CELLS, EDGE_START_NS, OWN, REFERENCE, SLEWS_NS, STEP_PS, CharacteriseError, Job,
-                               corners, end_time, header, instance, netlist_path, ramp, read_netlist, simulate,
-                               subckt_ports, supplies)
+                               corners, end_time, instance, preamble, pulse, read_netlist, simulate, subckt_ports)
 from meso.template import ROOT
 
 OUT = ROOT / "build" / "crosscheck"
@@ -111,13 +110,6 @@ def windows(cell: str) -> dict[str, tuple[float, float]]:
 
 
 # DECKS
-def pulse(high: float, cell: str, slew_ns: float) -> str:
-    full = ramp(slew_ns)
-    rise_at = EDGE_START_NS
-    fall_at = EDGE_START_NS + CELLS[cell].window_ns
-    return f"PWL(0 0 {rise_at:g}n 0 {rise_at + full:.6g}n {high:g} {fall_at:g}n {high:g} {fall_at + full:.6g}n 0)"
-
-
 def control(cell: str, vectors: list[str]) -> list[str]:
     stop = EDGE_START_NS + 2 * CELLS[cell].window_ns
     return [
@@ -136,11 +128,8 @@ def control(cell: str, vectors: list[str]) -> list[str]:
 def capacitance_deck(corner: dict, ports: list[str]) -> str:
     spec = CELLS[REFERENCE[0]]
     return "\n".join([
-        f"* {spec.name} input charge at {corner['name']}, driving one {spec.name}",
-        header(corner),
-        f".include {netlist_path(spec)}",
-        *supplies(spec, corner),
-        f"VA a 0 {pulse(corner['vdd'], spec.name, SLEWS_NS[1])}",
+        *preamble(spec, corner, f"{spec.name} input charge at {corner['name']}, driving one {spec.name}"),
+        f"VA a 0 {pulse(corner['vdd'], spec, SLEWS_NS[1])}",
         instance(spec, ports, {}),
         instance(spec, ports, {"A": "y", "Y": "yload"}, name="XLOAD"),
         *control(spec.name, ["v(a)", "i(va)"]),
@@ -150,11 +139,8 @@ def capacitance_deck(corner: dict, ports: list[str]) -> str:
 def energy_deck(corner: dict, ports: list[str]) -> str:
     spec = CELLS[ENERGY_CELL]
     return "\n".join([
-        f"* {spec.name} supply charge at {corner['name']}, slew {ENERGY_SLEW_NS:g} ns, X unloaded",
-        header(corner),
-        f".include {netlist_path(spec)}",
-        *supplies(spec, corner),
-        f"VA a 0 {pulse(corner['vdd'], spec.name, ENERGY_SLEW_NS)}",
+        *preamble(spec, corner, f"{spec.name} supply charge at {corner['name']}, slew {ENERGY_SLEW_NS:g} ns, X unloaded"),
+        f"VA a 0 {pulse(corner['vdd'], spec, ENERGY_SLEW_NS)}",
         instance(spec, ports, {}),
         *control(spec.name, ["v(a)", "v(x)", "i(vvdd)", "i(vvddh)"]),
     ])
