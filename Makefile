@@ -47,7 +47,7 @@ site: | $(DEPS)
 # signoff extract writes the flat netlist that signoff's own model checks simulate.
 models: $(LIBS) $(VERILOG)
 
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl signoff/meso.toml
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/meso.toml
 	signoff extract signoff/meso.toml $*
 
 build/char/done: $(EXTRACTED) meso/characterise.py signoff/meso.limits.toml $(LEF) | $(DEPS)
