@@ -69,9 +69,10 @@ Slew refinement
 After the three base slews, each segment between two neighbouring slews is tried at its midpoint,
 at all three loads. When a delay or transition at the midpoint lies off the straight line between
 its neighbours by more than 2 % and by more than 1 ps, the midpoint stays in the table and its two
-new segments are tried in turn. A cell stops at seven slew points. INV_X1 and sg13g2_inv_1 take
-extra points between 0.02 and 0.1 ns, where the output transition is set by the load alone at
-the fast slews and starts to follow the input above them. LSUP_X1 keeps the three base slews.
+new segments are tried in turn, the widest first. A cell stops at seven slew points, and no more
+midpoints are simulated than there is room for. In the make run of commit 7f44bf1, INV_X1 took
+seven points at tt and six at ss, where its output transition is set by the load at the fast slews
+and follows the input above them. LSUP_X1 kept the three base slews at both corners.
 
 Energy and leakage
 ------------------
@@ -79,8 +80,10 @@ Energy and leakage
 Each transient has a rising and a falling input edge, each followed by a window in which the output
 settles to within 1 % of its swing (2 ns for INV_X1, 6 ns for the shifters). A run that has not
 settled at the end of a window stops the characterisation. For each supply pin the energy of an
-edge is the supply voltage times the charge drawn over the window, less the static current at the
-end of the window over the same time. On the edge where the output rises, the load's C·V² is taken
+edge is the supply voltage times the charge drawn over the window, less the static current of the
+state after the edge over the same time. The static current comes from the leakage operating
+points, because the supply current of the transient rings from step to step after an edge (by up
+to 150 nA on VDDH of LSUP_X1), and its value at one time point is no measure of leakage. On the edge where the output rises, the load's C·V² is taken
 off the energy of the output pin's supply, so that ``rise_power`` plus ``fall_power`` is the energy
 the cell itself spends in a cycle. Tables are given per supply pin with ``related_pg_pin``, so
 LSUP_X1 has VDD and VDDH tables on the arc from A to X.
@@ -111,6 +114,12 @@ compares each with a second calculation at one point:
 - the reference capacitance that sets the loads, against charge over swing integrated in Python
   from a transient of INV_X1 at tt,
 - the VDDH energy of LSUP_X1 at tt, 0.1 ns and fan-out 5, against C·VDDH² of the load plus the
-  VDDH energy of the same run without load.
+  VDDH energy of the same transient with the load removed.
+
+The capacitance must agree within 2 %. The rebuilt energy may lie 1 % below and 15 % above the
+characterised one, because the cell's own VDDH energy falls as the load grows (1.109 pJ unloaded,
+1.021 pJ at fan-out 5), so the unloaded run always reads high. The band fails a factor of 2 on
+either edge, swapped supplies, and a load energy left in or taken off twice. It does not fail a
+record that keeps half of the load's C·V², which stands as a listed miss in ``signoff/pending``.
 
 The comparison with the kit's cells is in ``doc/kit_comparison.rst``.
