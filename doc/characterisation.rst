@@ -44,6 +44,8 @@ the level shifter attributes (``is_level_shifter``, ``level_shifter_type : LH``,
 1.32 V, output range 3.0 to 3.6 V, ``level_shifter_data_pin`` and ``input_signal_level : VDD`` on A,
 ``power_down_function : "!VDDH + VSSH"`` on X). VDD is its ``std_cell_main_rail``. TAP_X1 has its
 area and supply pins only, and ``dont_use`` and ``dont_touch`` keep synthesis from mapping to it.
+Inputs carry ``max_transition`` and outputs ``max_capacitance`` at the largest slew and load of the
+tables, so that no tool extrapolates beyond what was simulated.
 
 The Verilog models take their ``specify`` delays from the tt file at the 0.1 ns slew and fan-out 5.
 Supply ports are declared under ``ifdef USE_POWER_PINS``.

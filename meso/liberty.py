@@ -213,10 +213,13 @@ def pin_group(cell: str, name: str, pin: dict, record: dict, grid: Grid) -> list
         f"related_power_pin : {supply(cell, field(cell, pin, 'power', where, str), pg_pins, where)};",
         f"related_ground_pin : {supply(cell, field(cell, pin, 'ground', where, str), pg_pins, where)};",
     ]
+    # limits at the edges of the characterised tables, so that no tool extrapolates
     if direction == "input":
+        lines += [f"max_transition : {number(grid.slews[-1])};"]
         lines += input_pin(cell, name, pin, record["level_shifter"])
     elif direction == "output":
         arcs = [arc for arc in record["arcs"] if arc["to"] == name]
+        lines += [f"max_capacitance : {number(grid.loads[-1])};"]
         lines += output_pin(cell, name, pin, arcs, grid, pg_pins)
     else:
         raise LibertyError(f"{cell}: pin {name} has direction {direction!r}, not input or output")

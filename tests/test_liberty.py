@@ -67,6 +67,12 @@ def test_level_shifter_attributes(tmp_path):
         assert line in text
 
 
+def test_limits_at_the_table_edges(tmp_path):
+    text = written(tmp_path, records("LSUP_X1")).read_text()
+    assert "max_transition : 0.4;" in text
+    assert "max_capacitance : 0.0198;" in text
+
+
 # FAULTY RECORDS
 
 @pytest.mark.parametrize("path, message", [
