@@ -3,9 +3,10 @@ Continuous integration
 
 CI runs ``bash .ci/run`` in a fresh clone. The script installs make from
 Debian's packages if it is missing, stops when Magic, KLayout, ngspice,
-``signoff`` or the SG13G2 PDK cannot be found, and installs the Python
+``signoff``, OpenSTA, Yosys, Icarus Verilog or the SG13G2 PDK cannot be found, and installs the Python
 packages named in ``pyproject.toml`` with pip. It then runs ``make check``,
-which builds every cell that is missing or out of date and runs the unit tests.
+which builds, extracts and characterises every cell that is missing or out of date, runs the
+unit tests and then the cross-checks of ``meso/crosscheck.py``.
 Last comes ``signoff run signoff/meso.toml`` on the views just built, and its
 exit status decides the run. SIGNOFF PASS and SIGNOFF OPEN exit 0, and
 ``signoff/pending`` is printed after the verdict. HOME is set to an empty
@@ -17,8 +18,8 @@ run must end within 60 minutes on this machine.
 Measured times
 --------------
 
-Run on 2026-12-20 at 03:00 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
-of commit ``37c26d9`` with a copy of the shared folder beside it.
+Run on 2026-12-20 at 04:47 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
+of commit ``29480ba`` with a copy of the shared folder beside it.
 
 .. list-table::
    :header-rows: 1
@@ -29,20 +30,21 @@ of commit ``37c26d9`` with a copy of the shared folder beside it.
      - result
    * - install
      - ``make test-deps``
-     - 6 s
+     - 4 s
      - passed
-   * - library and unit tests
-     - ``make check`` (builds INV_X1, TAP_X1, LSUP_X1 and the site view, then pytest)
-     - 11 s
-     - 103 passed
+   * - library, characterisation and tests
+     - ``make check`` (builds INV_X1, TAP_X1, LSUP_X1 and the site view, extracts them, characterises
+       them at tt and ss, writes the Liberty and Verilog views, runs pytest and the two cross-checks)
+     - 37 s
+     - 212 passed, 1 listed miss (xfail), cross-checks passed
    * - sign-off
      - ``signoff run signoff/meso.toml``
-     - 118 s
+     - 70 s
      - SIGNOFF OPEN, every open item in ``signoff/pending``
    * - whole run
      - ``bash .ci/run``
-     - 135 s
+     - 111 s
      - exit 0
 
 The run stays far inside the 60 minute budget. The spec check, with the 20-sample mismatch row of the
-VDD-off bench, is the longest step, followed by the abutment check.
+VDD-off bench, is the longest step, followed by the arcs and abutment checks.
