@@ -72,6 +72,7 @@ compare: build/char/done
 check: all | $(TEST_DEPS)
 	$(PYTHON) -m pytest
 	$(PYTHON) -m meso.crosscheck
+	$(PYTHON) -m meso.access
 
 # PACKAGES
 deps: $(DEPS)
