@@ -28,6 +28,8 @@ Tracks and rails
      - Metal1, 0.44 um wide, centred on the row edges
    * - VDDH and VSSH pins
      - Metal2, 0.26 um wide, centred on one Metal2 track each, ending 0.36 um inside the outer edges
+   * - signal pins
+     - Metal1, each with Via1 access points on at least two Metal2 tracks
 
 Rail width
 ~~~~~~~~~~
@@ -82,6 +84,48 @@ the rings as ptap1 and ntap1. The inner strips have no contacts, so Metal1 cross
 NMOS gate to its PMOS gate. Gate poly never crosses a ring. HG.b bounds the distance along a ring
 from any point to a contact, and the edge contacts sit near the rails so the outer Metal2 tracks stay
 usable.
+
+Signal pins
+~~~~~~~~~~~
+
+A signal pin is a Metal1 strap on the device column it serves, with an arm on a Metal1 track that
+reaches across the next Metal2 tracks. The arm is as tall as the Via1 landing of the kit's via
+definitions (V1.a plus V1.c on both sides, 0.21 um), so a router can drop a Via1 anywhere along it.
+A minimum-width arm (0.16 um) is too narrow for any of the kit's Via1 landings. Arm heights and
+their tracks come from ``block/tracks.tcl`` and the rule table at build time.
+
+``python3 -m meso.access`` (run by ``make check`` on the committed LEF files) counts for each signal
+pin the Via1 positions on a Metal1 and a Metal2 track whose Metal1 landing lies inside the pin and
+whose Metal2 landing, grown along its track to the Metal2 minimum area, keeps the Metal2 spacing to
+the cell's other Metal2, to a wire on each neighbouring track and half the spacing to the cell edge,
+so that an abutted neighbour keeps the other half. Each signal pin needs points on two Metal2
+tracks. VDDH and VSSH need a Via2 landing on a Metal3 track. The cell widths are whole Metal2
+pitches and the heights whole Metal1 pitches, so a mirrored or flipped cell sees the same tracks.
+
+Access tracks in the committed LEF files (``python3 -m meso.access`` at the commit that redrew the
+pins):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - Metal2 tracks with a Via1 access point (x, um)
+   * - INV_X1
+     - A
+     - 0.24, 0.72
+   * - INV_X1
+     - Y
+     - 1.20, 1.68
+   * - LSUP_X1
+     - A
+     - 4.08, 4.56
+   * - LSUP_X1
+     - X
+     - 17.04, 17.52, 18.00
+   * - LSUP_X1
+     - VDDH, VSSH
+     - 16.56 and 16.08, a Via2 landing on each of 22 Metal3 tracks
 
 Device widths in a row
 ~~~~~~~~~~~~~~~~~~~~~~

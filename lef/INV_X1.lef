@@ -14,9 +14,9 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 1.190 0.925 2.230 ;
-        RECT 0.095 2.230 0.925 2.390 ;
-        RECT 0.615 2.390 0.925 3.580 ;
+        RECT 0.615 1.190 0.925 2.205 ;
+        RECT 0.095 2.205 0.925 2.415 ;
+        RECT 0.615 2.415 0.925 3.580 ;
     END
   END A
   PIN Y
@@ -24,14 +24,14 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.920 0.550 1.520 0.710 ;
-        RECT 0.920 0.710 1.180 0.980 ;
-        RECT 1.360 0.710 1.520 2.650 ;
-        RECT 1.360 2.650 1.825 2.810 ;
-        RECT 1.360 2.810 1.520 3.910 ;
-        RECT 0.920 3.790 1.180 3.910 ;
-        RECT 0.920 3.910 1.520 4.070 ;
-        RECT 0.920 4.070 1.180 4.450 ;
+        RECT 0.920 0.525 1.520 0.735 ;
+        RECT 0.920 0.735 1.180 0.980 ;
+        RECT 1.360 0.735 1.520 2.625 ;
+        RECT 1.360 2.625 1.825 2.835 ;
+        RECT 1.360 2.835 1.520 3.885 ;
+        RECT 0.920 3.790 1.180 3.885 ;
+        RECT 0.920 3.885 1.520 4.095 ;
+        RECT 0.920 4.095 1.180 4.450 ;
     END
   END Y
   PIN VDD

@@ -14,9 +14,9 @@ MACRO LSUP_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.650 1.280 3.910 2.520 ;
-        RECT 3.650 2.520 4.705 2.680 ;
-        RECT 3.650 2.680 3.910 3.580 ;
+        RECT 3.650 1.280 3.910 2.625 ;
+        RECT 3.650 2.625 4.705 2.835 ;
+        RECT 3.650 2.835 3.910 3.580 ;
     END
   END A
   PIN X
@@ -24,9 +24,9 @@ MACRO LSUP_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.900 5.465 17.160 6.945 ;
-        RECT 16.900 6.945 18.145 7.105 ;
-        RECT 16.900 7.105 17.160 7.625 ;
+        RECT 16.900 5.465 17.160 6.825 ;
+        RECT 16.900 6.825 18.145 7.035 ;
+        RECT 16.900 7.035 17.160 7.625 ;
     END
   END X
   PIN VDD

@@ -191,6 +191,13 @@ def track(name: str, index: int) -> float:
     return round(found.offset + index * found.pitch, 3)
 
 
+def nearest_track(name: str, position: float) -> float:
+    """Routing track closest to a position, the lower one on a tie."""
+    found = tracks()[name]
+    index = -(-round((position - found.offset) / found.pitch - 0.5, 6) // 1)
+    return track(name, int(index))
+
+
 @dataclass(frozen=True)
 class Profile:
     """Edge profile and ring strips of one row, in um, row origin at its VSS edge."""

@@ -14,7 +14,7 @@ module INV_X1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.09689, 0.086143);
+    (A => Y) = (0.096963, 0.086203);
   endspecify
 
 endmodule

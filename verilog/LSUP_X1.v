@@ -16,7 +16,7 @@ module LSUP_X1 (
   assign X = A;
 
   specify
-    (A => X) = (0.428755, 0.429727);
+    (A => X) = (0.428788, 0.429778);
   endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-from meso.draw import Box, Cell, lv_nmos_low, lv_pmos_low, row
+from meso.draw import Box, Cell, lv_nmos_low, lv_pmos_low, pad_height, row
 from meso.device import Device
 from meso.template import profile, rule, track
 
@@ -35,20 +35,20 @@ def draw(cell: Cell, gds: dict) -> None:
     # input
     gate_low, gate_high = nmos.gate_metal[0], pmos.gate_metal[0]
     strap = Box(round(gate_low.x1 - 2 * rule("Cnt.a") + rule("V1.c"), 3), gate_low.y0, gate_low.x1, gate_high.y1)
-    wire = rule("M1.a") / 2
+    pad = pad_height() / 2
     arm = track("Metal1", 5)
     cell.pin("A", "Metal1", strap)
-    cell.pin("A", "Metal1", Box(track("Metal2", 0) - rule("V1.a") / 2 - rule("V1.c1"), arm - wire, strap.x1, arm + wire))
+    cell.pin("A", "Metal1", Box(track("Metal2", 0) - rule("V1.a") / 2 - rule("V1.c1"), arm - pad, strap.x1, arm + pad))
 
     # output
     column_x = round(nmos.columns[1].x1 + rule("M1.b"), 3)
     low_track, high_track = track("Metal1", 1), track("Metal1", 9)
-    strap = Box(column_x, low_track - wire, column_x + rule("M1.a"), high_track + wire)
+    strap = Box(column_x, low_track - pad, column_x + rule("M1.a"), high_track + pad)
     cell.pin("Y", "Metal1", strap)
     for column, level in ((nmos.columns[1], low_track), (pmos.columns[1], high_track)):
-        cell.pin("Y", "Metal1", Box(column.x0, level - wire, strap.x1, level + wire))
+        cell.pin("Y", "Metal1", Box(column.x0, level - pad, strap.x1, level + pad))
         cell.pin("Y", "Metal1", column)
     arm = track("Metal1", 6)
     last = track("Metal2", SITES - 1)
-    cell.pin("Y", "Metal1", Box(strap.x0, arm - wire, last + rule("V1.a") / 2 + rule("V1.c1"), arm + wire))
+    cell.pin("Y", "Metal1", Box(strap.x0, arm - pad, last + rule("V1.a") / 2 + rule("V1.c1"), arm + pad))
     cell.boundary()

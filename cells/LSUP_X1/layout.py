@@ -1,7 +1,8 @@
 from meso.draw import (Box, Cell, edge_band, edge_contact_height, lv_nmos_low, lv_pmos_low, ntap, pad_height, ptap,
                        rail_contacts, row, tie_strip, via, wire)
 from meso.device import Device
-from meso.template import RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH, profile, rule, track
+from meso.template import (RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH, nearest_track, profile,
+                           rule, track)
 
 ROWS = 2
 HEIGHT = ROWS * ROW_HEIGHT
@@ -235,8 +236,8 @@ def draw(cell: Cell, gds: dict) -> None:
     contact_high = cell.gate_bar(p0, "bottom", p0.columns[-1].xc)
     a_strap = Box(n0.columns[-1].x0, contact_low.y0, n0.columns[-1].x1, contact_high.y1)
     cell.pin("A", "Metal1", a_strap)
-    arm = round((shape.ptap_inner_top + shape.ntap_inner) / 2, 3)
-    cell.pin("A", "Metal1", Box(a_strap.x0, arm - wire_half, on_track(plan.lv) + landing, arm + wire_half))
+    arm = nearest_track("Metal1", (shape.ptap_inner_top + shape.ntap_inner) / 2)
+    cell.pin("A", "Metal1", Box(a_strap.x0, arm - pad_height() / 2, on_track(plan.lv) + landing, arm + pad_height() / 2))
     first = track("Metal2", 0)
     join = round(shape.ntap_inner - rule("M1.b") - wire_half, 3)
     drain_join(cell, n0, p0, join, first - landing)
@@ -387,8 +388,8 @@ def draw(cell: Cell, gds: dict) -> None:
     drain = p3.columns[1]
     x_track = on_track(drain.x0)
     cell.pin("X", "Metal1", drain)
-    arm = round(drain.y1 - 0.6, 3)
-    cell.pin("X", "Metal1", Box(drain.x0, arm - wire_half, round(x_track + 2 * SITE_WIDTH + landing, 3), arm + wire_half))
+    arm = nearest_track("Metal1", drain.y1 - 0.6)
+    cell.pin("X", "Metal1", Box(drain.x0, arm - pad_height() / 2, round(x_track + 2 * SITE_WIDTH + landing, 3), arm + pad_height() / 2))
     x_level = round(drain.y0 + 0.6, 3)
     cell.box("Metal1", drain.x0, x_level - pad_height() / 2, x_track + landing, x_level + pad_height() / 2)
     via(cell, x_track, x_level)
