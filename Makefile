@@ -28,7 +28,7 @@ TEST_DEPS = build/test-packages
 REQUIRES = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*(repr(name) for name in project["dependencies"]))')
 TEST_REQUIRES = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*(repr(name) for name in project["optional-dependencies"]["test"]))')
 
-.PHONY: all library site models check deps test-deps views compare clean
+.PHONY: all library site models check deps test-deps views compare pin-access clean
 .DELETE_ON_ERROR:
 
 all: library site models
@@ -67,6 +67,15 @@ compare: build/char/done
 	signoff extract signoff/meso.toml sg13g2_inv_1
 	$(PYTHON) -m meso.characterise $(KIT_CELLS)
 	$(PYTHON) -m meso.compare --out doc/kit_comparison.rst
+
+# PIN ACCESS SECOND OPINION
+pin-access: | $(DEPS)
+	@mkdir -p build/pin_access
+	openroad -exit -no_init block/pin_access.tcl > build/pin_access/openroad.log
+	SIGNAL_SUPPLIES=1 PIN_ACCESS_DIR=build/pin_access/signal openroad -exit -no_init block/pin_access.tcl > build/pin_access/signal.log
+	$(PYTHON) -m meso.access --json build/pin_access/checker.json
+	$(PYTHON) -m meso.access_compare build/pin_access/checker.json --points build/pin_access/openroad_points.txt
+	$(PYTHON) -m meso.access_compare build/pin_access/checker.json --points build/pin_access/signal/openroad_points.txt
 
 # TESTS
 check: all | $(TEST_DEPS)
