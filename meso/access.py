@@ -22,12 +22,18 @@ def kit_tech_lef() -> Path:
     return kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
 
-def to_nm(text: str, where: str) -> int:
+def number(text: str, where: str) -> float:
     try:
         value = float(text)
     except ValueError as error:
         raise AccessError(f"{where}: {text!r} is not a number") from error
-    return round(value * 1000)
+    if not math.isfinite(value):
+        raise AccessError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def to_nm(text: str, where: str) -> int:
+    return round(number(text, where) * 1000)
 
 
 def um(value: int) -> str:
@@ -154,9 +160,9 @@ class RoutingLayer:
         if self.table:
             wide = max(a.width, b.width)
             run = run_length(a, b)
-            values = [row for width, row in self.table if width <= wide][-1]
-            column = max([index for index, length in enumerate(self.run_lengths) if length <= max(run, 0)] or [0])
-            needed = max(needed, values[column])
+            row = max([index for index, (width, _) in enumerate(self.table) if wide > width] or [0])
+            column = max([index for index, length in enumerate(self.run_lengths) if run > length] or [0])
+            needed = max(needed, self.table[row][1][column])
         return needed
 
 
@@ -199,11 +205,11 @@ def read_layer(reader: Reader, name: str) -> RoutingLayer:
         elif key == "DIRECTION":
             layer.direction = words[1].upper()
         elif key == "WIDTH":
-            layer.width = to_nm(words[1], f"{name} WIDTH")
+            layer.width = to_nm(words[1], f"{reader.path} {name} WIDTH")
         elif key == "AREA":
-            layer.area = to_nm(words[1], f"{name} AREA") * 1000
+            layer.area = round(number(words[1], f"{reader.path} {name} AREA") * 1e6)
         elif key == "SPACING" and len(words) == 2:
-            layer.spacing = to_nm(words[1], f"{name} SPACING")
+            layer.spacing = to_nm(words[1], f"{reader.path} {name} SPACING")
         elif key == "SPACINGTABLE":
             read_spacing_table(layer, words[1:], reader)
     reader.take()
@@ -216,13 +222,14 @@ def read_spacing_table(layer: RoutingLayer, words: list[str], reader: Reader) ->
         raise reader.fail(f"{layer.name}: spacing table kind {' '.join(words[:1])} is not read")
     position = 1
     while position < len(words) and words[position].upper() != "WIDTH":
-        layer.run_lengths.append(to_nm(words[position], f"{layer.name} spacing table"))
+        layer.run_lengths.append(to_nm(words[position], f"{reader.path} {layer.name} spacing table"))
         position += 1
     while position < len(words):
         row = words[position + 1:position + 2 + len(layer.run_lengths)]
         if words[position].upper() != "WIDTH" or len(row) != len(layer.run_lengths) + 1:
             raise reader.fail(f"{layer.name}: unreadable spacing table row {' '.join(row)}")
-        layer.table.append((to_nm(row[0], layer.name), [to_nm(value, layer.name) for value in row[1:]]))
+        where = f"{reader.path} {layer.name} spacing table"
+        layer.table.append((to_nm(row[0], where), [to_nm(value, where) for value in row[1:]]))
         position += 2 + len(layer.run_lengths)
     if not layer.run_lengths or not layer.table:
         raise reader.fail(f"{layer.name}: empty spacing table")
@@ -240,7 +247,7 @@ def read_via(reader: Reader, name: str, order: list[str], cut_layers: set[str]) 
         elif key == "RECT":
             if current is None or len(words) != 5:
                 raise reader.fail(f"via {name}: unreadable RECT {' '.join(words[1:])}")
-            values = [to_nm(value, f"via {name}") for value in words[1:]]
+            values = [to_nm(value, f"{reader.path} via {name}") for value in words[1:]]
             shapes[current].append(Rect(min(values[0], values[2]), min(values[1], values[3]), max(values[0], values[2]), max(values[1], values[3])))
     reader.take()
     reader.block_end(name)
@@ -303,7 +310,7 @@ def read_technology_file(path: Path) -> Technology:
         else:
             words = reader.statement()
             if key == "MANUFACTURINGGRID":
-                grid = to_nm(words[1], "MANUFACTURINGGRID")
+                grid = to_nm(words[1], f"{path} MANUFACTURINGGRID")
     if not grid:
         raise AccessError(f"{path}: no MANUFACTURINGGRID")
     if not layers:
@@ -429,6 +436,8 @@ def read_cell_file(path: Path) -> dict[str, Macro]:
         reader.take()
         if key == "MACRO":
             macro = read_macro(reader)
+            if macro.name in macros:
+                raise reader.fail(f"MACRO {macro.name} twice")
             macros[macro.name] = macro
         elif key == "SITE":
             name = reader.take()
@@ -485,6 +494,8 @@ def read_tracks(path: Path, technology: Technology, needed: list[str]) -> dict[s
             raise AccessError(f"{path}: {name} line has no {error.args[0]}") from error
         if tracks.pitch <= 0:
             raise AccessError(f"{path}: {name} pitch is not positive")
+        if name in found:
+            raise AccessError(f"{path}: two make_tracks lines for {name}")
         found[name] = tracks
     for name in needed:
         if name not in found:
@@ -523,18 +534,20 @@ def cdl_ports(path: Path, cell: str) -> tuple[list[str], list[str]]:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise AccessError(f"cannot read {path}: {error}") from error
-    inside = False
+    ports = None
     for line in lines:
         words = line.split()
         if words[:1] and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif inside and words[:1] == ["*.PININFO"]:
+            ports = words[2:] if len(words) > 1 and words[1] == cell else None
+        elif ports is not None and words[:1] == ["*.PININFO"]:
             signals, supplies = [], []
             for entry in words[1:]:
                 name, _, kind = entry.rpartition(":")
                 if kind not in ("I", "O", "B", "P", "G") or not name:
                     raise AccessError(f"{path}: .PININFO entry {entry!r} is not read")
                 (supplies if kind in ("P", "G") else signals).append(name)
+            if sorted(signals + supplies) != sorted(ports):
+                raise AccessError(f"{path}: .PININFO of {cell} does not name the ports of its .subckt line")
             return signals, supplies
     raise AccessError(f"{path}: no .PININFO for {cell}")
 
@@ -568,6 +581,8 @@ def read_configuration(path: Path, root: Path) -> tuple[list[Listed], list[Path]
         raise AccessError(f"cannot read {path}: {error}") from error
     except KeyError as error:
         raise AccessError(f"{path}: no library {error.args[0]}") from error
+    if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+        raise AccessError(f"{path}: library cells must be a list of names")
     if not cells:
         raise AccessError(f"{path}: the library lists no cells")
     patterns = library.get("lef")
@@ -609,6 +624,8 @@ class Checker:
         self.metal2 = technology.layer("Metal2")
         if self.metal1.direction != "HORIZONTAL" or self.metal2.direction != "VERTICAL":
             raise AccessError("the checker reads horizontal Metal1 and vertical Metal2 only")
+        if self.metal2.area <= 0:
+            raise AccessError("technology LEF gives no minimum area (AREA) for Metal2")
 
     def landings(self, via: Via, x: int, y: int) -> list[Rect]:
         """Metal2 landing of a via, grown along the track to the minimum area: upwards, downwards and centred."""
@@ -693,7 +710,10 @@ def check(config: Path, root: Path, tech: Path, tracks_path: Path) -> tuple[list
     checker = Checker(technology, tracks)
     macros: dict[str, Macro] = {}
     for path in lefs:
-        macros.update(read_cells(path))
+        for name, macro in read_cells(path).items():
+            if name in macros:
+                raise AccessError(f"{name} is defined in more than one LEF ({path})")
+            macros[name] = macro
     results, notes = [], []
     for entry in listed:
         if entry.cell not in macros:
@@ -705,6 +725,9 @@ def check(config: Path, root: Path, tech: Path, tracks_path: Path) -> tuple[list
             mirror = macro.mirrored()
         if not tracks["Metal1"].mirror_safe(macro.height):
             raise AccessError(f"{macro.name}: height {um(macro.height)} um does not put the Metal1 tracks at the same places in a flipped row")
+        unlisted = sorted(set(macro.pins) - set(entry.signals) - set(entry.supplies))
+        if unlisted:
+            raise AccessError(f"{macro.name}: LEF pin {', '.join(unlisted)} is not a port in {entry.source.name}")
         for name in entry.signals + entry.supplies:
             if name not in macro.pins:
                 raise AccessError(f"{macro.name}: pin {name} from {entry.source.name} is not in the LEF")

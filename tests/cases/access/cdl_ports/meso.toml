@@ -1,0 +1,5 @@
+[library]
+cells = ["CDL_X1"]
+lef = "{cell}.lef"
+verilog = "verilog/{cell}.v"
+schematic = "{cell}.cdl"

@@ -1,0 +1,4 @@
+[library]
+cells = ["TWO_X1", "GONE_X1"]
+lef = "*.lef"
+verilog = "cells.v"

@@ -1,0 +1,2 @@
+[library
+cells = ["GARBLED_X1"]

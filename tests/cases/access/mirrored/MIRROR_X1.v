@@ -1,0 +1,10 @@
+module MIRROR_X1 (
+`ifdef USE_POWER_PINS
+  inout VDD,
+  inout VSS,
+`endif
+  input A,
+  input B,
+  output Y
+);
+endmodule

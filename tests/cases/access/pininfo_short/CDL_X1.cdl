@@ -1,0 +1,5 @@
+.SUBCKT CDL_X1 A Y VDD VSS
+*.PININFO A:I VDD:P VSS:G
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.54u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,188 @@
+import functools
+import json
+import math
+import re
+
+import pytest
+
+from conftest import CASES
+from meso import access, template
+from meso.access import Rect
+
+ACCESS = CASES / "access"
+TECH = ACCESS / "tech"
+TRACKS = ACCESS / "tracks"
+
+
+def run(capsys, case, *options):
+    config = ACCESS / case if case.endswith(".toml") else ACCESS / case / "meso.toml"
+    code = access.main(["--config", str(config), *map(str, options)])
+    return code, capsys.readouterr().out.splitlines()
+
+
+@functools.cache
+def kit():
+    return access.read_technology(access.kit_tech_lef())
+
+
+@functools.cache
+def found(case):
+    results, _ = access.check(ACCESS / case / "meso.toml", ACCESS / case, access.kit_tech_lef(), template.TRACKS)
+    return {result.cell: [(point.x, point.y, point.via) for point in result.points] for result in results}
+
+
+# PASS AND MISS
+
+@pytest.mark.parametrize("case, options, code, line", [
+    ("two_points", (), 0, "TWO_X1 A: 2 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720)"),
+    ("one_point", (), 1, "MISS ONE_X1 A: 1 Via1 points on 1 Metal2 tracks (x = 0.240)"),
+    ("same_track", (), 1, "MISS SAME_X1 A: 2 Via1 points on 1 Metal2 tracks (x = 0.720)"),
+    ("obs_at_spacing", (), 0, "OBS_X1 A: 2 Via1 points on 2 Metal2 tracks (x = 0.720, 1.200)"),
+    ("obs_left_inside", (), 1, "MISS OBS_X1 A: 1 Via1 points on 1 Metal2 tracks (x = 1.200)"),
+    ("obs_right_inside", (), 1, "MISS OBS_X1 A: 1 Via1 points on 1 Metal2 tracks (x = 0.720)"),
+    ("edge_at_limit", ("--tracks", ACCESS / "edge_at_limit" / "tracks.tcl"), 0, "EDGE_X1 A: 2 Via1 points on 2 Metal2 tracks (x = 0.205, 0.685)"),
+    ("edge_inside_limit", ("--tracks", ACCESS / "edge_inside_limit" / "tracks.tcl"), 1, "MISS EDGE_X1 A: 1 Via1 points on 1 Metal2 tracks (x = 0.680)"),
+    ("supply_via2", (), 0, "SUPPLY_X1 VDDH: 10 Via2 points on 1 Metal2 tracks (x = 1.200)"),
+    ("supply_narrow", (), 1, "MISS SUPPLY_X1 VDDH: 0 Via2 points on 0 Metal2 tracks (x = none)"),
+    ("cdl_ports", (), 0, "CDL_X1 Y: 2 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720)"),
+    ("two_points", ("--tech", TECH / "small.lef"), 0, "TWO_X1 A: 2 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720)"),
+])
+def test_case_result(capsys, case, options, code, line):
+    result, lines = run(capsys, case, *options)
+    assert result == code
+    assert line in lines
+
+
+def test_miss_names_cell_pin_and_points(capsys):
+    assert run(capsys, "one_point") == (1, [
+        "MISS ONE_X1 A: 1 Via1 points on 1 Metal2 tracks (x = 0.240)",
+        "pin access: 1 pins in 1 cells, 1 missed",
+    ])
+
+
+def test_points_written_as_json(capsys, tmp_path):
+    points = tmp_path / "points.json"
+    assert run(capsys, "two_points", "--json", points)[0] == 0
+    assert json.loads(points.read_text()) == {"TWO_X1": {"A": [[0.24, 2.73, "Via1_XY"], [0.72, 2.73, "Via1_XX"]]}}
+
+
+def test_ports_from_cdl_without_verilog():
+    case = ACCESS / "cdl_ports"
+    [listed], _ = access.read_configuration(case / "meso.toml", case)
+    assert not (case / "verilog").exists()
+    assert (listed.source.name, listed.signals, listed.supplies) == ("CDL_X1.cdl", ["A", "Y"], ["VDD", "VSS"])
+
+
+# VIA AND LANDING CHOICE
+
+@pytest.mark.parametrize("cell, via", [
+    ("WIDE_X1", "Via1_XX"),   # Metal1 exactly 0.29 x 0.21
+    ("SHORT_X1", None),       # 0.205 tall
+    ("TALL_X1", "Via1_YX"),   # Metal1 exactly 0.21 x 0.29
+    ("THIN_X1", None),        # 0.205 wide
+    ("SPLIT_X1", "Via1_XX"),  # landing across two abutting rectangles
+    ("GAP_X1", None),         # 5 nm gap under the landing
+])
+def test_via_fits_metal1(cell, via):
+    assert found("via_fit")[cell] == ([(720, 2730, via)] if via else [])
+
+
+@pytest.mark.parametrize("cell, kept", [
+    ("ABOVE_FAR_X1", True),   # upward landing blocked
+    ("BELOW_FAR_X1", True),   # downward landing blocked
+    ("ABOVE_NEAR_X1", True),  # only the downward landing clear
+    ("BELOW_NEAR_X1", True),  # only the upward landing clear
+    ("BOTH_FAR_X1", True),    # only the centred landing clear
+    ("BOTH_NEAR_X1", False),  # only Via1_XX_s fits between, too close to the neighbour tracks
+])
+def test_landing_grown_each_way(cell, kept):
+    assert found("landings")[cell] == ([(720, 2730, "Via1_XX")] if kept else [])
+
+
+# MIRRORED PLACEMENT
+
+def test_mirrored_placement_checked(capsys):
+    code, lines = run(capsys, "mirrored")
+    assert code == 1
+    assert lines[0].startswith("note: MIRROR_X1: width 1.680 um is not a whole number of Metal2 pitches")
+    assert lines[1:4] == [
+        "MISS MIRROR_X1 A: 2 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720), mirrored 1 on 1",
+        "MISS MIRROR_X1 B: 1 Via1 points on 1 Metal2 tracks (x = 1.200), mirrored 2 on 2",
+        "MIRROR_X1 Y: 3 Via1 points on 3 Metal2 tracks (x = 0.240, 0.720, 1.200), mirrored 2 on 2",
+    ]
+
+
+# SPACING RULES
+
+@pytest.mark.parametrize("first, second, spacing", [
+    (Rect(0, 0, 200, 1500), Rect(410, 0, 610, 1500), 210),
+    (Rect(0, 0, 400, 1500), Rect(610, 0, 810, 1500), 240),
+    (Rect(0, 0, 400, 1500), Rect(610, 1000, 810, 1500), 210),  # run of 0.5 um
+    (Rect(0, 0, 390, 1500), Rect(600, 0, 800, 1500), 210),  # 0.39 wide is not wider than 0.39
+    (Rect(0, 0, 400, 1000), Rect(610, 0, 810, 1000), 210),  # a run of 1.0 um is not more than 1.0
+    (Rect(0, 0, 10005, 12000), Rect(10105, 0, 10305, 12000), 600),
+    (Rect(0, 0, 10000, 12000), Rect(10100, 0, 10300, 12000), 240),
+    (Rect(0, 0, 10005, 12000), Rect(10105, 0, 10305, 5000), 240),
+])
+def test_metal2_spacing_from_wider_shape(first, second, spacing):
+    metal2 = kit().layer("Metal2")
+    assert metal2.space(first, second) == metal2.space(second, first) == spacing
+
+
+def test_corner_distance_is_euclidean():
+    landing = Rect(620, 2155, 820, 2875)
+    corner = Rect(970, 3025, 1170, 3225)
+    assert access.distance(landing, corner) == access.distance(corner, landing) == pytest.approx(math.hypot(150, 150))
+
+
+# INPUT ERRORS
+
+@pytest.mark.parametrize("case, options, message", [
+    ("two_points", ("--tracks", TRACKS / "no_metal2.tcl"), "no make_tracks line for Metal2"),
+    ("two_points", ("--tracks", TRACKS / "no_metal1.tcl"), "no make_tracks line for Metal1"),
+    ("supply_via2", ("--tracks", TRACKS / "no_metal3.tcl"), "SUPPLY_X1 VDDH: a Metal2 supply pin needs Metal3 tracks"),
+    ("empty_lef", (), "EMPTY_X1 is listed in meso.toml but no LEF of .*EMPTY_X1.lef holds it"),
+    ("cell_missing", (), "GONE_X1 is listed in meso.toml but no LEF of .*TWO_X1.lef holds it"),
+    ("no_pins", (), "NOPIN_X1: pin A from NOPIN_X1.v is not in the LEF"),
+    ("pin_missing", (), "PORT_X1: pin Y from PORT_X1.v is not in the LEF"),
+    ("use_mismatch", (), "MISMATCH_X1: pin VSS is USE SIGNAL in the LEF but a supply in MISMATCH_X1.v"),
+    ("garbled/number.toml", (), "number.lef GARBLED_X1 pin A: '0.8G5' is not a number"),
+    ("garbled/statement.toml", (), "statement.lef: GARBLED_X1 pin A: statement 'USR SIGNAL' is not read"),
+    ("garbled/cut_off.toml", (), "cut_off.lef: ends inside a statement or block"),
+    ("garbled/config.toml", (), "cannot read .*config.toml"),
+    ("missing/meso.toml", (), "cannot read .*missing/meso.toml"),
+    ("two_points", ("--tech", TECH / "bad_number.lef"), "Metal2 WIDTH: '0.2O' is not a number"),
+    ("two_points", ("--tech", TECH / "cut_off.lef"), "cut_off.lef: ends inside a statement or block"),
+    ("two_points", ("--tech", TECH / "missing.lef"), "cannot read .*missing.lef"),
+    ("garbled/infinity.toml", (), "infinity.lef GARBLED_X1 pin A: 'inf' is not a finite number"),
+    ("two_points", ("--tech", TECH / "no_area.lef"), "no minimum area .* for Metal2"),
+    ("two_points", ("--tracks", TRACKS / "duplicate_metal2.tcl"), "two make_tracks lines for Metal2"),
+    ("twice", (), "TWO_X1.lef: MACRO TWO_X1 twice"),
+    ("twice_across", (), "TWO_X1 is defined in more than one LEF"),
+    ("cells_string", (), "library cells must be a list of names"),
+    ("unlisted_pin", (), "TWO_X1: LEF pin B is not a port in TWO_X1.v"),
+    ("pininfo_short", (), ".PININFO of CDL_X1 does not name the ports of its .subckt line"),
+])
+def test_input_error(capsys, case, options, message):
+    code, lines = run(capsys, case, *options)
+    assert code == 2
+    assert len(lines) == 1 and re.search(message, lines[0]) and lines[0].startswith("pin access: ERROR ")
+
+
+def test_missing_kit_fails(capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    code, lines = run(capsys, "two_points")
+    assert code == 2
+    assert re.search(r"ERROR cannot read .*nokit/ihp-sg13g2/.*sg13g2_tech.lef", lines[0])
+
+
+
+
+# PROJECT VIEWS
+
+def test_project_views_pass(capsys):
+    assert access.main([]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    for pin in ("INV_X1 A", "INV_X1 Y", "LSUP_X1 A", "LSUP_X1 X"):
+        line = next(line for line in lines if line.startswith(pin + ": "))
+        assert int(re.search(r"on (\d+) Metal2 tracks", line).group(1)) >= 2
