@@ -53,21 +53,24 @@ First review
      - high
      - HG.b is a distance along a ring to a contact. Inner strips carry no contacts, edge strips carry
        them only near the rails.
-     - INV_X1 in the kit's DRC (``signoff run``). The HG.b case one grid step past the limit and the
-       pin access run come with the hardening deck and the pin access checker
-       (``check:hardening_deck``, ``check:pin_access``).
+     - INV_X1 in the kit's DRC (``signoff run``) and in ``python3 -m meso.access`` (``make check``),
+       which finds A on the outer track at x = 0.24 um and on 0.72 um. The HG.b case one grid step
+       past the limit comes with the hardening deck (``check:hardening_deck``).
    * - R7
      - OpenROAD stops with DRT-0307 on VDDH and VSSH.
      - medium
      - The LEF keeps USE POWER and GROUND, the block flow sets the nets to SIGNAL before routing.
-     - The routed block, not built yet (``meso:routed``).
+     - The routed block, not built yet (``meso:routed``). The Via2 landing on VDDH and VSSH of
+       LSUP_X1 is counted by ``python3 -m meso.access`` in ``make check``.
    * - R8
      - The pin access checker and the hardening deck pass on input that holds nothing to check.
      - medium
      - Cells and pins come from the configuration and Verilog ports, the deck fails on a cell without
        wells, rings or labels.
-     - Four cases that must exit non-zero, written with the checker and the deck
-       (``check:pin_access``, ``check:hardening_deck``).
+     - Pin access checker: a LEF stripped of its PIN blocks, a LEF set without LSUP_X1 and a tracks
+       file without its Metal2 line exit non-zero in ``tests/test_access.py``, with the cases in
+       ``tests/cases/access``. The GDS with NWell on a wrong layer comes with the hardening deck
+       (``check:hardening_deck``).
    * - R9
      - HG.e equal to the kit's NW.e adds nothing.
      - medium
@@ -173,3 +176,32 @@ The layout and the code were not part of that reading. Every locked row and ever
      - Accepted and stated in the schematic comment. The rule is the TIE cell's, which guards thin
        gates against a rail that a supply event can pull high.
      - None needed.
+
+Pin access probe
+----------------
+
+A probe of the committed LEF files before the pin access checker existed read each signal pin's
+Metal1 and the Metal2 tracks of ``block/tracks.tcl``, and counted the on-track Via1 positions whose
+Metal1 landing (0.21 x 0.29 um in either orientation) lies inside the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - case and evidence
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - INV_X1 A reached one Metal2 track (x = 0.72), INV_X1 Y none, LSUP_X1 A none (its 0.26 um
+       strap is centred at x = 3.78, between the tracks at 3.60 and 4.08) and LSUP_X1 X one
+       (x = 17.04). The pin arms were drawn at the Metal1 minimum width of 0.16 um, narrower than
+       every Via1 landing, and the arms of LSUP_X1 lay between two Metal1 tracks.
+     - high
+     - Every pin arm is as tall as the Via1 landing (0.21 um) and centred on a Metal1 track, and the
+       output bars of INV_X1 are widened alike. INV_X1 A now reaches x = 0.24 and 0.72, Y 1.20 and
+       1.68, LSUP_X1 A 4.08 and 4.56, and X 17.04, 17.52 and 18.00. The cell sizes did not change.
+     - ``python3 -m meso.access`` in ``make check`` on every committed LEF, and the planted fault
+       pin_moved (LSUP_X1 A moved by half a Metal2 pitch), which ``signoff run`` faults catches.
+
