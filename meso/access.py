@@ -62,6 +62,11 @@ class Rect:
         return Rect(width - self.x1, self.y0, width - self.x0, self.y1)
 
 
+def rect(words: list[str], where: str) -> Rect:
+    x0, y0, x1, y1 = (to_nm(value, where) for value in words)
+    return Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
 def distance(a: Rect, b: Rect) -> float:
     dx = max(0, b.x0 - a.x1, a.x0 - b.x1)
     dy = max(0, b.y0 - a.y1, a.y0 - b.y1)
@@ -134,6 +139,12 @@ class Reader:
         while (word := self.take()) != ";":
             words.append(word)
         return words
+
+    def skip_block(self) -> None:
+        name = self.take()
+        while not (self.take() == "END" and self.peek() == name):
+            pass
+        self.take()
 
     def block_end(self, name: str) -> None:
         word = self.take()
@@ -238,7 +249,7 @@ def read_spacing_table(layer: RoutingLayer, words: list[str], reader: Reader) ->
 def read_via(reader: Reader, name: str, order: list[str], cut_layers: set[str]) -> tuple[str, Via] | None:
     shapes: dict[str, list[Rect]] = {}
     current = None
-    while (word := reader.peek()) != "END":
+    while reader.peek() != "END":
         words = reader.statement()
         key = words[0].upper() if words else ""
         if key == "LAYER":
@@ -247,8 +258,7 @@ def read_via(reader: Reader, name: str, order: list[str], cut_layers: set[str]) 
         elif key == "RECT":
             if current is None or len(words) != 5:
                 raise reader.fail(f"via {name}: unreadable RECT {' '.join(words[1:])}")
-            values = [to_nm(value, f"{reader.path} via {name}") for value in words[1:]]
-            shapes[current].append(Rect(min(values[0], values[2]), min(values[1], values[3]), max(values[0], values[2]), max(values[1], values[3])))
+            shapes[current].append(rect(words[1:], f"{reader.path} via {name}"))
     reader.take()
     reader.block_end(name)
     cuts = [layer for layer in shapes if layer in cut_layers]
@@ -303,10 +313,7 @@ def read_technology_file(path: Path) -> Technology:
                 vias.setdefault(found[0], []).append(found[1])
         elif key in ("VIARULE", "SITE", "NONDEFAULTRULE", "MACRO"):
             reader.take()
-            name = reader.take()
-            while not (reader.take() == "END" and reader.peek() == name):
-                pass
-            reader.take()
+            reader.skip_block()
         else:
             words = reader.statement()
             if key == "MANUFACTURINGGRID":
@@ -356,8 +363,7 @@ def read_geometry(reader: Reader, owner: str) -> dict[str, list[Rect]]:
             current = words[1]
             shapes.setdefault(current, [])
         elif key == "RECT" and len(words) == 5 and current:
-            values = [to_nm(value, f"{reader.path} {owner}") for value in words[1:]]
-            shapes[current].append(Rect(min(values[0], values[2]), min(values[1], values[3]), max(values[0], values[2]), max(values[1], values[3])))
+            shapes[current].append(rect(words[1:], f"{reader.path} {owner}"))
         elif key == "CLASS":
             continue
         else:
@@ -440,10 +446,7 @@ def read_cell_file(path: Path) -> dict[str, Macro]:
                 raise reader.fail(f"MACRO {macro.name} twice")
             macros[macro.name] = macro
         elif key == "SITE":
-            name = reader.take()
-            while not (reader.take() == "END" and reader.peek() == name):
-                pass
-            reader.take()
+            reader.skip_block()
         elif key in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE"):
             reader.statement()
         else:
