@@ -76,6 +76,22 @@ midpoints are simulated than there is room for. In the make run of commit 7f44bf
 seven points at tt and six at ss, where its output transition is set by the load at the fast slews
 and follows the input above them. LSUP_X1 kept the three base slews at both corners.
 
+Cells with more than one input
+------------------------------
+
+Arcs and their senses come from the output's Liberty function. A function that is not unate in an
+input, or an input that moves no output, stops the characterisation. Every other input is held by
+its own DC source at a level at which the arc switches, so for ISOLO_X1 ISO is low on the arc from
+D to Y and D is high on the arc from ISO to Y. Where several such levels exist, each is run and the
+table keeps the slowest, with that state's slew and energy, and the pin keeps its largest
+capacitance. No cell of the library has more than one such level yet.
+
+The input capacitance of D is larger with ISO low than with ISO high, because the Miller charge of
+the NAND's D transistors follows Y_N only while ISO is low. The Liberty file gives the value with ISO
+low, the state in which D switches Y. ISOLO_X1 carries ``is_isolation_cell``,
+``isolation_cell_enable_pin`` on ISO and ``isolation_cell_data_pin`` on D. The arcs carry no ``when``
+condition, and no attribute names the active level of ISO.
+
 Energy and leakage
 ------------------
 

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from meso.liberty import Function, LibertyError
 from meso.template import ROOT, kit_root
 
 LIMITS = ROOT / "signoff" / "meso.limits.toml"
@@ -50,6 +51,7 @@ class CellSpec:
     window_ns: float = 2.0
     renamed: dict[str, str] = field(default_factory=dict)   # netlist port to pin name
     level_shifter: dict | None = None
+    isolation: dict | None = None
     physical_only: bool = False
     source: str = "extracted"
     kit: bool = False
@@ -79,7 +81,17 @@ CELLS = {
         level_shifter={"type": "LH", "data_pin": "A", "input_voltage_range": [1.08, 1.32],
                        "output_voltage_range": [3.0, 3.6]},
     ),
+    "ISOLO_X1": CellSpec(
+        "ISOLO_X1",
+        (Pin("D", "input", "VDD", "VSS"), Pin("ISO", "input", "VDD", "VSS"), Pin("Y", "output", "VDD", "VSS", "D&!ISO")),
+        CORE, "build/extracted/ISOLO_X1.spice", isolation={"enable_pin": "ISO", "data_pin": "D"},
+    ),
     "sg13g2_inv_1": CellSpec("sg13g2_inv_1", INVERTER, CORE, "build/extracted/sg13g2_inv_1.spice", kit=True),
+    "sg13g2_nor2b_1": CellSpec(
+        "sg13g2_nor2b_1",
+        (Pin("A", "input", "VDD", "VSS"), Pin("B_N", "input", "VDD", "VSS"), Pin("Y", "output", "VDD", "VSS", "!(A|!B_N)")),
+        CORE, "build/extracted/sg13g2_nor2b_1.spice", kit=True,
+    ),
     # The IO library's CDL is the only view of this cell that signoff extract can't match, so it is
     # simulated as drawn in the schematic, with its body tap taken as a wire to vss.
     "sg13g2_LevelUp": CellSpec(
@@ -90,8 +102,8 @@ CELLS = {
         source="schematic", kit=True,
     ),
 }
-OWN = ["INV_X1", "TAP_X1", "LSUP_X1"]
-KIT = ["sg13g2_inv_1", "sg13g2_LevelUp"]
+OWN = ["INV_X1", "TAP_X1", "LSUP_X1", "ISOLO_X1"]
+KIT = ["sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_LevelUp"]
 
 
 # CORNERS
@@ -222,7 +234,7 @@ def preamble(spec: CellSpec, corner: dict, title: str) -> list[str]:
 
 
 def transient(spec: CellSpec, corner: dict, ports: list[str], arc: tuple[str, str, str],
-              slew_ns: float, load_pf: float) -> tuple[str, list[str]]:
+              slew_ns: float, load_pf: float, side: dict[str, int]) -> tuple[str, list[str]]:
     source, target, sense = arc
     levels = voltages(corner)
     high_in = levels[spec.pin(source).power]
@@ -234,9 +246,11 @@ def transient(spec: CellSpec, corner: dict, ports: list[str], arc: tuple[str, st
     out = target.lower()
     low_pct, high_pct, delay_pct = (THRESHOLDS[key] / 100 for key in ("slew_low_pct", "slew_high_pct", "delay_pct"))
     input_edges = {"rise": (rise_at, fall_at), "fall": (fall_at, stop)}
+    title = f"{spec.name} {source} to {target} at {corner['name']}, slew {slew_ns:g} ns, load {load_pf:.6g} pF"
     lines = [
-        *preamble(spec, corner, f"{spec.name} {source} to {target} at {corner['name']}, slew {slew_ns:g} ns, load {load_pf:.6g} pF"),
+        *preamble(spec, corner, title + held(side)),
         f"V{source} {source.lower()} 0 {pulse(high_in, spec, slew_ns)}",
+        *(f"V{pin} {pin.lower()} 0 {levels[spec.pin(pin).power] * value:g}" for pin, value in side.items()),
         instance(spec, ports, {}),
         f"CLOAD {out} 0 {load_pf:.6g}p",
         ".control",
@@ -446,13 +460,46 @@ def when(state: dict[str, int]) -> str:
     return "&".join(name if value else f"!{name}" for name, value in state.items())
 
 
+def held(side: dict[str, int]) -> str:
+    return "".join(f", {pin}={value}" for pin, value in side.items())
+
+
+def logic(spec: CellSpec, output: Pin) -> Function:
+    try:
+        return Function(output.function, [pin.name for pin in spec.inputs], f"{spec.name} pin {output.name}")
+    except LibertyError as error:
+        raise CharacteriseError(str(error)) from None
+
+
 def arcs_of(spec: CellSpec) -> list[tuple[str, str, str]]:
     found = []
     for output in spec.outputs:
+        function = logic(spec, output)
         for pin in spec.inputs:
-            sense = "negative_unate" if output.function == f"!{pin.name}" else "positive_unate"
-            found.append((pin.name, output.name, sense))
+            sense = function.sense(pin.name)
+            if sense == "non_unate":
+                raise CharacteriseError(f"{spec.name}: {output.name} = {output.function} is not unate in {pin.name}, "
+                                        "and the benches measure unate arcs only")
+            if sense:
+                found.append((pin.name, output.name, sense))
+    for pin in spec.inputs:
+        if not any(arc[0] == pin.name for arc in found):
+            raise CharacteriseError(f"{spec.name}: input {pin.name} moves no output, so no bench can measure it")
     return found
+
+
+def sides_of(spec: CellSpec, arc: tuple[str, str, str]) -> list[dict[str, int]]:
+    """Levels of the other inputs at which the arc switches, one table run for each."""
+    return logic(spec, spec.pin(arc[1])).sides(arc[0])
+
+
+def slowest(figures: list[dict]) -> dict:
+    """Figures of the side state with the longest delay for each output edge, and the largest input capacitance."""
+    combined = {edge: max((found[edge] for found in figures), key=lambda item: item["delay_ns"])
+                for edge in ("rise", "fall")}
+    for edge in ("rise", "fall"):
+        combined[f"input_{edge}_pf"] = max(found[f"input_{edge}_pf"] for found in figures)
+    return combined
 
 
 # CHARACTERISATION
@@ -497,12 +544,18 @@ def read_netlist(spec: CellSpec) -> str:
 def table_jobs(spec: CellSpec, setting: Corner, ports: list[str], slews: list[float]) -> dict:
     jobs = {}
     for arc in arcs_of(spec):
+        sides = sides_of(spec, arc)
         for slew in slews:
             for index, load in enumerate(setting.loads_pf):
-                where = f"{spec.name} {arc[0]} to {arc[1]} at {setting.corner['name']}, slew {slew:g} ns, fan-out {FANOUTS[index]}"
-                deck, names = transient(spec, setting.corner, ports, arc, slew, load)
-                label = f"{arc[0]}_{arc[1]}_s{slew:g}_f{FANOUTS[index]}"
-                jobs[(arc, slew, index)] = Job(where, job_folder(setting.corner, spec.name, label), deck, names)
+                runs = []
+                for side in sides:
+                    where = (f"{spec.name} {arc[0]} to {arc[1]} at {setting.corner['name']}, slew {slew:g} ns, "
+                             f"fan-out {FANOUTS[index]}{held(side)}")
+                    deck, names = transient(spec, setting.corner, ports, arc, slew, load, side)
+                    label = f"{arc[0]}_{arc[1]}_s{slew:g}_f{FANOUTS[index]}"
+                    label += "".join(f"_{pin}{value}" for pin, value in side.items())
+                    runs.append((side, Job(where, job_folder(setting.corner, spec.name, label), deck, names)))
+                jobs[(arc, slew, index)] = runs
     return jobs
 
 
@@ -517,8 +570,8 @@ def characterise(names: list[str], corners_found: list[dict]) -> list[dict]:
     pending = {}
     for spec in specs:
         for setting in settings:
-            for key, job in table_jobs(spec, setting, ports[spec.name], list(SLEWS_NS)).items():
-                pending[(spec.name, setting.corner["name"]) + key] = (spec, setting, job)
+            for key, runs in table_jobs(spec, setting, ports[spec.name], list(SLEWS_NS)).items():
+                pending[(spec.name, setting.corner["name"]) + key] = (spec, setting, runs)
     leak_jobs = {}
     for spec in specs:
         for setting in settings:
@@ -547,8 +600,8 @@ def characterise(names: list[str], corners_found: list[dict]) -> list[dict]:
             for setting in settings:
                 key = (spec.name, setting.corner["name"])
                 for low, high in segments.get(key, []):
-                    for job_key, job in table_jobs(spec, setting, ports[spec.name], [midpoint(low, high)]).items():
-                        pending[key + job_key] = (spec, setting, job)
+                    for job_key, runs in table_jobs(spec, setting, ports[spec.name], [midpoint(low, high)]).items():
+                        pending[key + job_key] = (spec, setting, runs)
         if not pending:
             break
         evaluate(pending, tables, leaks)
@@ -571,17 +624,23 @@ def midpoint(low: float, high: float) -> float:
 
 
 def evaluate(pending: dict, tables: dict, leaks: dict) -> None:
-    keys = list(pending)
-    results = run_all([pending[key][2] for key in keys])
-    for key, result in zip(keys, results):
-        spec, setting, job = pending[key]
+    runs = [(key, side, job) for key in pending for side, job in pending[key][2]]
+    results = run_all([job for _, _, job in runs])
+    found: dict = {}
+    for (key, side, job), result in zip(runs, results):
+        spec, setting, _ = pending[key]
         arc, slew, index = key[2:]
+
+        # static current of the state the bench holds after each edge
         static = {}
         for edge, level in (("rise", 1), ("fall", 0)):
-            state = {pin.name: (level if pin.name == arc[0] else 0) for pin in spec.inputs}
+            state = {pin.name: (level if pin.name == arc[0] else side[pin.name]) for pin in spec.inputs}
             drawn = leaks[(spec.name, setting.corner["name"], when(state))]
             static[edge] = {pin: -drawn[f"i_{pin.lower()}"] for pin, kind in spec.pg_pins.items() if kind == "primary_power"}
-        tables[key] = edge_figures(spec, setting.corner, arc, setting.loads_pf[index], result, job.where, static)
+        figures = edge_figures(spec, setting.corner, arc, setting.loads_pf[index], result, job.where, static)
+        found.setdefault(key, []).append(figures)
+    for key, candidates in found.items():
+        tables[key] = slowest(candidates)
 
 
 def bent(tables: dict, key: tuple, arc: tuple, low: float, middle: float, high: float) -> bool:
@@ -649,6 +708,7 @@ def record(spec: CellSpec, setting: Corner, slews: list[float], tables: dict, le
         "arcs": arcs,
         "leakage": leakage_states,
         "level_shifter": spec.level_shifter,
+        "isolation_cell": spec.isolation,
         "physical_only": spec.physical_only,
     }
 

@@ -9,7 +9,9 @@ from pathlib import Path
 from meso.characterise import LIMITS, OUT, SLEWS_NS, CharacteriseError, corners
 from meso.template import ROOT
 
-PAIRS = (("INV_X1", "sg13g2_inv_1"), ("LSUP_X1", "sg13g2_LevelUp"))
+PAIRS = (("INV_X1", "sg13g2_inv_1"), ("LSUP_X1", "sg13g2_LevelUp"), ("ISOLO_X1", "sg13g2_nor2b_1"))
+# each kit pin with the pin of ours that plays its part; kit cells not listed share our pin names
+KIT_PINS = {"sg13g2_nor2b_1": {"A": "ISO", "B_N": "D", "Y": "Y"}}
 SLEW_NS = SLEWS_NS[1]
 COMMAND = "make compare"
 DASH = "—"
@@ -52,6 +54,29 @@ def check_pair(ours: dict, kit: dict, corner: str) -> None:
         raise CompareError(f"{ours['cell']} and {kit['cell']} at {corner} were measured at different loads: "
                            f"{ours['loads_pf']} pF and {kit['loads_pf']} pF")
 
+    # the kit's pins named as ours must give the same pins and arcs
+    where = f"{ours['cell']} and {kit['cell']} at {corner}"
+    names = kit_names(kit)
+    if sorted(names) != sorted(kit["pins"]):
+        raise CompareError(f"{where}: the pin map names {', '.join(sorted(names))}, "
+                           f"the kit record has pins {', '.join(sorted(kit['pins']))}")
+    renamed = {names[name]: pin["direction"] for name, pin in kit["pins"].items()}
+    if renamed != {name: pin["direction"] for name, pin in ours["pins"].items()}:
+        raise CompareError(f"{where}: the kit's pins named as ours are {', '.join(sorted(renamed))}, "
+                           f"which differs from {', '.join(sorted(ours['pins']))} in name or direction")
+    theirs = sorted((names[arc["from"]], names[arc["to"]], arc["sense"]) for arc in kit["arcs"])
+    mine = sorted((arc["from"], arc["to"], arc["sense"]) for arc in ours["arcs"])
+    if theirs != mine:
+        raise CompareError(f"{where}: the kit's arcs named as ours are {arc_text(theirs)}, ours are {arc_text(mine)}")
+
+
+def kit_names(record: dict) -> dict[str, str]:
+    return KIT_PINS.get(record["cell"], {name: name for name in record["pins"]})
+
+
+def arc_text(arcs: list[tuple[str, str, str]]) -> str:
+    return ", ".join(f"{source} to {target} {sense}" for source, target, sense in arcs)
+
 
 def collect(folder: Path, corner_names: list[str]) -> dict:
     records = {}
@@ -68,7 +93,10 @@ def collect(folder: Path, corner_names: list[str]) -> dict:
                 except (KeyError, TypeError) as error:
                     raise CompareError(f"{where}: the record has no usable {error}") from None
                 records[(cell, corner)] = record
-            check_pair(records[(pair[0], corner)], records[(pair[1], corner)], corner)
+            try:
+                check_pair(records[(pair[0], corner)], records[(pair[1], corner)], corner)
+            except (KeyError, TypeError, AttributeError) as error:
+                raise CompareError(f"{pair[0]} and {pair[1]} at {corner}: a record has no usable {error}") from None
 
         # one set of loads per corner in the corner table
         first = records[(PAIRS[0][0], corner)]
@@ -83,38 +111,40 @@ def collect(folder: Path, corner_names: list[str]) -> dict:
 
 
 # FIGURES
-def figures(record: dict, corner: str) -> dict[str, float]:
-    """Headline figures of one record by row label, in the units of the report."""
+def figures(record: dict, corner: str, names: dict[str, str] | None = None) -> dict[str, float]:
+    """Headline figures of one record by row label, in the units of the report, with pins named by names."""
     where = f"{record.get('cell')} at {corner}"
     try:
+        names = names or {name: name for name in record["pins"]}
         slew, load = slew_index(record, where), load_index(record, where)
         found = {"area": record["area_um2"]}
         for arc in record["arcs"]:
-            target = arc["to"]
-            prefix = f"{arc['from']} to {target}"
+            target = names[arc["to"]]
+            prefix = f"{names[arc['from']]} to {target}"
             found[f"delay {prefix}, {target} rising"] = arc["cell_rise"][slew][load] * 1e3
             found[f"delay {prefix}, {target} falling"] = arc["cell_fall"][slew][load] * 1e3
             found[f"transition {prefix}, {target} rising"] = arc["rise_transition"][slew][load] * 1e3
             found[f"transition {prefix}, {target} falling"] = arc["fall_transition"][slew][load] * 1e3
         for name, pin in record["pins"].items():
             if pin["direction"] == "input":
-                found[f"capacitance {name}, rising"] = pin["rise_capacitance_pf"] * 1e3
-                found[f"capacitance {name}, falling"] = pin["fall_capacitance_pf"] * 1e3
+                found[f"capacitance {names[name]}, rising"] = pin["rise_capacitance_pf"] * 1e3
+                found[f"capacitance {names[name]}, falling"] = pin["fall_capacitance_pf"] * 1e3
         for arc in record["arcs"]:
             for supply in arc["rise_energy_pj"]:
                 rise = arc["rise_energy_pj"][supply][slew][load]
                 fall = arc["fall_energy_pj"][supply][slew][load]
-                found[f"energy {arc['from']} to {arc['to']}, {supply}"] = (rise + fall) * 1e3
+                found[f"energy {names[arc['from']]} to {names[arc['to']]}, {supply}"] = (rise + fall) * 1e3
         for state in record["leakage"]:
             for supply, power in state["power_nw"].items():
-                found[f"leakage {supply}, {state_text(state['when'])}"] = power
+                found[f"leakage {supply}, {state_text(state['when'], names)}"] = power
     except (KeyError, IndexError, TypeError) as error:
         raise CompareError(f"{where}: the record has no usable {error}") from None
     return found
 
 
-def state_text(when: str) -> str:
-    return ", ".join(f"{term[1:]} = 0" if term.startswith("!") else f"{term} = 1" for term in when.split("&"))
+def state_text(when: str, names: dict[str, str]) -> str:
+    levels = {names[term.lstrip("!")]: 0 if term.startswith("!") else 1 for term in when.split("&")}
+    return ", ".join(f"{name} = {levels[name]}" for name in sorted(levels))
 
 
 UNITS = {"area": "um²", "delay": "ps", "transition": "ps", "capacitance": "fF", "energy": "fJ", "leakage": "nW"}
@@ -148,6 +178,10 @@ def list_table(title: str, header: list[str], body: list[list[str]]) -> list[str
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
     return lines + [""]
+
+
+def listed(items: list[str]) -> str:
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
 
 def heading(text: str, mark: str) -> list[str]:
@@ -189,7 +223,7 @@ def pair_table(ours: dict, kit: dict, corner: str) -> list[str]:
     title = (f"{corner}, input slew {SLEW_NS:g} ns, load {number(ours['loads_pf'][load] * 1e3)} fF "
              f"(fan-out {ours['reference']['fanouts'][load]})")
     header = ["figure", "unit", f"{ours['cell']} ({ours['source']})", f"{kit['cell']} ({kit['source']})", "ours / kit"]
-    ours_figures, kit_figures = figures(ours, corner), figures(kit, corner)
+    ours_figures, kit_figures = figures(ours, corner), figures(kit, corner, kit_names(kit))
     body = []
     for label in rows(ours_figures, kit_figures):
         mine, theirs = ours_figures.get(label), kit_figures.get(label)
@@ -199,7 +233,7 @@ def pair_table(ours: dict, kit: dict, corner: str) -> list[str]:
 
 def report(records: dict, corner_names: list[str], run: str) -> str:
     thresholds = next(iter(records.values()))["thresholds"]
-    cells = " and ".join(f"{ours} with {kit}" for ours, kit in PAIRS)
+    cells = listed([f"{ours} with {kit}" for ours, kit in PAIRS])
     lines = [
         ".. Generated by meso.compare from the characterisation records. Do not edit by hand, "
         f"run {COMMAND} instead.",
@@ -215,7 +249,8 @@ def report(records: dict, corner_names: list[str], run: str) -> str:
         "Each figure comes from the cell's extracted netlist or, where the column says schematic, from its "
         "schematic without extracted wiring. Energy is the internal energy drawn from each supply for one rising "
         "and one falling output, added together, and excludes the C·V² charged into the load. Leakage is given "
-        "for every static input state and supply. Input capacitance is given for a rising and a falling input. "
+        "for every static input state and supply. Input capacitance is given for a rising and a falling input, with "
+        "any other input held at the level that lets the pin switch the output. "
         "The ratio is left out where either figure is zero or negative.",
         "",
         *heading("Corners", "-"),
@@ -223,6 +258,9 @@ def report(records: dict, corner_names: list[str], run: str) -> str:
     ]
     for ours, kit in PAIRS:
         lines += heading(f"{ours} and {kit}", "-")
+        renamed = [f"{name} as {ours_name}" for name, ours_name in KIT_PINS.get(kit, {}).items() if name != ours_name]
+        if renamed:
+            lines += [f"The rows name each pin of {kit} after the pin of {ours} that plays its part: {listed(renamed)}.", ""]
         for corner in corner_names:
             lines += pair_table(records[(ours, corner)], records[(kit, corner)], corner)
     return "\n".join(lines).rstrip() + "\n"

@@ -1,6 +1,8 @@
 import argparse
+import itertools
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -72,6 +74,128 @@ def quoted(text: str) -> str:
 
 def group(head: str, body: list[str]) -> list[str]:
     return [f"{head} {{", *(f"  {line}" for line in body), "}"]
+
+
+# FUNCTIONS
+
+class Function:
+    """Liberty function of input pins; inversion binds first, then XOR, then AND, then OR."""
+
+    def __init__(self, text: str, inputs: list[str], where: str):
+        self.where = where
+        self.inputs = list(inputs)
+        self.tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S", text)
+        self.index = 0
+        if not self.tokens:
+            raise self.fail("empty function")
+        self.tree = self.disjunction()
+        if self.peek() is not None:
+            raise self.fail(f"cannot read the function from {self.peek()!r} on")
+
+    def fail(self, message: str) -> LibertyError:
+        return LibertyError(f"{self.where}: {message}")
+
+    def peek(self) -> str | None:
+        return self.tokens[self.index] if self.index < len(self.tokens) else None
+
+    # parsing
+    def disjunction(self) -> tuple:
+        terms = [self.conjunction()]
+        while self.peek() in ("|", "+"):
+            self.index += 1
+            terms.append(self.conjunction())
+        return terms[0] if len(terms) == 1 else ("|", terms)
+
+    def conjunction(self) -> tuple:
+        terms = [self.exclusive()]
+        while self.peek() is not None and self.peek() not in ("|", "+", ")"):
+            if self.peek() in ("&", "*"):
+                self.index += 1
+            terms.append(self.exclusive())
+        return terms[0] if len(terms) == 1 else ("&", terms)
+
+    def exclusive(self) -> tuple:
+        terms = [self.inversion()]
+        while self.peek() == "^":
+            self.index += 1
+            terms.append(self.inversion())
+        return terms[0] if len(terms) == 1 else ("^", terms)
+
+    def inversion(self) -> tuple:
+        if self.peek() == "!":
+            self.index += 1
+            return ("!", self.inversion())
+        term = self.operand()
+        while self.peek() == "'":
+            self.index += 1
+            term = ("!", term)
+        return term
+
+    def operand(self) -> tuple:
+        token = self.peek()
+        self.index += 1
+        if token is None:
+            raise self.fail("the function ends early")
+        if token == "(":
+            inner = self.disjunction()
+            if self.peek() != ")":
+                raise self.fail("unbalanced parentheses in function")
+            self.index += 1
+            return inner
+        if token in ("0", "1"):
+            return ("const", int(token))
+        if token in self.inputs:
+            return ("pin", token)
+        raise self.fail(f"function names {token!r}, which is not an input pin")
+
+    # reading
+    def value(self, state: dict[str, int]) -> int:
+        def evaluate(node: tuple) -> int:
+            kind, inner = node
+            if kind == "const":
+                return inner
+            if kind == "pin":
+                return state[inner]
+            if kind == "!":
+                return 1 - evaluate(inner)
+            values = [evaluate(term) for term in inner]
+            if kind == "&":
+                return int(all(values))
+            if kind == "|":
+                return int(any(values))
+            return sum(values) % 2
+        return evaluate(self.tree)
+
+    def verilog(self) -> str:
+        def render(node: tuple) -> str:
+            kind, inner = node
+            if kind == "const":
+                return f"1'b{inner}"
+            if kind == "pin":
+                return inner
+            if kind == "!":
+                return f"~{render(inner)}"
+            return f"({f' {kind} '.join(render(term) for term in inner)})"
+        return render(self.tree)
+
+    def sides(self, pin: str) -> list[dict[str, int]]:
+        """States of the other inputs in which pin moves the output."""
+        others = [name for name in self.inputs if name != pin]
+        found = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            if self.value(side | {pin: 0}) != self.value(side | {pin: 1}):
+                found.append(side)
+        return found
+
+    def sense(self, pin: str) -> str | None:
+        """Timing sense of pin, or None where it never moves the output."""
+        rising = {self.value(side | {pin: 1}) for side in self.sides(pin)}
+        if not rising:
+            return None
+        if len(rising) == 2:
+            return "non_unate"
+        return "positive_unate" if rising == {1} else "negative_unate"
 
 
 # TABLES
@@ -155,7 +279,7 @@ def leakage(cell: str, states: list, pg_pins: dict) -> list[str]:
 
 # PINS
 
-def input_pin(cell: str, name: str, pin: dict, shifter) -> list[str]:
+def input_pin(cell: str, name: str, pin: dict, shifter, isolation: dict[str, str]) -> list[str]:
     rise = finite(cell, field(cell, pin, "rise_capacitance_pf", f"pin {name}"), f"pin {name} capacitance")
     fall = finite(cell, field(cell, pin, "fall_capacitance_pf", f"pin {name}"), f"pin {name} capacitance")
     lines = [
@@ -165,13 +289,20 @@ def input_pin(cell: str, name: str, pin: dict, shifter) -> list[str]:
     ]
     if shifter and shifter["data_pin"] == name:
         lines += ["level_shifter_data_pin : true;", f"input_signal_level : {pin['power']};"]
+    if name in isolation:
+        lines.append(f"{isolation[name]} : true;")
     return lines
 
 
-def output_pin(cell: str, name: str, pin: dict, arcs: list, grid: Grid, pg_pins: dict) -> list[str]:
+def output_pin(cell: str, name: str, pin: dict, arcs: list, grid: Grid, pg_pins: dict, inputs: list[str]) -> list[str]:
     function = field(cell, pin, "function", f"pin {name}", str)
     if not arcs:
         raise LibertyError(f"{cell}: output pin {name} has no arc")
+    logic = Function(function, inputs, f"{cell} pin {name}")
+    sources = [arc["from"] for arc in arcs]
+    for source in inputs:
+        if logic.sense(source) and source not in sources:
+            raise LibertyError(f"{cell}: output pin {name} has no arc from {source}, which its function {function} reads")
     lines = [
         f"function : {quoted(function)};",
         f'power_down_function : "!{pin["power"]} + {pin["ground"]}";',
@@ -182,6 +313,9 @@ def output_pin(cell: str, name: str, pin: dict, arcs: list, grid: Grid, pg_pins:
         sense = field(cell, arc, "sense", where)
         if sense not in SENSES:
             raise LibertyError(f"{cell}: {where} has sense {sense!r}, not one of {', '.join(SENSES)}")
+        if sense != logic.sense(source):
+            raise LibertyError(f"{cell}: {where} is {sense}, but the function {function} "
+                               f"makes it {logic.sense(source) or 'no arc'}")
         body = [
             f"related_pin : {quoted(source)};",
             f"timing_sense : {sense};",
@@ -196,15 +330,15 @@ def output_pin(cell: str, name: str, pin: dict, arcs: list, grid: Grid, pg_pins:
         rise, fall = (field(cell, arc, key, where, dict) for key, _ in ENERGIES)
         if rise.keys() != fall.keys():
             raise LibertyError(f"{cell}: {where} has rise and fall energies for different supplies")
-        for name in rise:
-            body = [f"related_pin : {quoted(source)};", f"related_pg_pin : {supply(cell, name, pg_pins, where)};"]
+        for rail in rise:
+            body = [f"related_pin : {quoted(source)};", f"related_pg_pin : {supply(cell, rail, pg_pins, where)};"]
             for key, attribute in ENERGIES:
-                body += grid.table(attribute, "energy", arc[key][name], f"{key} {name} of {where}")
+                body += grid.table(attribute, "energy", arc[key][rail], f"{key} {rail} of {where}")
             lines += group("internal_power ()", body)
     return lines
 
 
-def pin_group(cell: str, name: str, pin: dict, record: dict, grid: Grid) -> list[str]:
+def pin_group(cell: str, name: str, pin: dict, record: dict, grid: Grid, isolation: dict[str, str]) -> list[str]:
     where = f"pin {name}"
     pg_pins = record["pg_pins"]
     direction = field(cell, pin, "direction", where)
@@ -216,11 +350,13 @@ def pin_group(cell: str, name: str, pin: dict, record: dict, grid: Grid) -> list
     # limits at the edges of the characterised tables, so that no tool extrapolates
     if direction == "input":
         lines += [f"max_transition : {number(grid.slews[-1])};"]
-        lines += input_pin(cell, name, pin, record["level_shifter"])
+        lines += input_pin(cell, name, pin, record["level_shifter"], isolation)
     elif direction == "output":
         arcs = [arc for arc in record["arcs"] if arc["to"] == name]
+        inputs = [source for source, found in record["pins"].items()
+                  if field(cell, found, "direction", f"pin {source}") == "input"]
         lines += [f"max_capacitance : {number(grid.loads[-1])};"]
-        lines += output_pin(cell, name, pin, arcs, grid, pg_pins)
+        lines += output_pin(cell, name, pin, arcs, grid, pg_pins, inputs)
     else:
         raise LibertyError(f"{cell}: pin {name} has direction {direction!r}, not input or output")
     return group(f"pin ({name})", lines)
@@ -235,6 +371,42 @@ def check_arcs(cell: str, pins: dict, arcs: list) -> None:
             raise LibertyError(f"{cell}: arc {source} to {target} does not start at an input pin")
         if field(cell, pins.get(target), "direction", f"pin {target}") != "output":
             raise LibertyError(f"{cell}: arc {source} to {target} does not end at an output pin")
+
+
+def isolation_pins(cell: str, record: dict, pins: dict) -> dict[str, str]:
+    """Isolation attribute of the enable and the data pin, by pin name."""
+    isolation = field(cell, record, "isolation_cell")
+    if isolation is None:
+        return {}
+    if not isinstance(isolation, dict):
+        raise LibertyError(f"{cell}: isolation_cell is neither null nor a table")
+    found = {}
+    for role in ("enable_pin", "data_pin"):
+        name = field(cell, isolation, role, "isolation_cell", str)
+        pin = pins.get(name)
+        if not isinstance(pin, dict) or pin.get("direction") != "input":
+            raise LibertyError(f"{cell}: isolation_cell names {name} as its {role.replace('_', ' ')}, "
+                               "which is not an input pin")
+        if name in found:
+            raise LibertyError(f"{cell}: isolation_cell names {name} as both enable and data pin")
+        found[name] = f"isolation_cell_{role}"
+
+    # the enable pin must hold every output at one of its levels
+    enable = isolation["enable_pin"]
+    directions = {name: field(cell, pin, "direction", f"pin {name}") for name, pin in pins.items()}
+    inputs = [name for name, direction in directions.items() if direction == "input"]
+    others = [name for name in inputs if name != enable]
+    for name, pin in pins.items():
+        if directions[name] != "output":
+            continue
+        logic = Function(field(cell, pin, "function", f"pin {name}", str), inputs, f"{cell} pin {name}")
+        held = [level for level in (0, 1)
+                if len({logic.value(dict(zip(others, levels)) | {enable: level})
+                        for levels in itertools.product((0, 1), repeat=len(others))}) == 1]
+        if not held:
+            raise LibertyError(f"{cell}: output {name} = {pin['function']} follows its other inputs "
+                               f"at either level of the enable pin {enable}")
+    return found
 
 
 def cell_group(cell: str, record: dict, voltages: dict) -> list[str]:
@@ -264,6 +436,9 @@ def cell_group(cell: str, record: dict, voltages: dict) -> list[str]:
             f"input_voltage_range ({pair(cell, shifter, 'input_voltage_range', 'level_shifter')});",
             f"output_voltage_range ({pair(cell, shifter, 'output_voltage_range', 'level_shifter')});",
         ]
+    isolation = isolation_pins(cell, record, pins)
+    if isolation:
+        lines.append("is_isolation_cell : true;")
 
     for name, pg_type in pg_pins.items():
         if name not in voltages:
@@ -278,7 +453,7 @@ def cell_group(cell: str, record: dict, voltages: dict) -> list[str]:
     lines += leakage(cell, field(cell, record, "leakage", kind=list), pg_pins)
     check_arcs(cell, pins, field(cell, record, "arcs", kind=list))
     for name, pin in pins.items():
-        lines += pin_group(cell, name, pin, record, grid)
+        lines += pin_group(cell, name, pin, record, grid, isolation)
     return group(f"cell ({cell})", lines)
 
 

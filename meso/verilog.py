@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from meso.liberty import LibertyError
+from meso.liberty import Function, LibertyError
 
 TYPICAL_SLEW = 0.1
 AXES = ("input_net_transition", "total_output_net_capacitance")
@@ -160,81 +160,6 @@ def read_library(path: Path) -> Group:
     except OSError as error:
         raise LibertyError(f"{path.name}: cannot read the library: {error}") from error
     return Reader(text, path.name).library()
-
-
-# FUNCTIONS
-
-class Function:
-    """Liberty function to Verilog; inversion binds first, then XOR, then AND, then OR."""
-
-    def __init__(self, text: str, inputs: list[str], where: str):
-        self.where = where
-        self.inputs = inputs
-        self.tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S", text)
-        self.index = 0
-
-    def fail(self, message: str) -> LibertyError:
-        return LibertyError(f"{self.where}: {message}")
-
-    def peek(self) -> str | None:
-        return self.tokens[self.index] if self.index < len(self.tokens) else None
-
-    def verilog(self) -> str:
-        if not self.tokens:
-            raise self.fail("empty function")
-        expression = self.disjunction()
-        if self.peek() is not None:
-            raise self.fail(f"cannot read the function from {self.peek()!r} on")
-        return expression
-
-    def disjunction(self) -> str:
-        terms = [self.conjunction()]
-        while self.peek() in ("|", "+"):
-            self.index += 1
-            terms.append(self.conjunction())
-        return terms[0] if len(terms) == 1 else f"({' | '.join(terms)})"
-
-    def conjunction(self) -> str:
-        terms = [self.exclusive()]
-        while self.peek() is not None and self.peek() not in ("|", "+", ")"):
-            if self.peek() in ("&", "*"):
-                self.index += 1
-            terms.append(self.exclusive())
-        return terms[0] if len(terms) == 1 else f"({' & '.join(terms)})"
-
-    def exclusive(self) -> str:
-        terms = [self.inversion()]
-        while self.peek() == "^":
-            self.index += 1
-            terms.append(self.inversion())
-        return terms[0] if len(terms) == 1 else f"({' ^ '.join(terms)})"
-
-    def inversion(self) -> str:
-        if self.peek() == "!":
-            self.index += 1
-            return f"~{self.inversion()}"
-        term = self.operand()
-        while self.peek() == "'":
-            self.index += 1
-            term = f"~{term}"
-        return term
-
-    def operand(self) -> str:
-        token = self.peek()
-        self.index += 1
-        if token is None:
-            raise self.fail("the function ends early")
-        if token == "(":
-            inner = self.disjunction()
-            if self.peek() != ")":
-                raise self.fail("unbalanced parentheses in function")
-            self.index += 1
-            return inner
-        if token in ("0", "1"):
-            return f"1'b{token}"
-        if token in self.inputs:
-            return token
-        raise self.fail(f"function names {token!r}, which is not an input pin")
 
 
 # TABLES

@@ -8,11 +8,13 @@ import pytest
 
 from meso import characterise
 from meso.characterise import CORE, FANOUTS, INVERTER, CellSpec, CharacteriseError, Job, Pin
-from meso.template import ROOT
+from meso.template import ROOT, kit_root
 
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
 WHERE = "INV_X1 A to Y at tt, slew 0.1 ns, fan-out 1"
 REFERENCE_PF = 0.003
+ISOLO = characterise.CELLS["ISOLO_X1"]
+NOR2B = characterise.CELLS["sg13g2_nor2b_1"]
 
 
 @pytest.fixture(autouse=True)
@@ -272,6 +274,133 @@ def test_refinement_runs_only_kept_slews(monkeypatch, tt, limit):
     assert asked == set(slews)
 
 
+# MULTI-INPUT CELLS
+def gate(function, names=("A", "B", "C")):
+    pins = tuple(Pin(name, "input", "VDD", "VSS") for name in names) + (Pin("Y", "output", "VDD", "VSS", function),)
+    return CellSpec("GATE_X1", pins, CORE, str(CASES / "absent.spice"))
+
+
+def ports(spec):
+    return [pin.name for pin in spec.pins] + list(spec.pg_pins)
+
+
+@pytest.mark.parametrize("spec, arcs", [
+    (ISOLO, [("D", "Y", "positive_unate"), ("ISO", "Y", "negative_unate")]),
+    (NOR2B, [("A", "Y", "negative_unate"), ("B_N", "Y", "positive_unate")]),
+])
+def test_sense_from_the_function(spec, arcs):
+    assert characterise.arcs_of(spec) == arcs
+
+
+@pytest.mark.parametrize("spec, sides", [
+    (ISOLO, {"D": [{"ISO": 0}], "ISO": [{"D": 1}]}),
+    (NOR2B, {"A": [{"B_N": 1}], "B_N": [{"A": 0}]}),
+])
+def test_side_inputs_at_the_level_that_lets_the_arc_switch(spec, sides):
+    assert {arc[0]: characterise.sides_of(spec, arc) for arc in characterise.arcs_of(spec)} == sides
+
+
+@pytest.mark.parametrize("function, message", [
+    ("A^B^C", "Y = A^B^C is not unate in A"),
+    ("A&B", "input C moves no output"),
+    ("A&!D", "function names 'D', which is not an input pin"),
+    ("A&(B|C", "unbalanced parentheses"),
+])
+def test_function_that_cannot_be_sensitised_fails(function, message):
+    with pytest.raises(CharacteriseError, match=f"GATE_X1.*: {re.escape(message)}"):
+        characterise.arcs_of(gate(function))
+
+
+@pytest.mark.parametrize("arc, side, held", [
+    (("D", "Y", "positive_unate"), {"ISO": 0}, "VISO iso 0 0"),
+    (("ISO", "Y", "negative_unate"), {"D": 1}, "VD d 0 1.2"),
+])
+def test_side_inputs_have_their_own_sources(tt, arc, side, held):
+    deck, _ = characterise.transient(ISOLO, tt, ports(ISOLO), arc, 0.1, 0.01, side)
+    lines = deck.splitlines()
+    assert held in lines
+    assert [line for line in lines if line.startswith(f"V{arc[0]} ")][0].startswith(f"V{arc[0]} {arc[0].lower()} 0 PWL(")
+    for pin in ISOLO.inputs:
+        assert len([line for line in lines if line.startswith(f"V{pin.name} {pin.name.lower()} 0 ")]) == 1
+    assert "XDUT d iso y vdd vss ISOLO_X1" in lines
+
+
+def side_of(job):
+    return job.where.split(", fan-out 1")[1]
+
+
+def test_static_current_of_the_state_the_bench_holds(monkeypatch, tt):
+    # every state draws its own current, so each energy shows which state was taken off
+    currents = {"!D&!ISO": 1e-6, "D&!ISO": 2e-6, "!D&ISO": 4e-6, "D&ISO": 8e-6}
+    leaks = {("ISOLO_X1", "tt", state): {"i_vdd": -current, "done": 1.0} for state, current in currents.items()}
+    setting = characterise.Corner(tt, REFERENCE_PF)
+    jobs = characterise.table_jobs(ISOLO, setting, ports(ISOLO), [0.1])
+    pending = {("ISOLO_X1", "tt") + key: (ISOLO, setting, runs) for key, runs in jobs.items() if key[2] == 0}
+    drawn = {"q_vdd_rise": -50e-15, "q_vdd_fall": -50e-15}
+    results = {", ISO=0": edge_result(vout_rise=1.2, vout_fall=0.0, **drawn), ", D=1": edge_result(**drawn)}
+    monkeypatch.setattr(characterise, "run_all", lambda jobs: [results[side_of(job)] for job in jobs])
+    tables = {}
+    characterise.evaluate(pending, tables, leaks)
+
+    def internal(current, load_pf=0.0):
+        return (1.2 * (50e-15 - current * 2e-9) - load_pf * 1e-12 * 1.2 ** 2) * 1e12
+
+    data = tables[("ISOLO_X1", "tt", ("D", "Y", "positive_unate"), 0.1, 0)]
+    assert data["rise"]["energy_pj"]["VDD"] == pytest.approx(internal(2e-6, REFERENCE_PF))
+    assert data["fall"]["energy_pj"]["VDD"] == pytest.approx(internal(1e-6))
+    enable = tables[("ISOLO_X1", "tt", ("ISO", "Y", "negative_unate"), 0.1, 0)]
+    assert enable["fall"]["energy_pj"]["VDD"] == pytest.approx(internal(8e-6))
+    assert enable["rise"]["energy_pj"]["VDD"] == pytest.approx(internal(2e-6, REFERENCE_PF))
+
+
+def figures(rise, fall, rise_pf, fall_pf):
+    return {"rise": {"delay_ns": rise[0], "slew_ns": rise[1], "energy_pj": {"VDD": rise[2]}},
+            "fall": {"delay_ns": fall[0], "slew_ns": fall[1], "energy_pj": {"VDD": fall[2]}},
+            "input_rise_pf": rise_pf, "input_fall_pf": fall_pf}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slowest_side_state_is_kept(reverse):
+    first = figures((0.05, 0.04, 0.001), (0.09, 0.07, 0.002), 0.003, 0.002)
+    second = figures((0.08, 0.03, 0.003), (0.06, 0.05, 0.004), 0.002, 0.004)
+    found = characterise.slowest([second, first] if reverse else [first, second])
+    assert found["rise"] == second["rise"]
+    assert found["fall"] == first["fall"]
+    assert (found["input_rise_pf"], found["input_fall_pf"]) == (0.003, 0.004)
+
+
+def test_every_side_state_runs_and_the_slowest_counts(monkeypatch, tt):
+    spec = gate("A&(B|C)")
+    setting = characterise.Corner(tt, REFERENCE_PF)
+    jobs = characterise.table_jobs(spec, setting, ports(spec), [0.1])
+    runs = jobs[(("A", "Y", "positive_unate"), 0.1, 0)]
+    assert [side for side, _ in runs] == [{"B": 0, "C": 1}, {"B": 1, "C": 0}, {"B": 1, "C": 1}]
+    assert len({job.folder for _, job in runs}) == 3
+    for side, job in runs:
+        for pin, level in side.items():
+            assert f"V{pin} {pin.lower()} 0 {1.2 * level:g}" in job.deck.splitlines()
+
+    delays = {", B=0, C=1": (30e-12, 60e-12), ", B=1, C=0": (50e-12, 20e-12), ", B=1, C=1": (40e-12, 40e-12)}
+
+    def run_all(jobs):
+        return [edge_result(vout_rise=1.2, vout_fall=0.0, delay_rise=delays[side_of(job)][0],
+                            delay_fall=delays[side_of(job)][1]) for job in jobs]
+
+    monkeypatch.setattr(characterise, "run_all", run_all)
+    leaks = {("GATE_X1", "tt", characterise.when(state)): {"i_vdd": -1e-12, "done": 1.0}
+             for state in characterise.states(spec)}
+    key = ("GATE_X1", "tt", ("A", "Y", "positive_unate"), 0.1, 0)
+    tables = {}
+    characterise.evaluate({key: (spec, setting, runs)}, tables, leaks)
+    assert (tables[key]["rise"]["delay_ns"], tables[key]["fall"]["delay_ns"]) == pytest.approx((0.05, 0.06))
+
+
+def test_kit_nor2b_ports_map_to_its_pins():
+    cdl = (kit_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl").read_text()
+    found = characterise.subckt_ports(cdl, "sg13g2_nor2b_1")
+    assert characterise.instance(NOR2B, found, {}) == "XDUT y a b_n vdd vss sg13g2_nor2b_1"
+
+
 # NGSPICE END TO END
 def test_inv_x1_at_tt(tt):
     [record] = characterise.characterise(["INV_X1"], [tt])
@@ -287,3 +416,20 @@ def test_inv_x1_at_tt(tt):
         assert len(arc[table]) == len(slews)
         assert all(len(row) == len(FANOUTS) and min(row) > 0 for row in arc[table])
     assert [state["when"] for state in record["leakage"]] == ["!A", "A"]
+
+
+def test_isolo_x1_at_tt(monkeypatch, tt, scratch):
+    point_at(monkeypatch, "ISOLO_X1", CASES / "ISOLO_X1.spice")
+    monkeypatch.setattr(characterise, "MAX_SLEWS", len(characterise.SLEWS_NS))
+    monkeypatch.setattr(characterise, "area", lambda spec: 24.192)
+    [record] = characterise.characterise(["ISOLO_X1"], [tt])
+
+    assert [(arc["from"], arc["to"], arc["sense"]) for arc in record["arcs"]] == characterise.arcs_of(ISOLO)
+    for arc in record["arcs"]:
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert all(len(row) == len(FANOUTS) and min(row) > 0 for row in arc[table])
+    assert all(record["pins"][pin][f"{edge}_capacitance_pf"] > 0 for pin in ("D", "ISO") for edge in ("rise", "fall"))
+    assert [state["when"] for state in record["leakage"]] == ["!D&!ISO", "D&!ISO", "!D&ISO", "D&ISO"]
+    assert record["isolation_cell"] == {"enable_pin": "ISO", "data_pin": "D"}
+    deck = (scratch / "char" / "tt" / "ISOLO_X1" / "ISO_Y_s0.1_f5_D1" / "run.sp").read_text()
+    assert "VD d 0 1.2" in deck.splitlines()

@@ -76,6 +76,26 @@ def test_report_values(tmp_path):
     assert "(fan-out 5)" in text and "load 10.0 fF" in text
 
 
+def test_isolation_cell_beside_nor2b_1(tmp_path):
+    code, out = run(tmp_path)
+    assert code == 0
+    text = out.read_text()
+    assert "ISOLO_X1 with sg13g2_nor2b_1" in text
+    assert "after the pin of ISOLO_X1 that plays its part: A as ISO and B_N as D." in text
+
+    # B_N of the kit plays D and A plays ISO
+    isolation = tables(text)["ISOLO_X1 and sg13g2_nor2b_1"]
+    assert isolation["figure"][2:4] == ["ISOLO_X1 (extracted)", "sg13g2_nor2b_1 (extracted)"]
+    assert isolation["delay D to Y, Y rising"][2:] == ["155", "165", "0.939"]
+    assert isolation["delay ISO to Y, Y falling"][2:] == ["158", "74.0", "2.14"]
+    assert isolation["capacitance D, rising"][2:] == ["3.30", "2.60", "1.27"]
+    assert isolation["capacitance ISO, falling"][2:] == ["2.70", "3.10", "0.871"]
+    assert isolation["energy ISO to Y, VDD"][2:] == ["20.0", "4.70", "4.26"]
+    assert isolation["leakage VDD, D = 0, ISO = 1"][2:] == ["0.130", "0.0640", "2.03"]
+    assert isolation["leakage VDD, D = 1, ISO = 0"][2:] == ["0.150", "0.120", "1.25"]
+    assert not any(label.startswith(("delay A", "delay B_N", "capacitance A", "capacitance B_N")) for label in isolation)
+
+
 # FAULTY RECORDS
 
 def test_missing_record_fails(tmp_path, capsys):
@@ -109,3 +129,35 @@ def test_different_loads_fail(tmp_path, capsys):
     error = capsys.readouterr().err
     assert code == 1
     assert "INV_X1 and sg13g2_inv_1 at tt were measured at different loads" in error
+
+
+def test_garbled_record_fails(tmp_path, capsys):
+    folder = copied(tmp_path)
+    (folder / "tt" / "sg13g2_nor2b_1.json").write_text('{"cell": "sg13g2_nor2b_1", "arcs": [')
+    code, out = run(tmp_path, folder)
+    assert code == 1 and not out.exists()
+    assert "sg13g2_nor2b_1 at tt: cannot read" in capsys.readouterr().err
+
+
+# PIN MAP
+
+@pytest.mark.parametrize("names, message", [
+    ({"A": "D", "B_N": "ISO", "Y": "Y"}, "the kit's arcs named as ours are D to Y negative_unate, ISO to Y positive_unate"),
+    ({"A": "ISO", "B": "D", "Y": "Y"}, "the pin map names A, B, Y, the kit record has pins A, B_N, Y"),
+    ({"A": "ISO", "B_N": "EN", "Y": "Y"}, "the kit's pins named as ours are EN, ISO, Y"),
+    ({"A": "ISO", "B_N": "D", "Y": "D"}, "the kit's pins named as ours are D, ISO"),
+])
+def test_wrong_pin_map_fails(tmp_path, capsys, monkeypatch, names, message):
+    monkeypatch.setitem(compare.KIT_PINS, "sg13g2_nor2b_1", names)
+    code, out = run(tmp_path)
+    error = capsys.readouterr().err
+    assert code == 1 and not out.exists()
+    assert f"ISOLO_X1 and sg13g2_nor2b_1 at tt: {message}" in error
+
+
+def test_kit_arc_without_sense_fails(tmp_path, capsys):
+    folder = copied(tmp_path)
+    edit(folder, "sg13g2_nor2b_1", lambda record: record["arcs"][0].pop("sense"))
+    code, _ = run(tmp_path, folder)
+    assert code == 1
+    assert "ISOLO_X1 and sg13g2_nor2b_1 at tt: a record has no usable 'sense'" in capsys.readouterr().err

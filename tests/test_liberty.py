@@ -1,20 +1,22 @@
 import json
+import re
 import subprocess
 
 import pytest
 
 from conftest import CASES
 from meso import liberty
-from meso.liberty import LibertyError
+from meso.liberty import Function, LibertyError
 
-CELLS = ("INV_X1", "LSUP_X1", "TAP_X1")
+CELLS = ("INV_X1", "LSUP_X1", "TAP_X1", "ISOLO_X1")
 FIVE_SLEWS = CASES / "liberty" / "INV_X1.five_slews.tt.json"
 
-NETLIST = """module top (input a, output y, output x);
+NETLIST = """module top (input a, input iso, output y, output x, output z);
   wire n;
   INV_X1 first (.A(a), .Y(n));
   INV_X1 second (.A(n), .Y(y));
   LSUP_X1 shifter (.A(n), .X(x));
+  ISOLO_X1 clamp (.D(n), .ISO(iso), .Y(z));
 endmodule
 """
 
@@ -25,6 +27,18 @@ def records(*cells):
 
 def written(tmp_path, records_in):
     return liberty.write_library(records_in, tmp_path / "library.lib")
+
+
+def group_lines(text, head):
+    """Lines of one group up to its first nested group."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.strip() == f"{head} {{")
+    found = []
+    for line in lines[start + 1:]:
+        if line.rstrip().endswith("{") or line.strip() == "}":
+            break
+        found.append(line.strip())
+    return found
 
 
 # TOOLS
@@ -121,3 +135,119 @@ def test_leakage_takes_the_largest_state_total(reverse):
         {"when": "!A", "power_nw": {"VDD": 1.0, "VDDH": 5.0}},
     ]
     assert liberty.cell_leakage("LSUP_X1", states[::-1] if reverse else states) == pytest.approx(6.0)
+
+
+# ISOLATION CELLS
+
+def test_isolation_attributes_on_their_pins(tmp_path):
+    text = written(tmp_path, records(*CELLS)).read_text()
+    cell = text[text.index("cell (ISOLO_X1) {"):]
+    assert "is_isolation_cell : true;" in group_lines(cell, "cell (ISOLO_X1)")
+    data, enable, output = (group_lines(cell, f"pin ({name})") for name in ("D", "ISO", "Y"))
+    assert "isolation_cell_data_pin : true;" in data and "isolation_cell_enable_pin : true;" not in data
+    assert "isolation_cell_enable_pin : true;" in enable and "isolation_cell_data_pin : true;" not in enable
+    for lines in (data, enable, output):
+        assert "related_power_pin : VDD;" in lines and "related_ground_pin : VSS;" in lines
+    assert 'function : "D&!ISO";' in output
+    assert text.count("isolation_cell") == 3
+
+
+def isolo(change):
+    record = records("ISOLO_X1")[0]
+    change(record)
+    return record
+
+
+@pytest.mark.parametrize("role, pin, message", [
+    ("enable_pin", "Y", "names Y as its enable pin, which is not an input pin"),
+    ("enable_pin", "EN", "names EN as its enable pin, which is not an input pin"),
+    ("data_pin", "VDD", "names VDD as its data pin, which is not an input pin"),
+    ("data_pin", "ISO", "names ISO as both enable and data pin"),
+])
+def test_isolation_pin_that_is_no_input_fails(tmp_path, role, pin, message):
+    record = isolo(lambda found: found["isolation_cell"].update({role: pin}))
+    with pytest.raises(LibertyError, match=f"ISOLO_X1: isolation_cell {message}"):
+        written(tmp_path, [record])
+
+
+@pytest.mark.parametrize("isolation, message", [
+    ({"enable_pin": "ISO"}, "isolation_cell has no data_pin"),
+    ("ISO", "isolation_cell is neither null nor a table"),
+])
+def test_garbled_isolation_entry_fails(tmp_path, isolation, message):
+    record = isolo(lambda found: found.update({"isolation_cell": isolation}))
+    with pytest.raises(LibertyError, match=f"ISOLO_X1: {message}"):
+        written(tmp_path, [record])
+
+
+def test_isolation_without_entry_fails(tmp_path):
+    record = isolo(lambda found: found.pop("isolation_cell"))
+    with pytest.raises(LibertyError, match="ISOLO_X1: record has no isolation_cell"):
+        written(tmp_path, [record])
+
+
+def test_enable_that_holds_no_output_fails(tmp_path):
+    record = isolo(lambda found: found["pins"]["Y"].update({"function": "D^ISO"}))
+    with pytest.raises(LibertyError, match="output Y = D\\^ISO follows its other inputs at either level of the enable pin ISO"):
+        written(tmp_path, [record])
+
+
+def test_enable_holding_the_output_high_passes(tmp_path):
+    def change(found):
+        found["pins"]["Y"]["function"] = "D|ISO"
+        found["arcs"][1]["sense"] = "positive_unate"
+    assert "is_isolation_cell : true;" in written(tmp_path, [isolo(change)]).read_text()
+
+
+# SENSES
+
+@pytest.mark.parametrize("index, sense", [(0, "negative_unate"), (1, "positive_unate"), (1, "non_unate")])
+def test_sense_against_the_function_fails(tmp_path, index, sense):
+    record = isolo(lambda found: found["arcs"][index].update({"sense": sense}))
+    source = ("D", "ISO")[index]
+    with pytest.raises(LibertyError, match=f"ISOLO_X1: arc {source} to Y is {sense}, but the function D&!ISO makes it"):
+        written(tmp_path, [record])
+
+
+def test_missing_arc_of_a_read_input_fails(tmp_path):
+    record = isolo(lambda found: found["arcs"].pop(1))
+    with pytest.raises(LibertyError, match="ISOLO_X1: output pin Y has no arc from ISO, which its function D&!ISO reads"):
+        written(tmp_path, [record])
+
+
+# FUNCTIONS
+
+@pytest.mark.parametrize("text, inputs, senses", [
+    ("D&!ISO", ["D", "ISO"], {"D": "positive_unate", "ISO": "negative_unate"}),
+    ("!(A|!B_N)", ["A", "B_N"], {"A": "negative_unate", "B_N": "positive_unate"}),
+    ("A' B + C", ["A", "B", "C"], {"A": "negative_unate", "B": "positive_unate", "C": "positive_unate"}),
+    ("A^B", ["A", "B", "C"], {"A": "non_unate", "B": "non_unate", "C": None}),
+])
+def test_function_senses(text, inputs, senses):
+    function = Function(text, inputs, "test")
+    assert {name: function.sense(name) for name in inputs} == senses
+
+
+def test_function_precedence():
+    function = Function("A|B&!C^D", ["A", "B", "C", "D"], "test")
+    assert function.verilog() == "(A | (B & (~C ^ D)))"
+    assert function.value({"A": 0, "B": 1, "C": 1, "D": 1}) == 1
+    assert function.value({"A": 0, "B": 1, "C": 0, "D": 1}) == 0
+
+
+def test_function_sides():
+    function = Function("A&(B|C)", ["A", "B", "C"], "test")
+    assert function.sides("A") == [{"B": 0, "C": 1}, {"B": 1, "C": 0}, {"B": 1, "C": 1}]
+    assert function.sides("B") == [{"A": 1, "C": 0}]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("D&!", "the function ends early"),
+    ("D&(!ISO", "unbalanced parentheses"),
+    ("D&!EN", "function names 'EN', which is not an input pin"),
+    ("D&!ISO)", "cannot read the function from"),
+    ("", "empty function"),
+])
+def test_garbled_function_fails(text, message):
+    with pytest.raises(LibertyError, match=f"ISOLO_X1 pin Y: {re.escape(message)}"):
+        Function(text, ["D", "ISO"], "ISOLO_X1 pin Y")

@@ -8,9 +8,26 @@ from conftest import CASES
 from meso import liberty, verilog
 from meso.liberty import LibertyError
 
-CELLS = ("INV_X1", "LSUP_X1", "TAP_X1")
+CELLS = ("INV_X1", "LSUP_X1", "TAP_X1", "ISOLO_X1")
 FIVE_SLEWS = CASES / "liberty" / "INV_X1.five_slews.tt.json"
-RECORDS = [FIVE_SLEWS, CASES / "characterisation" / "LSUP_X1.tt.json", CASES / "characterisation" / "TAP_X1.tt.json"]
+ISOLATION = CASES / "characterisation" / "ISOLO_X1.tt.json"
+RECORDS = [FIVE_SLEWS, CASES / "characterisation" / "LSUP_X1.tt.json", CASES / "characterisation" / "TAP_X1.tt.json",
+           ISOLATION]
+PATH = re.compile(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);")
+
+TRUTH_BENCH = """module bench;
+  reg d, iso;
+  wire y;
+  integer state;
+  ISOLO_X1 clamp (.D(d), .ISO(iso), .Y(y));
+  initial begin
+    for (state = 0; state < 4; state = state + 1) begin
+      {iso, d} = state;
+      #1 $display("state %0d %0d %0d", d, iso, y);
+    end
+  end
+endmodule
+"""
 
 
 @pytest.fixture
@@ -48,3 +65,35 @@ def test_garbled_library_fails(tmp_path):
     with pytest.raises(LibertyError, match="garbled.lib line 5: expected ;"):
         verilog.write_modules(CASES / "liberty" / "garbled.lib", ["INV_X1"], tmp_path)
     assert not list(tmp_path.iterdir())
+
+
+# ISOLATION CELL
+
+def test_isolation_specify_has_both_arcs(modules):
+    arcs = {arc["from"]: arc for arc in json.loads(ISOLATION.read_text())["arcs"]}
+    text = (modules / "ISOLO_X1.v").read_text()
+    paths = {(source, target): (float(rise), float(fall)) for source, target, rise, fall in PATH.findall(text)}
+
+    # slews 0.02, 0.1 and 0.4 ns, so the middle slew and fan-out 5 are row 1 and column 1
+    assert paths == {(source, "Y"): (arc["cell_rise"][1][1], arc["cell_fall"][1][1]) for source, arc in arcs.items()}
+    assert "  assign Y = (D & ~ISO);" in text
+
+
+def test_isolation_model_follows_its_function(modules, tmp_path):
+    bench = tmp_path / "bench.v"
+    bench.write_text(TRUTH_BENCH)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench"), str(bench), str(modules / "ISOLO_X1.v")],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True, timeout=60)
+    states = [tuple(map(int, line.split()[1:])) for line in run.stdout.splitlines() if line.startswith("state ")]
+    assert states == [(d, iso, d & (1 - iso)) for iso in (0, 1) for d in (0, 1)]
+
+
+def test_garbled_function_fails(tmp_path):
+    lib = tmp_path / "meso.lib"
+    liberty.write_library([json.loads(path.read_text()) for path in RECORDS], lib)
+    lib.write_text(lib.read_text().replace('function : "D&!ISO";', 'function : "D&!";'))
+    with pytest.raises(LibertyError, match="ISOLO_X1 pin Y: the function ends early"):
+        verilog.write_modules(lib, ["ISOLO_X1"], tmp_path / "verilog")
+    assert not (tmp_path / "verilog").exists()
