@@ -21,7 +21,7 @@ endif
 LIBS = $(LIBRARIES:%=build/lib/%.lib)
 TYPICAL = build/lib/$(firstword $(LIBRARIES)).lib
 VERILOG = $(CELLS:%=build/verilog/%.v)
-KIT_CELLS = sg13g2_inv_1 sg13g2_LevelUp
+KIT_CELLS = sg13g2_inv_1 sg13g2_nor2b_1 sg13g2_LevelUp
 DEPS = build/packages
 TEST_DEPS = build/test-packages
 
@@ -50,7 +50,7 @@ models: $(LIBS) $(VERILOG)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/meso.toml
 	signoff extract signoff/meso.toml $*
 
-build/char/done: $(EXTRACTED) meso/characterise.py signoff/meso.limits.toml $(LEF) | $(DEPS)
+build/char/done: $(EXTRACTED) meso/characterise.py meso/liberty.py signoff/meso.limits.toml $(LEF) | $(DEPS)
 	$(PYTHON) -m meso.characterise $(CELLS)
 	touch $@
 
@@ -65,6 +65,7 @@ $(VERILOG) &: $(TYPICAL) meso/verilog.py
 # KIT COMPARISON
 compare: build/char/done
 	signoff extract signoff/meso.toml sg13g2_inv_1
+	signoff extract signoff/meso.toml sg13g2_nor2b_1
 	$(PYTHON) -m meso.characterise $(KIT_CELLS)
 	$(PYTHON) -m meso.compare --out doc/kit_comparison.rst
 

@@ -103,7 +103,7 @@ tracks. VDDH and VSSH need a Via2 landing on a Metal3 track. The cell widths are
 pitches and the heights whole Metal1 pitches, so a mirrored or flipped cell sees the same tracks.
 
 Access tracks in the committed LEF files (``python3 -m meso.access`` at the commit that redrew the
-pins):
+pins, and for ISOLO_X1 at the commit that adds the cell):
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +126,15 @@ pins):
    * - LSUP_X1
      - VDDH, VSSH
      - 16.56 and 16.08, a Via2 landing on each of 22 Metal3 tracks
+   * - ISOLO_X1
+     - Y
+     - 0.24, 0.72
+   * - ISOLO_X1
+     - D
+     - 1.68, 2.16
+   * - ISOLO_X1
+     - ISO
+     - 4.08, 4.56
 
 Device widths in a row
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -133,6 +142,51 @@ Device widths in a row
 With the ring strips placed as above, a gate contact between the Activ and its inner strip leaves
 0.97 um for an lv NMOS finger and 0.81 um for an lv PMOS finger. INV_X1 uses 0.54 um and 0.80 um.
 Wider drives take more fingers.
+
+Isolation cell
+--------------
+
+ISOLO_X1 holds three stages in one row, from left to right: the output inverter (MN3, MP3), the NAND2
+of D and ISO_N on one two-finger Activ each (MN1 and MN2 in series with D next to Y_N, MP1 and MP2 in
+parallel), and the inverter on ISO (MN0, MP0). Every device is 0.54 um (NMOS) or 0.80 um (PMOS) wide.
+
+Gate poly cannot cross the inner ring strips, so every net that joins the NMOS and the PMOS half of
+the row crosses the channel between the gate contacts in Metal1. In the channel the runs lie in the
+order Y, Y_N, D, Y_N, ISO_N, ISO. Each gate contact sits over the end of a source column that leaves
+the other way (to VSS below, to VDD above), and the D contact of the NMOS stack is moved left past
+the Y_N drain by its poly bar. Y_N leaves the NAND's NMOS drain on the Metal1 track at 0.63 um, passes
+under the D contact and rises beside the output inverter, so the channel needs no Metal2. The pin arms
+lie on the Metal1 tracks at 2.31 and 2.73 um and each reaches two Metal2 tracks.
+
+While ISO is high, ISO_N holds MN2 off and MP2 holds Y_N at VDD, so D may sit at any level without a
+path from VDD to VSS. The bench ``benches/isolo_iso.sp`` holds ISO high and sets D at VDD/2, at
+each rail, and in 1 % steps from rail to rail. Our own rows in ``signoff/meso.toml`` bound Y at
+0.1 V and the VDD current at ten times the lower of the two currents with D at a rail. In the
+``signoff run`` of the commit that adds the cell they gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Y, D at VDD/2
+     - current ratio, D at VDD/2
+     - highest current ratio, D swept
+     - leakage, D at a rail (lower)
+   * - tt (1.2 V, 25 C)
+     - 0.06 uV
+     - 0.98
+     - 1.04
+     - 0.10 nA
+   * - ss (1.08 V, 125 C)
+     - 0.66 uV
+     - 1.04
+     - 1.07
+     - 0.65 nA
+
+The width follows from the Metal1 spacing around that detour: output inverter, the Y_N riser, the
+D contact, the NAND and the ISO inverter with Act.b to the edge strip sum to 4.80 um, exactly 10 sites.
+The kit's sg13g2_nor2b_1, the same function with its inverter on the data input, is 9.07 um2 on its
+3.78 um row.
 
 Level shifters
 --------------
@@ -165,7 +219,8 @@ circuit, and the build fails when a drawn cell is narrower (``tests/test_width.p
 Drawn sizes
 -----------
 
-Measured from ``python3 -m meso.build`` on 2026-12-20, at the commit that adds this table.
+Measured from ``python3 -m meso.build`` on 2026-12-20, at the commit that adds this table (ISOLO_X1 at
+the commit that adds the cell).
 
 .. list-table::
    :header-rows: 1
@@ -190,6 +245,11 @@ Measured from ``python3 -m meso.build`` on 2026-12-20, at the commit that adds t
      - 21.12 x 10.08
      - 212.89
      - sg13g2_LevelUp, 95.19
+   * - ISOLO_X1
+     - 10
+     - 4.80 x 5.04
+     - 24.19
+     - sg13g2_nor2b_1, 9.07
 
 The rule sum for LSUP_X1 gives 20.44 um; the drawn cell rounds it up to whole sites and puts the
 first island drain on a Metal2 track. LSUP_X1 is far over the 16 to 24 sites first estimated, and
