@@ -56,12 +56,12 @@ MACRO INV_X1
     LAYER Metal1 ;
       RECT -0.080 0.000 0.000 0.220 ;
       RECT 1.920 0.000 2.000 0.220 ;
-      RECT -0.080 0.220 0.080 0.470 ;
+      RECT -0.080 0.220 0.080 2.025 ;
       RECT 0.410 0.220 0.670 0.980 ;
-      RECT 1.840 0.220 2.000 0.470 ;
+      RECT 1.840 0.220 2.000 2.025 ;
+      RECT -0.080 3.015 0.080 4.820 ;
+      RECT 1.840 3.015 2.000 4.820 ;
       RECT 0.410 3.790 0.670 4.820 ;
-      RECT -0.080 4.570 0.080 4.820 ;
-      RECT 1.840 4.570 2.000 4.820 ;
       RECT -0.080 4.820 0.000 5.040 ;
       RECT 1.920 4.820 2.000 5.040 ;
   END

@@ -67,11 +67,11 @@ MACRO ISOLO_X1
     LAYER Metal1 ;
       RECT -0.080 0.000 0.000 0.220 ;
       RECT 4.800 0.000 4.880 0.220 ;
-      RECT -0.080 0.220 0.080 0.470 ;
+      RECT -0.080 0.220 0.080 2.025 ;
       RECT 0.920 0.220 1.180 0.980 ;
       RECT 3.110 0.220 3.370 0.980 ;
       RECT 4.130 0.220 4.390 0.980 ;
-      RECT 4.720 0.220 4.880 0.470 ;
+      RECT 4.720 0.220 4.880 2.025 ;
       RECT 1.360 0.525 2.350 0.735 ;
       RECT 2.600 0.580 2.860 0.980 ;
       RECT 3.620 0.580 3.880 1.190 ;
@@ -88,6 +88,8 @@ MACRO ISOLO_X1
       RECT 1.045 1.350 1.205 3.420 ;
       RECT 2.650 1.350 2.810 3.790 ;
       RECT 3.160 1.350 3.320 3.420 ;
+      RECT -0.080 3.015 0.080 4.820 ;
+      RECT 4.720 3.015 4.880 4.820 ;
       RECT 0.920 3.420 1.205 3.580 ;
       RECT 2.090 3.420 2.140 3.580 ;
       RECT 2.300 3.420 2.350 3.580 ;
@@ -100,8 +102,6 @@ MACRO ISOLO_X1
       RECT 2.600 3.790 2.860 4.450 ;
       RECT 3.110 3.790 3.370 4.820 ;
       RECT 4.130 3.790 4.390 4.820 ;
-      RECT -0.080 4.570 0.080 4.820 ;
-      RECT 4.720 4.570 4.880 4.820 ;
       RECT -0.080 4.820 0.000 5.040 ;
       RECT 4.800 4.820 4.880 5.040 ;
   END

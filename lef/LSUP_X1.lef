@@ -68,16 +68,16 @@ MACRO LSUP_X1
     LAYER Metal1 ;
       RECT -0.080 0.000 0.000 0.220 ;
       RECT 21.120 0.000 21.200 0.220 ;
-      RECT -0.080 0.220 0.080 0.470 ;
+      RECT -0.080 0.220 0.080 2.025 ;
       RECT 1.610 0.220 1.870 1.070 ;
       RECT 2.630 0.220 2.890 1.070 ;
       RECT 3.650 0.220 3.910 1.070 ;
-      RECT 4.240 0.220 4.400 0.470 ;
+      RECT 4.240 0.220 4.400 2.025 ;
       RECT 5.240 0.220 5.400 4.640 ;
       RECT 6.060 0.220 6.320 3.720 ;
       RECT 7.720 0.220 7.980 3.720 ;
       RECT 18.820 0.220 18.980 4.640 ;
-      RECT 21.040 0.220 21.200 0.470 ;
+      RECT 21.040 0.220 21.200 2.025 ;
       RECT 6.725 0.465 7.165 0.675 ;
       RECT 12.425 0.465 12.865 0.675 ;
       RECT 13.070 0.490 16.755 0.650 ;
@@ -109,6 +109,9 @@ MACRO LSUP_X1
       RECT 1.100 2.740 1.360 4.290 ;
       RECT 2.120 2.740 2.380 4.290 ;
       RECT 3.140 2.740 3.400 4.290 ;
+      RECT -0.080 3.015 0.080 4.820 ;
+      RECT 4.240 3.015 4.400 4.820 ;
+      RECT 21.040 3.015 21.200 4.820 ;
       RECT 14.015 3.490 14.305 3.515 ;
       RECT 16.415 3.490 16.705 3.515 ;
       RECT 11.510 3.515 17.890 3.675 ;
@@ -127,18 +130,15 @@ MACRO LSUP_X1
       RECT 13.900 4.430 14.670 4.640 ;
       RECT 15.240 4.430 15.745 4.640 ;
       RECT 11.370 4.440 12.500 4.600 ;
-      RECT -0.080 4.570 0.080 4.820 ;
-      RECT 4.240 4.570 4.400 4.820 ;
-      RECT 21.040 4.570 21.200 4.820 ;
       RECT 12.240 4.600 12.500 4.615 ;
       RECT -0.080 4.820 0.000 5.260 ;
       RECT 21.120 4.820 21.200 5.260 ;
-      RECT -0.080 5.260 0.080 5.510 ;
+      RECT -0.080 5.260 0.080 7.065 ;
       RECT 0.410 5.260 0.670 6.290 ;
       RECT 1.430 5.260 1.690 6.290 ;
       RECT 2.450 5.260 2.710 6.290 ;
-      RECT 4.240 5.260 4.400 5.510 ;
-      RECT 21.040 5.260 21.200 5.510 ;
+      RECT 4.240 5.260 4.400 7.065 ;
+      RECT 21.040 5.260 21.200 7.065 ;
       RECT 5.240 5.440 5.400 9.860 ;
       RECT 18.820 5.440 18.980 9.860 ;
       RECT 12.240 5.465 12.500 5.490 ;
@@ -167,17 +167,20 @@ MACRO LSUP_X1
       RECT 6.060 6.360 6.320 9.860 ;
       RECT 7.720 6.360 7.980 9.860 ;
       RECT 16.070 6.440 16.705 6.650 ;
-      RECT 0.410 6.500 0.670 6.955 ;
+      RECT 0.410 6.500 0.670 7.245 ;
       RECT 14.315 6.615 14.990 6.775 ;
       RECT 16.070 6.650 16.330 7.625 ;
-      RECT 0.095 6.955 0.670 7.165 ;
       RECT 14.895 6.955 15.335 7.165 ;
-      RECT 0.410 7.165 0.670 8.590 ;
+      RECT 0.095 7.245 0.670 7.455 ;
       RECT 0.920 7.340 2.200 7.500 ;
+      RECT 0.410 7.455 0.670 8.590 ;
       RECT 0.920 7.500 1.180 9.250 ;
       RECT 11.615 7.810 11.905 7.835 ;
       RECT 11.615 7.835 16.745 7.995 ;
       RECT 11.615 7.995 11.905 8.020 ;
+      RECT -0.080 8.055 0.080 9.860 ;
+      RECT 4.240 8.055 4.400 9.860 ;
+      RECT 21.040 8.055 21.200 9.860 ;
       RECT 13.055 8.380 13.345 8.405 ;
       RECT 16.415 8.380 16.705 8.405 ;
       RECT 11.510 8.405 17.890 8.565 ;
@@ -189,9 +192,6 @@ MACRO LSUP_X1
       RECT 0.905 9.250 1.195 9.460 ;
       RECT 6.725 9.405 7.165 9.615 ;
       RECT 0.920 9.460 1.180 9.500 ;
-      RECT -0.080 9.610 0.080 9.860 ;
-      RECT 4.240 9.610 4.400 9.860 ;
-      RECT 21.040 9.610 21.200 9.860 ;
       RECT -0.080 9.860 0.000 10.080 ;
       RECT 21.120 9.860 21.200 10.080 ;
     LAYER Metal2 ;
@@ -203,7 +203,7 @@ MACRO LSUP_X1
       RECT 2.150 0.825 2.350 0.870 ;
       RECT 13.100 0.945 13.300 4.680 ;
       RECT 16.940 1.085 17.140 6.210 ;
-      RECT 0.140 2.515 0.340 7.205 ;
+      RECT 0.140 2.515 0.340 7.495 ;
       RECT 14.060 3.450 14.260 4.680 ;
       RECT 9.090 4.020 9.290 6.530 ;
       RECT 15.500 4.390 15.700 5.740 ;

@@ -4,7 +4,8 @@ from pathlib import Path
 import klayout.db as db
 
 from meso.device import BuildError, Device
-from meso.template import DBU, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, layer, nm, profile, rule, snap, snap_up
+from meso.template import (DBU, PIN_ARM_TRACKS, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, layer, nm, profile, rule, snap, snap_up,
+                           track)
 
 DEVICE_LAYERS_DROPPED = ("NWell", "pSD", "nSD", "ThickGateOx")
 
@@ -247,6 +248,16 @@ def edge_contact_height() -> float:
     return round(rule("Cnt.a") + rule("Cnt.b"), 3)
 
 
+def ring_tie_heights() -> tuple[float, float]:
+    """Centres of the edge-strip contacts beside the inner ptap1 and ntap1 strips.
+
+    They keep HG.b on the inner strips, which carry no contacts of their own. Their Metal1 runs down the
+    cell edge, so it must clear a pin arm on Metal1 track 5 (below it) or 6 (above it) that reaches the edge.
+    """
+    reach = rule("M1.b") + rule("M1.c1") + rule("Cnt.a") / 2 + pad_height() / 2
+    return round(track("Metal1", PIN_ARM_TRACKS[0]) - reach, 3), round(track("Metal1", PIN_ARM_TRACKS[1]) + reach, 3)
+
+
 def ptap(cell: Cell, strip: Box) -> None:
     cell.add("Activ", strip)
     cell.add("pSD", strip.grown(rule("pSD.c1")))
@@ -336,6 +347,14 @@ def row(cell: Cell, y: float, flipped: bool, left: float, right: float, nwell: b
         for x in (left, right):
             edge_contact(cell, x, at(offset), at(inward))
 
+    # ring ties beside the inner strips
+    ptap_tie, ntap_tie = ring_tie_heights()
+    for x in (left, right):
+        if ptap_inner:
+            edge_contact(cell, x, at(0.0), at(ptap_tie))
+        if ntap_inner:
+            edge_contact(cell, x, at(ROW_HEIGHT), at(ntap_tie))
+
 
 # SHIFTER HELPERS
 
@@ -371,8 +390,10 @@ def edge_band(cell: Cell, x: float, height: float) -> None:
     cell.box("NWell", x - shape.nwell_beyond, shape.nwell_bottom, x + shape.nwell_beyond, height - shape.nwell_bottom)
     cell.text("TEXT", "well", x, ROW_HEIGHT)
     lift = edge_contact_height()
+    ptap_tie, ntap_tie = ring_tie_heights()
     for rail, inward in ((0.0, lift), (ROW_HEIGHT, ROW_HEIGHT - lift), (ROW_HEIGHT, ROW_HEIGHT + lift),
-                         (height, height - lift)):
+                         (height, height - lift), (0.0, ptap_tie), (ROW_HEIGHT, ntap_tie),
+                         (ROW_HEIGHT, height - ntap_tie), (height, height - ptap_tie)):
         edge_contact(cell, x, rail, inward)
 
 

@@ -19,6 +19,7 @@ SUPPLY_PIN_WIDTH = 0.26
 SUPPLY_PIN_INSET = 0.36
 NWELL_START = 2.52
 DBU = 0.001
+PIN_ARM_TRACKS = (5, 6)     # Metal1 tracks of the row on which pin arms may reach a cell edge
 DIRECTIONS = {"Metal1": "horizontal", "Metal2": "vertical", "Metal3": "horizontal", "Metal4": "vertical"}
 
 

@@ -93,12 +93,12 @@ def linear_charges(farads, volts=1.2):
 
 def test_capacitance_matching_records_pass(tt):
     records = {cell: record(cell) for cell in crosscheck.OWN}
-    outcome = crosscheck.compare_capacitance(records, linear_charges(2.75e-15), tt)
+    outcome = crosscheck.compare_capacitance(records, linear_charges(2.795e-15), tt)
     assert outcome.failures == []
-    assert "characterised 2.745 fF, charge over swing 2.75 fF rising, 2.75 fF falling, ratio 1.002" in outcome.line
+    assert "characterised 2.789 fF, charge over swing 2.795 fF rising, 2.795 fF falling, ratio 1.002" in outcome.line
 
 
-@pytest.mark.parametrize("farads", [2.745e-15 * 2, 2.745e-15 / 2])
+@pytest.mark.parametrize("farads", [2.789e-15 * 2, 2.789e-15 / 2])
 def test_capacitance_factor_of_two_fails(tt, farads):
     records = {cell: record(cell) for cell in crosscheck.OWN}
     outcome = crosscheck.compare_capacitance(records, linear_charges(farads), tt)
@@ -106,7 +106,7 @@ def test_capacitance_factor_of_two_fails(tt, farads):
 
 
 def test_charge_leaving_on_rising_edge_fails(tt):
-    charges = {edge: (-charge, swing) for edge, (charge, swing) in linear_charges(2.745e-15).items()}
+    charges = {edge: (-charge, swing) for edge, (charge, swing) in linear_charges(2.789e-15).items()}
     outcome = crosscheck.compare_capacitance({"INV_X1": record("INV_X1")}, charges, tt)
     assert any("into A on the rising edge" in failure for failure in outcome.failures)
     assert any("into A on the falling edge" in failure for failure in outcome.failures)
@@ -116,8 +116,8 @@ def test_wrong_load_fails(tt):
     wrong = record("LSUP_X1")
     wrong["loads_pf"][2] = wrong["loads_pf"][1]
     records = {"INV_X1": record("INV_X1"), "LSUP_X1": wrong}
-    outcome = crosscheck.compare_capacitance(records, linear_charges(2.745e-15), tt)
-    assert outcome.failures == ["LSUP_X1 record loads fan-out 11 with 13.72 fF, expected 30.2 fF"]
+    outcome = crosscheck.compare_capacitance(records, linear_charges(2.789e-15), tt)
+    assert outcome.failures == ["LSUP_X1 record loads fan-out 11 with 13.95 fF, expected 30.68 fF"]
 
 
 # ENERGY BY SUPPLY
@@ -149,7 +149,7 @@ def switching(extra):
 def test_energy_of_record_passes(tt):
     outcome = crosscheck.compare_energy(record("LSUP_X1"), DRAWN, tt)
     assert outcome.failures == []
-    assert "characterised 1.167 pJ, rebuilt 1.259 pJ" in outcome.line
+    assert "characterised 1.171 pJ, rebuilt 1.261 pJ" in outcome.line
 
 
 @pytest.mark.parametrize("change", [

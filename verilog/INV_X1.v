@@ -14,7 +14,7 @@ module INV_X1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.096963, 0.086203);
+    (A => Y) = (0.098535, 0.087459);
   endspecify
 
 endmodule

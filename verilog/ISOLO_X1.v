@@ -15,8 +15,8 @@ module ISOLO_X1 (
   assign Y = (D & ~ISO);
 
   specify
-    (D => Y) = (0.155205, 0.12875);
-    (ISO => Y) = (0.18978, 0.157804);
+    (D => Y) = (0.156839, 0.130058);
+    (ISO => Y) = (0.191443, 0.15914);
   endspecify
 
 endmodule

@@ -16,7 +16,7 @@ module LSUP_X1 (
   assign X = A;
 
   specify
-    (A => X) = (0.428788, 0.429778);
+    (A => X) = (0.42967, 0.431037);
   endspecify
 
 endmodule

@@ -1,6 +1,6 @@
 from meso.draw import Box, Cell, lv_nmos_low, lv_pmos_low, pad_height, row
 from meso.device import Device
-from meso.template import profile, rule, track
+from meso.template import PIN_ARM_TRACKS, profile, rule, track
 
 SITES = 4
 
@@ -36,7 +36,7 @@ def draw(cell: Cell, gds: dict) -> None:
     gate_low, gate_high = nmos.gate_metal[0], pmos.gate_metal[0]
     strap = Box(round(gate_low.x1 - 2 * rule("Cnt.a") + rule("V1.c"), 3), gate_low.y0, gate_low.x1, gate_high.y1)
     pad = pad_height() / 2
-    arm = track("Metal1", 5)
+    arm = track("Metal1", PIN_ARM_TRACKS[0])
     cell.pin("A", "Metal1", strap)
     cell.pin("A", "Metal1", Box(track("Metal2", 0) - rule("V1.a") / 2 - rule("V1.c1"), arm - pad, strap.x1, arm + pad))
 
@@ -48,7 +48,7 @@ def draw(cell: Cell, gds: dict) -> None:
     for column, level in ((nmos.columns[1], low_track), (pmos.columns[1], high_track)):
         cell.pin("Y", "Metal1", Box(column.x0, level - pad, strap.x1, level + pad))
         cell.pin("Y", "Metal1", column)
-    arm = track("Metal1", 6)
+    arm = track("Metal1", PIN_ARM_TRACKS[1])
     last = track("Metal2", SITES - 1)
     cell.pin("Y", "Metal1", Box(strap.x0, arm - pad, last + rule("V1.a") / 2 + rule("V1.c1"), arm + pad))
     cell.boundary()

@@ -1,6 +1,6 @@
 from meso.draw import Box, Cell, lv_nmos_low, lv_pmos_low, pad_height, row
 from meso.device import Device
-from meso.template import profile, rule, track
+from meso.template import PIN_ARM_TRACKS, profile, rule, track
 
 SITES = 10
 
@@ -14,7 +14,6 @@ DEVICES = [
     Device("MP0", "sg13_lv_pmos", w=0.80, l=0.13, gate="none"),
 ]
 BY_NAME = {device.name: device for device in DEVICES}
-ARM_TRACKS = (5, 6)
 
 
 # DIMENSIONS
@@ -115,7 +114,7 @@ def draw(cell: Cell, gds: dict) -> None:
     iso_high = cell.gate_bar(p0, "bottom", p0.columns[1].xc)
 
     pad = pad_height() / 2
-    arm, upper_arm = (track("Metal1", index) for index in ARM_TRACKS)
+    arm, upper_arm = (track("Metal1", index) for index in PIN_ARM_TRACKS)
 
     # Y_N: NAND drains, round under D's gate contact, to the output inverter's gates
     low_bar = track("Metal1", 1)

@@ -1,8 +1,8 @@
 from meso.draw import (Box, Cell, edge_band, edge_contact_height, lv_nmos_low, lv_pmos_low, ntap, pad_height, ptap,
                        rail_contacts, row, tie_strip, via, wire)
 from meso.device import Device
-from meso.template import (RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH, nearest_track, profile,
-                           rule, track)
+from meso.template import (PIN_ARM_TRACKS, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH,
+                           nearest_track, profile, rule, track)
 
 ROWS = 2
 HEIGHT = ROWS * ROW_HEIGHT
@@ -249,8 +249,8 @@ def draw(cell: Cell, gds: dict) -> None:
     cell.add("Metal1", b_strap)
     drain_join(cell, n0b, p0b, round(HEIGHT - join, 3), p0b.columns[1].x0)
 
-    # A_N up to the second inverter
-    level = round(HEIGHT - join - 2 * rule("M1.b"), 3)
+    # A_N up to the second inverter, on the upper row's arm track, which clears the ring tie below it
+    level = round(HEIGHT - track("Metal1", PIN_ARM_TRACKS[1]), 3)
     via(cell, first, join)
     via(cell, first, level)
     cell.box("Metal1", first, level - pad_height() / 2, b_strap.x1, level + pad_height() / 2)
