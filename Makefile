@@ -83,6 +83,7 @@ check: all | $(TEST_DEPS)
 	$(PYTHON) -m pytest
 	$(PYTHON) -m meso.crosscheck
 	$(PYTHON) -m meso.access
+	$(PYTHON) -m meso.harden
 
 # PACKAGES
 deps: $(DEPS)
