@@ -40,7 +40,9 @@ First review
        ring outside ThickGateOx.
      - ``signoff run`` drc and abutment, which place LSUP_X1 over itself across VSS and beside INV_X1
        in every flip. The first and the corrected island stacks are kept in ``tests/cases/islands``
-       and measured in ``tests/test_islands.py``. The hardening deck will read them too.
+       and measured in ``tests/test_islands.py``. ``tests/test_harden.py`` draws both as islands:
+       the first fails the hardening deck (HW.a 1.32 um to the VDD well above, HG.e 0.24 um) and the
+       corrected one passes. The island is not drawn mirrored across VSS in those tests.
    * - R5
      - LSUP_X1 cannot fit 20 sites.
      - high
@@ -54,8 +56,10 @@ First review
      - HG.b is a distance along a ring to a contact. Inner strips carry no contacts, edge strips carry
        them only near the rails.
      - INV_X1 in the kit's DRC (``signoff run``) and in ``python3 -m meso.access`` (``make check``),
-       which finds A on the outer track at x = 0.24 um and on 0.72 um. The HG.b case one grid step
-       past the limit comes with the hardening deck (``check:hardening_deck``).
+       which finds A on the outer track at x = 0.24 um and on 0.72 um. ``tests/test_harden.py``
+       holds an HG.b case at 3.0 um that passes and one at 3.005 um that fails, and the hardening
+       deck measures HG.b on every built cell in ``make check``. Its first run found the fix
+       incomplete for wide cells (H1 below).
    * - R7
      - OpenROAD stops with DRT-0307 on VDDH and VSSH.
      - medium
@@ -69,13 +73,16 @@ First review
        wells, rings or labels.
      - Pin access checker: a LEF stripped of its PIN blocks, a LEF set without LSUP_X1 and a tracks
        file without its Metal2 line exit non-zero in ``tests/test_access.py``, with the cases in
-       ``tests/cases/access``. The GDS with NWell on a wrong layer comes with the hardening deck
-       (``check:hardening_deck``).
+       ``tests/cases/access``. Hardening deck: a GDS with NWell on a wrong layer, one without labels,
+       one with MOS devices but no ring and an empty top cell exit non-zero in
+       ``tests/test_harden.py``.
    * - R9
      - HG.e equal to the kit's NW.e adds nothing.
      - medium
      - HG.e is 0.40 um. The generator already draws every ntap1 ring with it.
-     - The 0.395 um and 0.40 um cases come with the hardening deck (``check:hardening_deck``).
+     - ``tests/test_harden.py``: an ntap1 ring at 0.395 um and at the kit's 0.24 um fails, one at
+       0.40 um passes, and the first island stack fails on HG.e. The deck finds 0.40 um on every
+       built cell.
    * - R10
      - With VDD at 0 V and VDDH on, X of LSUP_X1 drifts to VDDH.
      - medium
@@ -176,6 +183,31 @@ The layout and the code were not part of that reading. Every locked row and ever
      - Accepted and stated in the schematic comment. The rule is the TIE cell's, which guards thin
        gates against a rail that a supply event can pull high.
      - None needed.
+
+First run of the hardening deck
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - case and evidence
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - HG.b failed on the inner ring strips of LSUP_X1 (3.516 um ptap1, 3.357 um ntap1) and
+       ISOLO_X1 (3.753 um, 3.593 um). With contacts only near the rails, the middle of an inner strip
+       lies about 1.5 um plus half the cell width from a contact, so the fix of R6 holds only for
+       cells narrower than about 3 um, such as INV_X1 (2.36 um).
+     - high
+     - A ring tie on each side strip beside each inner strip, with its Metal1 down the cell edge to
+       the rail, clear of pin arms on Metal1 tracks 5 and 6. The worst HG.b is now 2.69 um (LSUP_X1)
+       and 2.34 um (ISOLO_X1). Pin arms that reach a cell edge are kept to tracks 5 and 6, and a cell
+       wider than about 6 um will need a tap inside it.
+     - ``python3 -m meso.harden`` in ``make check`` on every built cell, and the kit's DRC and
+       abutment check in ``signoff run``.
 
 Pin access probe
 ----------------

@@ -73,6 +73,10 @@ values follow from the rule table at build time.
    * - edge contacts
      - on the side strips, 0.34 um from each rail
      - one contact space clear of the rail contacts of a row across the rail
+   * - ring ties
+     - on the side strips beside the inner strips, at 1.895 um (ptap1) and 3.145 um (ntap1), Metal1
+       down the edge to the rail
+     - HG.b, and M1.b to a pin arm on Metal1 track 5 or 6 that reaches the edge
 
 The band reaches 0.58 um beyond the cell edges rather than the planned 0.31 um, because the rail and
 edge ntap1 strips stick out 0.18 um and HG.e asks for 0.40 um of NWell around them in a lone cell.
@@ -82,8 +86,13 @@ Each ptap1 group is closed by a ring drawn with the kit's substrate marker (Subs
 ``sub!`` on TEXT) and each NWell carries the ``well`` label, so the kit's KLayout LVS also extracts
 the rings as ptap1 and ntap1. The inner strips have no contacts, so Metal1 crosses them and joins an
 NMOS gate to its PMOS gate. Gate poly never crosses a ring. HG.b bounds the distance along a ring
-from any point to a contact, and the edge contacts sit near the rails so the outer Metal2 tracks stay
-usable.
+from any point to a contact. With contacts near the rails only, the middle of an inner strip lies
+about 1.5 um plus half the cell width from the nearest one, so every cell wider than about 3 um broke
+HG.b (the hardening deck found 3.75 um in ISOLO_X1 and 3.52 um in LSUP_X1). A ring tie beside each
+inner strip brings it to 2.34 um in ISOLO_X1 and 2.69 um in LSUP_X1. The tie's Metal1 runs along the
+cell edge between the rail and the tie, so the outer Metal2 tracks give no Via1 access there, and
+pin arms that reach a cell edge must lie on Metal1 track 5 or 6 (2.31 and 2.73 um from the VSS edge).
+A cell wider than about 6 um will need a tap inside it.
 
 Signal pins
 ~~~~~~~~~~~
@@ -186,7 +195,9 @@ each rail, and in 1 % steps from rail to rail. Our own rows in ``signoff/meso.to
 The width follows from the Metal1 spacing around that detour: output inverter, the Y_N riser, the
 D contact, the NAND and the ISO inverter with Act.b to the edge strip sum to 4.80 um, exactly 10 sites.
 The kit's sg13g2_nor2b_1, the same function with its inverter on the data input, is 9.07 um2 on its
-3.78 um row.
+3.78 um row. Its input inverter conducts from VDD to VSS while the data input floats near mid-rail,
+which is the case an isolation cell must survive, so ISOLO_X1 puts the inverter on ISO instead and
+pays one more stage on the ISO path.
 
 Level shifters
 --------------

@@ -34,7 +34,7 @@ make
 make check
 ```
 
-`make` builds every cell into `build/gds/` and `build/lef/`, writes `build/lef/meso_site.lef`, extracts each cell with `signoff extract`, characterises it with ngspice at every corner of `signoff/meso.limits.toml`, and writes the Liberty files to `build/lib/` and the Verilog models to `build/verilog/` (doc/characterisation.rst). `make check` builds whatever is missing or out of date, runs the unit tests in `tests/` with pytest, and then compares two characterised figures with a second calculation (`meso/crosscheck.py`) and counts the Via1 access points of every signal pin in the committed LEF files (`python3 -m meso.access`, doc/pin_access.rst). `make views` copies the built LEF, Liberty and Verilog files into the committed `lef/`, `lib/` and `verilog/` folders, `make compare` characterises the kit's sg13g2_inv_1 and sg13g2_LevelUp and rewrites doc/kit_comparison.rst, `make pin-access` runs OpenROAD's `pin_access` on one instance of each cell and compares its points with the checker's, and `make clean` removes `build/`.
+`make` builds every cell into `build/gds/` and `build/lef/`, writes `build/lef/meso_site.lef`, extracts each cell with `signoff extract`, characterises it with ngspice at every corner of `signoff/meso.limits.toml`, and writes the Liberty files to `build/lib/` and the Verilog models to `build/verilog/` (doc/characterisation.rst). `make check` builds whatever is missing or out of date, runs the unit tests in `tests/` with pytest, and then compares two characterised figures with a second calculation (`meso/crosscheck.py`), counts the Via1 access points of every signal pin in the committed LEF files (`python3 -m meso.access`, doc/pin_access.rst) and runs the hardening deck on every built cell (`python3 -m meso.harden`, doc/hardening.rst). `make views` copies the built LEF, Liberty and Verilog files into the committed `lef/`, `lib/` and `verilog/` folders, `make compare` characterises the kit's sg13g2_inv_1, sg13g2_nor2b_1 and sg13g2_LevelUp and rewrites doc/kit_comparison.rst, `make pin-access` runs OpenROAD's `pin_access` on one instance of each cell and compares its points with the checker's, and `make clean` removes `build/`.
 
 ## Sign-off
 
