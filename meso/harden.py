@@ -44,13 +44,17 @@ class DeckError(Exception):
 
 # RULE TABLE AND CONFIGURATION
 
-def read_rules(path: Path) -> dict:
+def load_toml(path: Path, what: str) -> dict:
     if not path.is_file():
-        raise DeckError(f"rule table not found at {path}")
+        raise DeckError(f"{what} not found at {path}")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DeckError(f"unreadable rule table {path}: {error}") from error
+        raise DeckError(f"unreadable {what} {path}: {error}") from error
+
+
+def read_rules(path: Path) -> dict:
+    table = load_toml(path, "rule table")
     unknown = sorted(set(table) - set(ORDER))
     if unknown:
         raise DeckError(f"{path.name}: rule {', '.join(unknown)} is not known to the deck")
@@ -77,12 +81,7 @@ def read_rules(path: Path) -> dict:
 
 
 def library_files(config: Path, root: Path) -> list[Path]:
-    if not config.is_file():
-        raise DeckError(f"configuration not found at {config}")
-    try:
-        table = tomllib.loads(config.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DeckError(f"unreadable configuration {config}: {error}") from error
+    table = load_toml(config, "configuration")
     library = table.get("library")
     if not isinstance(library, dict):
         raise DeckError(f"{config.name} has no [library] table")
