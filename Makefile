@@ -99,6 +99,7 @@ pin-access: | $(DEPS)
 check: all | $(TEST_DEPS)
 	$(PYTHON) -m pytest
 	$(PYTHON) -m meso.crosscheck
+	$(PYTHON) -m meso.synthesis $(LIBS)
 	$(PYTHON) -m meso.access
 	$(PYTHON) -m meso.harden
 	$(PYTHON) -m meso.harden build/block/6_final.gds

@@ -53,6 +53,9 @@ MACRO LSUP_X1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 21.120 0.220 ;
+    END
+    PORT
+      LAYER Metal1 ;
         RECT 0.000 9.860 21.120 10.300 ;
     END
   END VSS

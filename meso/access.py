@@ -67,6 +67,10 @@ def rect(words: list[str], where: str) -> Rect:
     return Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
+def written(shape: Rect) -> str:
+    return f"RECT {um(shape.x0)} {um(shape.y0)} {um(shape.x1)} {um(shape.y1)}"
+
+
 def distance(a: Rect, b: Rect) -> float:
     dx = max(0, b.x0 - a.x1, a.x0 - b.x1)
     dy = max(0, b.y0 - a.y1, a.y0 - b.y1)
@@ -332,6 +336,7 @@ class Pin:
     name: str
     use: str = "SIGNAL"
     shapes: dict[str, list[Rect]] = field(default_factory=dict)
+    ports: list[dict[str, list[Rect]]] = field(default_factory=list)
 
 
 @dataclass
@@ -345,7 +350,7 @@ class Macro:
     def mirrored(self) -> "Macro":
         def flip(shapes: dict[str, list[Rect]]) -> dict[str, list[Rect]]:
             return {layer: [rect.mirrored(self.width) for rect in rects] for layer, rects in shapes.items()}
-        pins = {name: Pin(name, pin.use, flip(pin.shapes)) for name, pin in self.pins.items()}
+        pins = {name: Pin(name, pin.use, flip(pin.shapes), [flip(port) for port in pin.ports]) for name, pin in self.pins.items()}
         return Macro(self.name, self.width, self.height, pins, flip(self.obstructions))
 
 
@@ -380,7 +385,9 @@ def read_pin(reader: Reader, macro: str) -> Pin:
             reader.block_end(pin.name)
             return pin
         if word == "PORT":
-            for layer, rects in read_geometry(reader, f"{macro} pin {pin.name}").items():
+            port = read_geometry(reader, f"{macro} pin {pin.name}")
+            pin.ports.append(port)
+            for layer, rects in port.items():
                 pin.shapes.setdefault(layer, []).extend(rects)
             continue
         reader.index -= 1
@@ -706,7 +713,82 @@ class Result:
         return text
 
 
-def check(config: Path, root: Path, tech: Path, tracks_path: Path) -> tuple[list[Result], list[str]]:
+# PIN SHAPES
+
+def touching(first: tuple[str, Rect], second: tuple[str, Rect]) -> bool:
+    """Shapes on one layer join along a common edge of positive length, on two layers only where they overlap."""
+    (layer, a), (other_layer, b) = first, second
+    across = min(a.x1, b.x1) - max(a.x0, b.x0)
+    along = min(a.y1, b.y1) - max(a.y0, b.y0)
+    if layer != other_layer:
+        return across > 0 and along > 0
+    return across >= 0 and along >= 0 and (across > 0 or along > 0)
+
+
+def groups(port: dict[str, list[Rect]]) -> list[list[tuple[str, Rect]]]:
+    apart = [(layer, shape) for layer, shapes in port.items() for shape in shapes]
+    found = []
+    while apart:
+        group = [apart.pop(0)]
+        position = 0
+        while position < len(group):
+            joined = [shape for shape in apart if touching(group[position], shape)]
+            apart = [shape for shape in apart if shape not in joined]
+            group += joined
+            position += 1
+        found.append(group)
+    return found
+
+
+def check_ports(macro: Macro, pin: Pin) -> None:
+    if not pin.ports:
+        raise AccessError(f"{macro.name}: pin {pin.name} has no PORT")
+    for index, port in enumerate(pin.ports, 1):
+        found = groups(port)
+        if not found:
+            raise AccessError(f"{macro.name}: PORT {index} of pin {pin.name} holds no shape")
+        if len(found) > 1:
+            (layer, first), (other_layer, second) = found[0][0], found[1][0]
+            raise AccessError(
+                f"{macro.name}: PORT {index} of pin {pin.name} holds {len(found)} groups of shapes that do not touch "
+                f"({layer} {written(first)} and {other_layer} {written(second)})")
+
+
+@dataclass(frozen=True)
+class Outside:
+    cell: str
+    pin: str
+    layer: str
+    shape: Rect
+    reach: int
+    passed = False  # only misses are kept
+
+    def line(self) -> str:
+        return f"{self.cell} {self.pin}: {self.layer} shape reaches {um(self.reach)} um outside the cell ({written(self.shape)})"
+
+
+def outside(macro: Macro, pin: Pin) -> Outside | None:
+    """Shape of the pin that reaches furthest past the cell's SIZE box, beyond what a shared rail may."""
+    worst = None
+    for layer, shapes in pin.shapes.items():
+        # A supply rail that spans the cell and is centred on the bottom or top edge is shared with the
+        # abutting row, so shapes of its pin and layer may reach as far past that edge as the rail does.
+        allowed = {"left": 0, "bottom": 0, "right": 0, "top": 0}
+        rails = [shape for shape in shapes if pin.use in SUPPLY_USES and shape.x0 <= 0 and shape.x1 >= macro.width]
+        for rail in rails:
+            if rail.y0 + rail.y1 == 0:
+                allowed["bottom"] = max(allowed["bottom"], -rail.y0)
+            if rail.y0 + rail.y1 == 2 * macro.height:
+                allowed["top"] = max(allowed["top"], rail.y1 - macro.height)
+        for shape in shapes:
+            sides = {"left": -shape.x0, "bottom": -shape.y0, "right": shape.x1 - macro.width, "top": shape.y1 - macro.height}
+            past = [reach for side, reach in sides.items() if reach > allowed[side]]
+            if past and (worst is None or max(past) > worst.reach):
+                worst = Outside(macro.name, pin.name, layer, shape, max(past))
+    return worst
+
+
+def check(config: Path, root: Path, tech: Path, tracks_path: Path) -> tuple[list[Result | Outside], list[str]]:
     listed, lefs = read_configuration(config, root)
     technology = read_technology(tech)
     tracks = read_tracks(tracks_path, technology, ["Metal1", "Metal2"])
@@ -738,6 +820,7 @@ def check(config: Path, root: Path, tech: Path, tracks_path: Path) -> tuple[list
             supply = name in entry.supplies
             if supply != (pin.use in SUPPLY_USES):
                 raise AccessError(f"{macro.name}: pin {name} is USE {pin.use} in the LEF but a {'supply' if supply else 'signal'} in {entry.source.name}")
+            check_ports(macro, pin)
             if not supply:
                 if "Metal1" not in pin.shapes:
                     raise AccessError(f"{macro.name}: signal pin {name} has no Metal1 shape")
@@ -750,6 +833,10 @@ def check(config: Path, root: Path, tech: Path, tracks_path: Path) -> tuple[list
                 if mirror:
                     result.mirrored = checker.supply_points(mirror, mirror.pins[name])
                 results.append(result)
+
+            # Mirroring in x keeps a shape inside the cell exactly when it was inside, so one placement is enough.
+            if found := outside(macro, pin):
+                results.append(found)
     return results, notes
 
 
@@ -769,17 +856,19 @@ def main(arguments: list[str] | None = None) -> int:
         return 2
     for note in notes:
         print(f"note: {note}")
-    misses = [result for result in results if not result.passed]
     for result in results:
         print(("MISS " if not result.passed else "") + result.line())
     if options.json:
         found = {}
         for result in results:
-            found.setdefault(result.cell, {})[result.pin] = [[point.x / 1000, point.y / 1000, point.via] for point in result.points]
+            if isinstance(result, Result):
+                found.setdefault(result.cell, {})[result.pin] = [[point.x / 1000, point.y / 1000, point.via] for point in result.points]
         options.json.parent.mkdir(parents=True, exist_ok=True)
         options.json.write_text(json.dumps(found, indent=1) + "\n")
-    cells = len({result.cell for result in results})
-    print(f"pin access: {len(results)} pins in {cells} cells, {len(misses)} missed")
+    pins = {(result.cell, result.pin) for result in results}
+    misses = {(result.cell, result.pin) for result in results if not result.passed}
+    cells = len({cell for cell, _ in pins})
+    print(f"pin access: {len(pins)} pins in {cells} cells, {len(misses)} missed")
     return 1 if misses else 0
 
 

@@ -38,15 +38,18 @@ def write(cell, path: Path) -> None:
         lines += [f"  PIN {net}", f"    DIRECTION {DIRECTIONS.get(net, 'INOUT')} ;", f"    USE {use} ;"]
         if net in ("VDD", "VSS"):
             lines.append("    SHAPE ABUTMENT ;")
-        lines.append("    PORT")
+
+        # One PORT for each connected group, because a LEF reader takes the shapes of
+        # one PORT as joined. Shapes that meet at a corner only are kept apart.
         for name in ROUTING:
-            shapes = db.Region([box.db() for layer_name, box in cell.pins[net] if layer_name == name]).merged()
-            if shapes.is_empty():
-                continue
+            shapes = db.Region([box.db() for layer_name, box in cell.pins[net] if layer_name == name]).merged(True, 0)
             covered[name] += shapes
-            lines.append(f"      LAYER {name} ;")
-            lines += [f"        {rect(piece)}" for piece in rectangles(shapes)]
-        lines += ["    END", f"  END {net}"]
+            groups = sorted(shapes.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+            for polygon in groups:
+                lines += ["    PORT", f"      LAYER {name} ;"]
+                lines += [f"        {rect(piece)}" for piece in rectangles(db.Region(polygon))]
+                lines.append("    END")
+        lines.append(f"  END {net}")
     obstruction = []
     for name in ROUTING:
         rest = cell.region(name) - covered[name]

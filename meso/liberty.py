@@ -201,13 +201,17 @@ class Function:
 # TABLES
 
 class Grid:
-    """Slew and load axes of one cell, with the template names for its size."""
+    """Slew and load axes of one cell, with the template that carries them."""
 
     def __init__(self, cell: str, record: dict):
         self.cell = cell
         self.slews = axis(cell, record, "slews_ns")
         self.loads = axis(cell, record, "loads_pf")
-        self.size = f"{len(self.slews)}x{len(self.loads)}"
+        self.template = f"{len(self.slews)}x{len(self.loads)}"
+
+    @property
+    def index(self) -> tuple[tuple[float, ...], tuple[float, ...]]:
+        return tuple(self.slews), tuple(self.loads)
 
     def values(self, table, where: str) -> list[list[float]]:
         rows, columns = len(self.slews), len(self.loads)
@@ -217,7 +221,7 @@ class Grid:
             raise LibertyError(f"{self.cell}: {where} is not a {rows} x {columns} table (slews x loads)")
         return [[finite(self.cell, value, where) for value in row] for row in table]
 
-    def table(self, name: str, template: str, table, where: str) -> list[str]:
+    def table(self, name: str, kind: str, table, where: str) -> list[str]:
         rows = self.values(table, where)
         lines = [f'"{numbers(row)}"' for row in rows]
         values = [f"values ({lines[0]}, \\", *(f"        {line}, \\" for line in lines[1:-1])]
@@ -225,14 +229,31 @@ class Grid:
             values.append(f"        {lines[-1]});")
         else:
             values[0] = f"values ({lines[0]});"
-        return group(f"{name} ({template}_{self.size})", [
+        return group(f"{name} ({kind}_{self.template})", [
             f'index_1 ("{numbers(self.slews)}");',
             f'index_2 ("{numbers(self.loads)}");',
             *values,
         ])
 
 
-def templates(sizes: list[tuple[int, int]]) -> list[str]:
+def name_templates(grids: list[Grid]) -> list[Grid]:
+    """Give each index set one template, named by its shape and numbered where shapes repeat."""
+    def shape(index):
+        return len(index[0]), len(index[1])
+
+    indices = sorted({grid.index for grid in grids}, key=lambda index: (shape(index), index))
+    names = {}
+    for index in indices:
+        alike = [other for other in indices if shape(other) == shape(index)]
+        size = "{}x{}".format(*shape(index))
+        names[index] = size if len(alike) == 1 else f"{size}_{alike.index(index) + 1}"
+    for grid in grids:
+        grid.template = names[grid.index]
+    return [next(grid for grid in grids if grid.index == index) for index in indices]
+
+
+def templates(grids: list[Grid]) -> list[str]:
+    # ABC's Liberty reader stops with signal 11 on a template without index values.
     # OpenSTA stops in report_power on a power table indexed by input_net_transition.
     kinds = (
         ("delay", "lu_table_template", "input_net_transition"),
@@ -240,10 +261,12 @@ def templates(sizes: list[tuple[int, int]]) -> list[str]:
     )
     lines = []
     for kind, keyword, slew in kinds:
-        for slews, loads in sizes:
-            lines += group(f"{keyword} ({kind}_{slews}x{loads})", [
+        for grid in grids:
+            lines += group(f"{keyword} ({kind}_{grid.template})", [
                 f"variable_1 : {slew};",
                 "variable_2 : total_output_net_capacitance;",
+                f'index_1 ("{numbers(grid.slews)}");',
+                f'index_2 ("{numbers(grid.loads)}");',
             ])
     return lines
 
@@ -409,8 +432,7 @@ def isolation_pins(cell: str, record: dict, pins: dict) -> dict[str, str]:
     return found
 
 
-def cell_group(cell: str, record: dict, voltages: dict) -> list[str]:
-    grid = Grid(cell, record)
+def cell_group(cell: str, record: dict, voltages: dict, grid: Grid) -> list[str]:
     area = finite(cell, field(cell, record, "area_um2"), "area_um2")
     pg_pins = field(cell, record, "pg_pins", kind=dict)
     pins = field(cell, record, "pins", kind=dict)
@@ -541,11 +563,10 @@ def library_group(records: list[dict]) -> list[str]:
         lines.append(f"voltage_map ({supply_name}, {number(finite(cell, value, f'voltage of {supply_name}'))});")
     lines.append("")
 
-    grids = {record["cell"]: Grid(record["cell"], record) for record in records}
-    sizes = sorted({(len(grid.slews), len(grid.loads)) for grid in grids.values()})
-    lines += templates(sizes)
-    for record in records:
-        lines += ["", *cell_group(record["cell"], record, voltages)]
+    grids = [Grid(record["cell"], record) for record in records]
+    lines += templates(name_templates(grids))
+    for record, grid in zip(records, grids):
+        lines += ["", *cell_group(record["cell"], record, voltages, grid)]
     return group(f"library ({name})", lines)
 
 

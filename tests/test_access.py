@@ -1,4 +1,5 @@
 import functools
+import itertools
 import json
 import math
 import re
@@ -46,6 +47,8 @@ def found(case):
     ("supply_narrow", (), 1, "MISS SUPPLY_X1 VDDH: 0 Via2 points on 0 Metal2 tracks (x = none)"),
     ("cdl_ports", (), 0, "CDL_X1 Y: 2 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720)"),
     ("two_points", ("--tech", TECH / "small.lef"), 0, "TWO_X1 A: 2 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720)"),
+    ("port_split", (), 0, "PORT_X1 A: 4 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720)"),
+    ("port_edge", (), 0, "PORT_X1 A: 2 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720)"),
 ])
 def test_case_result(capsys, case, options, code, line):
     result, lines = run(capsys, case, *options)
@@ -73,6 +76,98 @@ def test_ports_from_cdl_without_verilog():
     assert (listed.source.name, listed.signals, listed.supplies) == ("CDL_X1.cdl", ["A", "Y"], ["VDD", "VSS"])
 
 
+# CELL BOUNDARY
+
+@pytest.mark.parametrize("case, code, line", [
+    ("pin_outside", 1, "MISS INV_X1 A: Metal1 shape reaches 0.160 um outside the cell (RECT -0.160 2.415 0.150 3.580)"),
+    ("left_edge", 0, None),
+    ("left_past", 1, "MISS EDGE_X1 A: Metal1 shape reaches 0.005 um outside the cell (RECT -0.005 2.625 0.865 2.835)"),
+    ("right_past", 1, "MISS EDGE_X1 A: Metal1 shape reaches 0.005 um outside the cell (RECT 0.575 2.625 1.445 2.835)"),
+    ("rail_centred", 0, None),
+    ("rail_off_centre", 1, "MISS RAIL_X1 VSS: Metal1 shape reaches 0.300 um outside the cell (RECT 0.000 -0.300 1.440 0.140)"),
+    ("rail_top_off_centre", 1, "MISS RAIL_X1 VDD: Metal1 shape reaches 0.225 um outside the cell (RECT 0.000 4.820 1.440 5.265)"),
+    ("rail_short", 1, "MISS RAIL_X1 VSS: Metal1 shape reaches 0.220 um outside the cell (RECT 0.005 -0.220 1.440 0.220)"),
+    ("rail_past_right", 1, "MISS RAIL_X1 VDD: Metal1 shape reaches 0.005 um outside the cell (RECT 0.000 4.820 1.445 5.260)"),
+    ("stub_at_rail", 0, None),
+    ("stub_past_rail", 1, "MISS STUB_X1 VSS: Metal1 shape reaches 0.225 um outside the cell (RECT 0.575 -0.225 0.865 0.500)"),
+    ("stub_other_layer", 1, "MISS STUB_X1 VSS: Metal2 shape reaches 0.100 um outside the cell (RECT 1.095 -0.100 1.305 0.500)"),
+])
+def test_shape_outside_cell(capsys, case, code, line):
+    result, lines = run(capsys, case)
+    assert result == code
+    assert [found for found in lines if found.startswith("MISS ")] == ([line] if line else [])
+
+
+def test_outside_miss_beside_access_points(capsys):
+    assert run(capsys, "pin_outside") == (1, [
+        "INV_X1 A: 4 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720)",
+        "MISS INV_X1 A: Metal1 shape reaches 0.160 um outside the cell (RECT -0.160 2.415 0.150 3.580)",
+        "INV_X1 Y: 3 Via1 points on 2 Metal2 tracks (x = 1.200, 1.680)",
+        "pin access: 2 pins in 1 cells, 1 missed",
+    ])
+
+
+@pytest.mark.parametrize("case, summary", [
+    ("rail_off_centre", "pin access: 2 pins in 1 cells, 1 missed"),   # rail pin has no access line
+    ("stub_other_layer", "pin access: 2 pins in 1 cells, 1 missed"),  # Via2 line and outside line for VSS
+    ("largest_reach", "pin access: 2 pins in 2 cells, 2 missed"),
+])
+def test_outside_pin_counted_once(capsys, case, summary):
+    assert run(capsys, case)[1][-1] == summary
+
+
+@pytest.mark.parametrize("cell", ["LEFT_FIRST_X1", "RIGHT_FIRST_X1"])
+def test_outside_names_furthest_shape(capsys, cell):
+    code, lines = run(capsys, "largest_reach")
+    assert code == 1
+    assert f"MISS {cell} A: Metal1 shape reaches 0.010 um outside the cell (RECT 0.575 1.785 1.450 1.995)" in lines
+
+
+@pytest.mark.parametrize("shape", [
+    Rect(-10, 2625, 865, 5045),  # left further than top
+    Rect(-5, 2625, 865, 5050),   # top further than left
+    Rect(575, -5, 1450, 200),    # right further than bottom
+    Rect(575, -10, 1445, 200),   # bottom further than right
+])
+def test_outside_takes_furthest_side(shape):
+    pin = access.Pin("A", shapes={"Metal1": [shape]})
+    assert access.outside(access.Macro("EDGE_X1", 1440, 5040), pin).reach == 10
+
+
+@pytest.mark.parametrize("case, lef", [
+    ("pin_outside", "INV_X1.lef"),
+    ("rail_centred", "RAIL_X1.lef"),
+    ("rail_past_right", "RAIL_X1.lef"),
+    ("stub_past_rail", "STUB_X1.lef"),
+])
+def test_mirrored_placement_keeps_reach(case, lef):
+    [macro] = access.read_cells(ACCESS / case / lef).values()
+    mirror = macro.mirrored()
+    for name, pin in macro.pins.items():
+        found, flipped = access.outside(macro, pin), access.outside(mirror, mirror.pins[name])
+        assert (found and found.reach) == (flipped and flipped.reach)
+        assert (found and found.shape.mirrored(macro.width)) == (flipped and flipped.shape)
+
+
+# PORT SHAPES
+
+@pytest.mark.parametrize("first, second, joined", [
+    (("Metal1", Rect(0, 0, 100, 100)), ("Metal1", Rect(100, 50, 200, 150)), True),    # common edge
+    (("Metal1", Rect(0, 0, 100, 100)), ("Metal1", Rect(100, 100, 200, 200)), False),  # corner only
+    (("Metal1", Rect(0, 0, 100, 100)), ("Metal1", Rect(105, 0, 200, 100)), False),    # 5 nm apart
+    (("Metal1", Rect(0, 0, 100, 100)), ("Metal2", Rect(100, 0, 200, 100)), False),    # edge on another layer
+    (("Metal1", Rect(0, 0, 100, 100)), ("Metal2", Rect(95, 0, 200, 100)), True),      # overlap on another layer
+])
+def test_shapes_touch(first, second, joined):
+    assert access.touching(first, second) == access.touching(second, first) == joined
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_port_joined_through_middle_shape(order):
+    shapes = [Rect(0, 0, 100, 100), Rect(100, 0, 200, 100), Rect(200, 0, 300, 100)]
+    assert len(access.groups({"Metal1": [shapes[index] for index in order]})) == 1
+
+
 # VIA AND LANDING CHOICE
 
 @pytest.mark.parametrize("cell, via", [
@@ -81,10 +176,10 @@ def test_ports_from_cdl_without_verilog():
     ("TALL_X1", "Via1_YX"),   # Metal1 exactly 0.21 x 0.29
     ("THIN_X1", None),        # 0.205 wide
     ("SPLIT_X1", "Via1_XX"),  # landing across two abutting rectangles
-    ("GAP_X1", None),         # 5 nm gap under the landing
+    ("GAP_X1", None),         # 5 nm gap under the landing, one PORT each side
 ])
 def test_via_fits_metal1(cell, via):
-    assert found("via_fit")[cell] == ([(720, 2730, via)] if via else [])
+    assert found("via_fit_ports")[cell] == ([(720, 2730, via)] if via else [])
 
 
 @pytest.mark.parametrize("cell, kept", [
@@ -162,6 +257,13 @@ def test_corner_distance_is_euclidean():
     ("cells_string", (), "library cells must be a list of names"),
     ("unlisted_pin", (), "TWO_X1: LEF pin B is not a port in TWO_X1.v"),
     ("pininfo_short", (), ".PININFO of CDL_X1 does not name the ports of its .subckt line"),
+    ("port_apart", (), r"PORT_X1: PORT 1 of pin A holds 2 groups of shapes that do not touch \(Metal1 RECT 0.095 2.625 0.865 2.835 and Metal1 RECT 0.095 1.785 0.865 1.995\)"),
+    ("port_corner", (), r"PORT_X1: PORT 1 of pin A holds 2 groups .* and Metal1 RECT 0.865 2.835 1.345 3.045"),
+    ("port_gap", (), r"PORT_X1: PORT 1 of pin A holds 2 groups .* and Metal1 RECT 0.870 2.705 1.345 2.915"),
+    ("garbled_rect", (), r"GARBLED_X1.lef: GARBLED_X1 pin A: geometry statement 'RECT 0.095 1.785 0.865' is not read"),
+    ("port_missing/empty.toml", (), "PORT_X1: PORT 1 of pin VSS holds no shape"),
+    ("port_missing/none.toml", (), "PORT_X1: pin VSS has no PORT"),
+    ("via_fit", (), "GAP_X1: PORT 1 of pin A holds 2 groups .* 0.715 2.835 and Metal1 RECT 0.720 2.625"),
 ])
 def test_input_error(capsys, case, options, message):
     code, lines = run(capsys, case, *options)

@@ -1,0 +1,4 @@
+[library]
+cells = ["EDGE_X1"]
+lef = "{cell}.lef"
+verilog = "{cell}.v"

@@ -1,0 +1,9 @@
+module INV_X1 (
+`ifdef USE_POWER_PINS
+  inout VDD,
+  inout VSS,
+`endif
+  input A,
+  output Y
+);
+endmodule

@@ -1,0 +1,8 @@
+module PORT_X1 (
+`ifdef USE_POWER_PINS
+  inout VDD,
+  inout VSS,
+`endif
+  input A
+);
+endmodule

@@ -1,0 +1,4 @@
+[library]
+cells = ["PORT_X1"]
+lef = "{cell}.lef"
+verilog = "{cell}.v"

@@ -1,0 +1,4 @@
+[library]
+cells = ["STUB_X1"]
+lef = "{cell}.lef"
+verilog = "{cell}.v"

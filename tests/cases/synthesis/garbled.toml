@@ -1,0 +1,6 @@
+netlist = "logic.v"
+constraints = "abc.constr"
+delay_ps = 200
+
+[[case]
+module = "inverter"

@@ -1,0 +1,50 @@
+# Cells each module of logic.v may map to, with ABC's default script and with
+# buffering under the constraints of abc.constr.
+netlist = "logic.v"
+constraints = "abc.constr"
+delay_ps = 200
+
+[[case]]
+module = "inverter"
+script = "default"
+required = ["INV_X1"]
+allowed = ["INV_X1"]
+
+[[case]]
+module = "inverter"
+script = "buffered"
+required = ["INV_X1"]
+allowed = ["INV_X1"]
+
+[[case]]
+module = "and_not"
+script = "default"
+required = ["ISOLO_X1"]
+allowed = ["ISOLO_X1"]
+
+[[case]]
+module = "and_not"
+script = "buffered"
+required = ["ISOLO_X1"]
+allowed = ["ISOLO_X1"]
+
+[[case]]
+module = "buffers"
+script = "default"
+allowed = []
+
+[[case]]
+module = "buffers"
+script = "buffered"
+allowed = []
+
+[[case]]
+module = "fanout"
+script = "default"
+allowed = ["INV_X1", "ISOLO_X1"]
+
+[[case]]
+module = "fanout"
+script = "buffered"
+allowed = ["INV_X1", "ISOLO_X1"]
+listed = "synthesis:lsup_buffer"

@@ -1,0 +1,3 @@
+netlist = "logic.v"
+constraints = "abc.constr"
+delay_ps = 200
