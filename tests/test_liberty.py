@@ -66,6 +66,37 @@ def test_yosys_reads_library(tmp_path):
     assert "Warning" not in result.stdout + result.stderr
 
 
+# TEMPLATES
+
+def test_templates_carry_the_index_values_of_their_tables(tmp_path):
+    cells = records(*CELLS)
+    cells[0] = json.loads(FIVE_SLEWS.read_text())
+    text = written(tmp_path, cells).read_text()
+    templates = re.findall(r"(?:lu_table|power_lut)_template \((\w+)\) \{\n(.*?)\n  \}", text, re.S)
+    assert len(templates) == 2 * len({len(cell["slews_ns"]) for cell in cells if cell["slews_ns"]})
+    indices = {name: re.findall(r'index_\d \("([^"]*)"\)', body) for name, body in templates}
+    assert all(len(found) == 2 for found in indices.values())
+    tables = re.findall(r"\w+ \((\w+)\) \{\n\s*index_1 \(\"([^\"]*)\"\);\n\s*index_2 \(\"([^\"]*)\"\);", text)
+    assert tables and all(indices[name] == [first, second] for name, first, second in tables)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_index_sets_of_one_shape_get_numbered_templates(reverse):
+    fast, slow = records("INV_X1", "INV_X1")
+    slow["slews_ns"] = [value * 2 for value in slow["slews_ns"]]
+    grids = [liberty.Grid("FAST", fast), liberty.Grid("SLOW", slow)]
+    shape = f"{len(fast['slews_ns'])}x{len(fast['loads_pf'])}"
+    kept = liberty.name_templates(grids[::-1] if reverse else grids)
+    assert [grid.template for grid in grids] == [f"{shape}_1", f"{shape}_2"]
+    assert [grid.cell for grid in kept] == ["FAST", "SLOW"]
+
+
+def test_one_index_set_per_shape_keeps_the_plain_name():
+    grids = [liberty.Grid(cell, record) for cell, record in zip(("A", "B"), records("INV_X1", "INV_X1"))]
+    assert len(liberty.name_templates(grids)) == 1
+    assert {grid.template for grid in grids} == {"{}x{}".format(len(grids[0].slews), len(grids[0].loads))}
+
+
 def test_rewrite_is_identical(tmp_path):
     first = written(tmp_path, records(*CELLS)).read_bytes()
     again = liberty.write_library(records(*reversed(CELLS)), tmp_path / "again.lib").read_bytes()
