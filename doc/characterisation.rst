@@ -65,6 +65,16 @@ rail to rail.
   with INV_X1 driving a second INV_X1 and A ramped at 0.1 ns. It is the larger of the rising and
   falling charge over swing. The Liberty header comment gives it and the three loads.
 
+Templates
+---------
+
+Each index set of a file has one ``lu_table_template`` and one ``power_lut_template``, which carry
+``index_1`` and ``index_2`` besides their variables. A template is named by its shape (``delay_7x3``,
+``energy_5x3``), and index sets that share a shape are numbered (``delay_3x3_1``, ``delay_3x3_2``).
+ABC's Liberty reader stops with signal 11 on a template without index values, which was the form
+of both files up to commit ab71a84. The typical file of that commit is kept as the failing case
+``tests/cases/synthesis/no_index.lib``.
+
 Slew refinement
 ---------------
 
@@ -141,5 +151,46 @@ of load C·VDDH² and 1.109 pJ unloaded) against 1.170 pJ characterised, a ratio
 reference capacitance agreed to 0.1 % (2.745 fF both ways). The band fails a factor of 2 on
 either edge, swapped supplies, and a load energy left in or taken off twice. It does not fail a
 record that keeps half of the load's C·V², which stands as a listed miss in ``signoff/pending``.
+
+Synthesis
+---------
+
+``python3 -m meso.synthesis`` (run by ``make check`` on both built Liberty files) maps each module
+of ``tests/cases/synthesis/logic.v`` with Yosys and ``abc -liberty``, once with ABC's default
+script and once buffered, that is with ``-constr`` (INV_X1 as driver, 13.9 fF load) and a 200 ps
+target. Each run has its own folder under ``build/synthesis``. A Liberty file that Yosys or ABC
+cannot use stops the check with the file named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - logic
+     - cells allowed
+   * - ``inverter``
+     - y = !a
+     - INV_X1, which must be used
+   * - ``and_not``
+     - z = b & !iso
+     - ISOLO_X1, which must be used
+   * - ``buffers``
+     - a chain of buffers and double inversions, and a feed-through
+     - none
+   * - ``fanout``
+     - 64 outputs y[i] = b[i] & !a
+     - INV_X1, ISOLO_X1
+
+TAP_X1 carries ``dont_use``, so ABC skips it. LSUP_X1 carries no ``dont_use``. ABC reads its
+function X = A as a buffer and does not look at ``is_level_shifter``, so only ``dont_use`` would keep
+it out. With it, though, ABC is left with INV_X1 and ISOLO_X1, and it refuses a library of fewer
+than three function classes ("Library with only 2 cell classes cannot be used"). Neither file could
+then be used on its own. The default script places no buffer, so LSUP_X1 stays out of every module
+with it. The buffered script does use it, seven LSUP_X1 in the 64-load net of ``fanout`` at both
+corners (CI run of commit b002c66), and this stands as the listed miss ``synthesis:lsup_buffer`` in ``signoff/pending``.
+LSUP_X1 gets ``dont_use`` once BUF_X4 gives ABC a buffer class. Until then a buffered run should
+read the kit's Liberty file as well and pass ``-dont_use LSUP_X1`` to Yosys' ``abc``. With the
+kit's typical file beside ours, the buffered ``fanout`` maps to the kit's sg13g2_nor2b_1 and
+buffers with or without that option (Yosys 0.69 on the files of commit b002c66, outside
+``make check``).
 
 The comparison with the kit's cells is in ``doc/kit_comparison.rst``.

@@ -3,11 +3,12 @@ Continuous integration
 
 CI runs ``bash .ci/run`` in a fresh clone. The script installs make from
 Debian's packages if it is missing, stops when Magic, KLayout, ngspice,
-OpenROAD, ``signoff``, OpenSTA, Yosys, Icarus Verilog, tclsh or the SG13G2 PDK cannot be found, and installs the Python
+OpenROAD, ``signoff``, OpenSTA, Yosys, yosys-abc, Icarus Verilog, tclsh or the SG13G2 PDK cannot be found, and installs the Python
 packages named in ``pyproject.toml`` with pip. It then runs ``make check``,
 which builds, extracts and characterises every cell that is missing or out of date, places and
 routes the block of ``block/`` (after the pin access checker has judged the committed LEF files),
-runs the unit tests, the cross-checks of ``meso/crosscheck.py``, the pin access checker
+runs the unit tests, the cross-checks of ``meso/crosscheck.py``, the synthesis check
+``meso/synthesis.py`` on both built Liberty files, the pin access checker
 ``meso/access.py`` on the committed LEF files and the hardening deck ``meso/harden.py`` on every
 built cell and on the block GDS.
 Last comes ``signoff run signoff/meso.toml`` on the views just built, and its
@@ -21,8 +22,8 @@ run must end within 60 minutes on this machine.
 Measured times
 --------------
 
-Run on 2026-12-20 at 08:05 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
-of commit ``e1faf6a`` with a copy of the shared folder beside it.
+Run on 2026-12-20 at 08:46 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
+of commit ``b002c66`` with a copy of the shared folder beside it.
 
 .. list-table::
    :header-rows: 1
@@ -33,23 +34,24 @@ of commit ``e1faf6a`` with a copy of the shared folder beside it.
      - result
    * - install
      - ``make test-deps``
-     - 7 s
+     - 5 s
      - passed
    * - library, block and tests
      - ``make check`` (builds INV_X1, TAP_X1, LSUP_X1, ISOLO_X1 and the site view, extracts them,
        characterises them at tt and ss, writes the Liberty and Verilog views, places and routes the
-       block and writes its GDS, runs pytest, the two cross-checks, the pin access checker and the
-       hardening deck on the cells and the block)
-     - 209 s
-     - detailed routing 0 violations, 461 passed, 1 listed miss (xfail), cross-checks passed, pin
-       access 9 pins in 3 cells, 0 missed, hardening deck 4 cell files and the block, 0 violations
+       block and writes its GDS, runs pytest, the two cross-checks, the synthesis check, the pin access
+       checker and the hardening deck on the cells and the block)
+     - 225 s
+     - detailed routing 0 violations, 530 passed, 1 listed miss (xfail), cross-checks passed,
+       synthesis 16 runs on 2 Liberty files, 0 failed, 2 listed misses (``synthesis:lsup_buffer``),
+       pin access 9 pins in 3 cells, 0 missed, hardening deck 4 cell files and the block, 0 violations
    * - sign-off
      - ``signoff run signoff/meso.toml``
-     - 144 s
+     - 178 s
      - SIGNOFF OPEN, every open item in ``signoff/pending``, check routed passed, faults 5 of 5 caught
    * - whole run
      - ``bash .ci/run``
-     - 360 s
+     - 408 s
      - exit 0
 
 The run stays far inside the 60 minute budget. The spec check, with the 20-sample mismatch row of the

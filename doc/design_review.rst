@@ -289,3 +289,59 @@ The first runs of ``block/flow.tcl`` and check routed of ``signoff run`` on its 
      - Accepted for release 0.1. The tapered pieces are 0.48 to 2.10 um long. Their current has not
        been compared with the kit's Metal2 current density.
      - ``python3 -m meso.routed_points --wires VDDH VSSH`` in ``make``, printed with each run.
+
+
+Synthesis and pin shapes
+------------------------
+
+Faults found by trying the committed views as a new user would (Yosys and ABC on the Liberty files
+of commit e098dd2) and by a random draw of 40 faults on copies of the GDS and LEF files, with the
+cases added for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - case and evidence
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - ``yosys-abc -c "read_lib ..."`` on the typical Liberty file ended with signal 11, and Yosys
+       ``abc -liberty`` stopped with "ABC failed with status B". Every template named its variables
+       but carried no ``index_1`` or ``index_2``.
+     - high
+     - ``meso/liberty.py`` writes one template for each index set, with its index values. Both
+       files map with ABC.
+     - ``python3 -m meso.synthesis`` in ``make check`` on both built files, and
+       ``tests/test_synthesis.py`` with the old file kept as ``tests/cases/synthesis/no_index.lib``,
+       which fails naming the file.
+   * - L2
+     - Once ABC reads the files, its buffered script (``abc -constr``) puts seven LSUP_X1 into the
+       64-load net of the ``fanout`` module as buffers, at both corners. ABC reads X = A as a buffer
+       and ignores ``is_level_shifter``. ``dont_use`` on LSUP_X1 leaves ABC two function classes,
+       which it refuses.
+     - medium
+     - Open. LSUP_X1 gets ``dont_use`` once BUF_X4 (release 0.2) gives ABC a buffer class.
+       doc/characterisation.rst gives the reason and what a buffered run should pass until then.
+     - The listed miss ``synthesis:lsup_buffer`` (the ``fanout`` buffered case of
+       ``tests/cases/synthesis/logic.toml``), which fails the check once it passes.
+   * - A1
+     - The upper strap of INV_X1's A pin moved 0.775 um left in its LEF, to x = -0.16 um, passed the
+       pin access checker. The strap lay partly outside the cell, and the arm still gave two tracks.
+     - medium
+     - A pin shape past the cell's SIZE box is a miss, printed with the cell, the pin and the
+       distance. A supply rail centred on the bottom or top edge and spanning the cell may reach past
+       that edge, and shapes of its pin and layer as far as it does.
+     - ``tests/cases/access/pin_outside`` (0.160 um), ``left_edge`` (exactly on the edge, passes),
+       ``left_past`` and ``right_past`` (0.005 um), the rail and stub cases, and ``largest_reach``
+       in both orders.
+   * - A2
+     - A PORT whose shapes did not touch was read as one pin shape, but a LEF reader takes the shapes
+       of one PORT as joined. The LEF of LSUP_X1 had both VSS rails, 10.08 um apart, in one PORT.
+     - medium
+     - Such a PORT is refused with the cell and pin named. ``meso/lef.py`` writes one PORT for each
+       connected group, so LSUP_X1 has two VSS PORTs.
+     - ``tests/cases/access/port_apart``, ``port_corner`` and ``port_gap`` (refused), ``port_split``
+       and ``port_edge`` (pass), and the checker on every committed LEF in ``make check``.

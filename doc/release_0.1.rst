@@ -90,6 +90,9 @@ Still pending
        doc/kit_comparison.rst compares LSUP_X1 with its schematic.
    * - ``crosscheck:half_load_energy``
      - A listed miss of our own energy cross-check, kept as a failing test case.
+   * - ``synthesis:lsup_buffer``
+     - ABC's buffered script uses LSUP_X1 as a buffer. It gets ``dont_use`` once BUF_X4 gives ABC a
+       buffer class (doc/characterisation.rst).
    * - ``cell:*`` of release 0.2
      - INV_X4, BUF_X4, TIE, FILL1, FILL4, LSUP_X4, LSUPEN_X1, LSDN_X1 and ISOHI_X1 are not drawn yet.
    * - ``study:*``

@@ -111,6 +111,15 @@ so that an abutted neighbour keeps the other half. Each signal pin needs points 
 tracks. VDDH and VSSH need a Via2 landing on a Metal3 track. The cell widths are whole Metal2
 pitches and the heights whole Metal1 pitches, so a mirrored or flipped cell sees the same tracks.
 
+The checker also judges the pin shapes on their own. A pin shape must lie inside the cell's SIZE
+box, and one exactly on an edge is inside. The only exception is a supply rail that spans the cell
+and is centred on its bottom or top edge, which the abutting row shares. Shapes of that pin and
+layer may then reach as far past that edge as the rail does. Any other reach is a miss, printed
+with the cell, the pin and the distance. A LEF reader takes the shapes of one PORT as joined, so a
+PORT whose shapes do not form one connected group is refused with the pin named. Two shapes on
+one layer join along an edge of positive length, not at a corner, and ``meso/lef.py`` writes one
+PORT for each connected group. LSUP_X1 therefore has two VSS PORTs, one for each rail.
+
 Access tracks in the committed LEF files (``python3 -m meso.access`` at the commit that redrew the
 pins, and for ISOLO_X1 at the commit that adds the cell):
 
