@@ -152,6 +152,17 @@ reference capacitance agreed to 0.1 % (2.745 fF both ways). The band fails a fac
 either edge, swapped supplies, and a load energy left in or taken off twice. It does not fail a
 record that keeps half of the load's C·V², which stands as a listed miss in ``signoff/pending``.
 
+The internal energy per cycle of LSUP_X1 is also a row of the specification (lsup_energy), measured by
+our own testbench ``benches/lsup_energy.sp``. The bench drives A with a 0.1 ns slew, loads X with
+13.9 fF and integrates the current from VDD and VDDH over one 6 ns window per edge. Each window is
+reduced by the static current of the state after its edge, taken from an operating point, and the
+rising output by the C·V² charged into the load, which is the characteriser's own definition.
+``python3 -m meso.crosscheck`` runs the bench on the extracted netlist at tt and requires its total,
+and its VDD share, to lie within 2 % of the sum of the record's rise and fall energies at 0.1 ns and
+fan-out 5. The total fails a load C·V² left in or a wrong scale. The VDD share fails one edge's energy
+used for both, because the two edges draw almost the same total but not the same VDD share. A bench
+whose X does not end within 10 % of each rail prints no figure, and the check fails.
+
 Synthesis
 ---------
 

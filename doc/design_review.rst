@@ -147,8 +147,8 @@ The layout and the code were not part of that reading. Every locked row and ever
      - Not fixed here. A fourth stack device or a longer stack cuts the current 25 to 40 times but
        loses the VDD-off recovery at ss, -40 C, VDDH 3.0 V (see S2), so the stack wants a redesign,
        for instance one VDD-absent signal in the VDDH domain that sees the whole VDD swing.
-     - Own row lsup_static_hot (bench lsup at VDDH 3.6 V, 125 C, tt and ss), open in
-       ``signoff/pending`` with its measured figures.
+     - Fixed by the redesign below, which has no path from VDDH into N1. Rows lsup_static_hot (tt and
+       ss) and lsup_static_hot_ff, _sf and _fs.
    * - S2
      - With VDD off the stack lifts N1 only to about 1.5 to 1.6 V, and the MP2 and MN5 trip point is
        1.28 V at ss and 1.32 V at sf (-40 C). A uniform hv PMOS threshold shift of 0.25 V, as total
@@ -156,8 +156,8 @@ The layout and the code were not part of that reading. Every locked row and ever
      - medium
      - Not fixed here, for the same reason as S1. Lowering the trip point (MP2 at 0.30 um or a
        wider MN5) would give a weaker stack room, and must be weighed against S3.
-     - Open in ``signoff/pending`` (``weakness:lsup_vdd_off_margin``). No row models a threshold
-       shift yet.
+     - Replaced by the redesign below (finding V1), whose own row lsup_vdd_off_after_high_margin
+       models the shift.
    * - S3
      - MN5 holds N2 low while N1 falls, so at ss, -40 C, 0.9 / 3.6 V the rising delay roughly doubles
        (2.5 ns against 1.2 ns without MN5 and the stack, schematic). No locked row bounds the delay
@@ -345,3 +345,44 @@ cases added for them.
        connected group, so LSUP_X1 has two VSS PORTs.
      - ``tests/cases/access/port_apart``, ``port_corner`` and ``port_gap`` (refused), ``port_split``
        and ``port_edge`` (pass), and the checker on every committed LEF in ``make check``.
+
+Review of the redesigned shifter
+--------------------------------
+
+The redesigned LSUP_X1 (doc/lsup_circuit.rst: MN1 on A, 6 um pull-downs, a VDD detector K with a
+three-PMOS starter and MNF on N2, smaller output devices) went to one reader who had no part in it.
+The reader was given the schematic, its device table, the schematic results at every locked corner,
+the specification and the project's new rows, and ran ngspice on the schematic. The reading ran while
+the first layout of the new circuit was being drawn, so the layout did not wait for it. The reader
+confirmed the delay, low-VDD, hot static-current, energy, off-state, power-up, start-up order, slow
+ramp and mismatch cases, and found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - case and evidence
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - ``lsup_off_high`` at ss, -40 C, VDDH 3.0 V with every hv PMOS gate shifted 0.25 V weaker: X is
+       still at 3.0 V after 2 ms and VDDH supplies 14.2 uA. N1 floats near -0.1 V after A falls, so
+       MP2 is fully on, and MNF only wins once K reaches about 1.5 V, which the starter's 0.27 pA
+       takes 12.4 ms to do. The row fails between a 0.15 V and a 0.20 V shift, and passes at VDDH
+       3.6 V. ``lsup_off_leak`` fails the same way (24.1 uA).
+     - medium
+     - Not fixed. A wider MNF loads K and is slower (10.8 ms), a weaker MP2 breaks the delay, energy
+       and 0.9 V rows, and a starter strong enough at -40 C draws more than the 100 nA of the hot
+       rows at ff. We also tried an inverter on K driving a PMOS that lifts N1 (which does not fight
+       MP2): K still does not reach its trip point within 2 ms at VDDH 3.0 V, and at 3.3 V the
+       inverter draws 3.3 uA while K passes through it slowly.
+     - Own row lsup_vdd_off_after_high_margin, open in ``signoff/pending`` with its figure.
+   * - V2
+     - With A high and VDD held between about 0.62 V and 0.9 V (ss, -40 C, VDDH 3.6 V), MN1 fights MP1
+       and VDDH supplies up to about 100 uA while X stays low.
+     - low
+     - Accepted. The specification's lowest VDD is 0.9 V, where lsup_low_vdd passes.
+     - None. Named in the closing note of this change.
+

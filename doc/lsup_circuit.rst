@@ -1,13 +1,11 @@
 LSUP_X1 circuit
 ===============
 
-LSUP_X1 passes A from the 1.2 V core supply (VDD) to X on the 3.3 V interface supply (VDDH). Two lv
-inverters drive the hv NMOS pull-downs of a cross-coupled hv PMOS latch. In the split output stage X
-rises as N1 falls (MP3) and falls as N2 falls, through the hv inverter MP4 and MN4 and the pull-down
-MN3. Two additions to the circuit of the architecture note keep X low while VDD is off:
-
-- MN5 pulls N2 low while N1 is high, so MN3 holds X low whenever N1 is high.
-- MP7, MP6 and MP5 form a stack from VDDH to N1 that lifts N1 when VDD is off.
+LSUP_X1 passes A from the 1.2 V core supply (VDD) to X on the 3.3 V interface supply (VDDH). A
+drives the hv pull-down MN1 directly and, through one lv inverter, the hv pull-down MN2 of a
+cross-coupled hv PMOS latch. X rises as N1 falls (MP3) and falls as N2 falls, through the hv inverter
+MP4 and MN4 and the pull-down MN3. A VDD detector clears N2 while VDD is off, so X is low whenever
+VDD is off.
 
 Ports
 -----
@@ -42,8 +40,8 @@ The port order in ``cells/LSUP_X1/LSUP_X1.cdl`` is A X VDD VSS VDDH VSSH.
 Devices
 -------
 
-The table follows ``cells/LSUP_X1/LSUP_X1.cdl``. W is the total width of all fingers, every finger is
-at least 0.30 um wide and every hv device has L = 0.45 um.
+The table follows ``cells/LSUP_X1/LSUP_X1.cdl``. W is the total width of all fingers, and every hv
+device has L = 0.45 um except the starter.
 
 .. list-table::
    :header-rows: 1
@@ -51,55 +49,34 @@ at least 0.30 um wide and every hv device has L = 0.45 um.
    * - device
      - model
      - W / L (um)
-     - fingers
      - gate
      - drain
      - source
      - body
    * - MN0
      - sg13_lv_nmos
-     - 2.52 / 0.13
-     - 2
+     - 1.50 / 0.13
      - A
      - A_N
      - VSS
      - VSS
    * - MP0
      - sg13_lv_pmos
-     - 3.84 / 0.13
-     - 2
+     - 2.20 / 0.13
      - A
      - A_N
-     - VDD
-     - VDD
-   * - MN0B
-     - sg13_lv_nmos
-     - 1.68 / 0.13
-     - 2
-     - A_N
-     - A_B
-     - VSS
-     - VSS
-   * - MP0B
-     - sg13_lv_pmos
-     - 2.56 / 0.13
-     - 2
-     - A_N
-     - A_B
      - VDD
      - VDD
    * - MN1
      - sg13_hv_nmos
      - 6.00 / 0.45
-     - 4
-     - A_B
+     - A
      - N1
      - VSS
      - VSS
    * - MN2
      - sg13_hv_nmos
      - 6.00 / 0.45
-     - 4
      - A_N
      - N2
      - VSS
@@ -107,7 +84,6 @@ at least 0.30 um wide and every hv device has L = 0.45 um.
    * - MP1
      - sg13_hv_pmos
      - 0.30 / 0.45
-     - 1
      - N2
      - N1
      - VDDH
@@ -115,7 +91,6 @@ at least 0.30 um wide and every hv device has L = 0.45 um.
    * - MP2
      - sg13_hv_pmos
      - 0.40 / 0.45
-     - 1
      - N1
      - N2
      - VDDH
@@ -123,198 +98,216 @@ at least 0.30 um wide and every hv device has L = 0.45 um.
    * - MN5
      - sg13_hv_nmos
      - 0.30 / 0.45
-     - 1
      - N1
      - N2
      - VSS
      - VSS
-   * - MP7
+   * - MPS1
      - sg13_hv_pmos
-     - 0.40 / 0.45
-     - 1
-     - DROP1
-     - DROP1
+     - 0.30 / 2.0
+     - S1
+     - S1
      - VDDH
      - VDDH
-   * - MP6
+   * - MPS2
      - sg13_hv_pmos
-     - 0.40 / 0.45
-     - 1
-     - DROP2
-     - DROP2
-     - DROP1
+     - 0.30 / 2.0
+     - S2
+     - S2
+     - S1
      - VDDH
-   * - MP5
+   * - MPS3
      - sg13_hv_pmos
-     - 0.40 / 0.45
-     - 1
+     - 0.30 / 2.0
      - VDD
-     - N1
-     - DROP2
+     - K
+     - S2
      - VDDH
+   * - MNK
+     - sg13_hv_nmos
+     - 0.30 / 0.45
+     - VDD
+     - K
+     - VSS
+     - VSS
+   * - MNF
+     - sg13_hv_nmos
+     - 0.30 / 0.45
+     - K
+     - N2
+     - VSS
+     - VSS
    * - MP4
      - sg13_hv_pmos
      - 0.60 / 0.45
-     - 2
      - N2
      - N2B
      - VDDH
      - VDDH
    * - MN4
      - sg13_hv_nmos
-     - 1.20 / 0.45
-     - 2
+     - 0.80 / 0.45
      - N2
      - N2B
      - VSSH
      - VSS
    * - MP3
      - sg13_hv_pmos
-     - 2.30 / 0.45
-     - 1
+     - 1.20 / 0.45
      - N1
      - X
      - VDDH
      - VDDH
    * - MN3
      - sg13_hv_nmos
-     - 0.88 / 0.45
-     - 1
+     - 0.60 / 0.45
      - N2B
      - X
      - VSSH
      - VSS
 
-MP2, MP7, MP6 and MP5 have the same width, so they can share one Activ strip in series from the VDDH
-source of MP2.
-
 Normal operation
 ----------------
 
-- A rising: A_B turns MN1 on, N1 falls and MP3 pulls X up. Once N1 is below the threshold of MN5,
+- A rising: MN1 pulls N1 down against MP1 and MP3 pulls X up. Once N1 is below the threshold of MN5,
   MP2 lifts N2, N2B falls and MN3 turns off.
 - A falling: A_N turns MN2 on, N2 falls, N2B rises and MN3 pulls X down. MP1 then lifts N1 and turns
   MP3 off.
 
-The input inverters are larger than in the architecture note (the second one by two, the first one
-by 1.5), with the same P to N ratio, so the input threshold is unchanged. The rising edge waits
-for MN5, which holds N2 low until N1 has fallen, and the falling edge for MN2 against the wider MP2.
+MN1 takes A itself rather than a second lv inverter, which removes one stage from the rising edge
+and two lv devices. A then sees the gate of MN1 (about 12 fF with the lv inverter). The pull-downs
+stay at 6 um, because at 0.9 V and -40 C in the ss section they must still win against the
+cross-coupled PMOS with their gates at VDD. At 4 um the latch no longer flips there. The output
+devices are half the width of the earlier MP3 and MN3, which cuts the current that flows through both
+while the latch flips, and they still drive five INV_X1 loads within the delay target.
 
 VDD off
 -------
 
-With VDD on, the gate of MP5 is at VDD, and VDDH - VDD (2.1 V at tt) is shared by MP5 and the two
-diode-connected devices MP7 and MP6. Each sees about 0.7 V, below the hv PMOS threshold, so the stack
-carries only a subthreshold current into N1 while MN1 holds N1 low. With VDD at 0 V, MP5 is fully on
-and the stack drives N1 up against the off-state leakage of MN1. As N1 rises, MN5 pulls N2 down, MP1
-turns on and the latch settles with N1 at VDDH and N2 at 0 V. MP3 is then off and MN3 on, and no path
-conducts, so X is low and VDDH supplies leakage only. The same happens from every node at 0 V when
-VDDH is stepped on.
+With VDD on, MNK holds K at VSS and MNF is off. The starter (MPS1 and MPS2 as diodes, then MPS3 with
+its gate on VDD) carries only a subthreshold current into K, at most 20 nA in the sections of the
+static rows. With VDD at 0 V, MPS3 turns on, MNK is off and the starter lifts K towards VDDH. MNF then
+pulls N2 low against MP2, MP1 lifts N1 and MP3 turns off, while N2B turns MN3 on. The latch settles
+with X low and no path conducting, so VDDH supplies leakage only. The 1 nA injected into N1 and N2 by
+``lsup_off_leak`` does not reach K, so the starter needs to beat only the leakage of MNK.
 
-Current through the stack with N1 at 0 V (the three devices alone in ngspice 45 with the kit's
-models, 2026-12-20):
+From every node at 0 V with VDDH stepped on and VDD off (``lsup_off``), the latch settles with N1
+high before K has risen at -40 C, and K then holds it there. MN5 clears N2 while N1 rises. While VDD
+ramps up with A low (``lsup_powerup``), A_N follows VDD, so MN2 holds N2 low once MNK has pulled K
+down, and X stays low.
 
-.. list-table::
+A VDD presence node that draws no static current at all is not possible without a reference. With
+VDD on, the only devices that can tell VDD from 0 V are an hv NMOS with its gate on VDD, which can
+only pull a node down, and an hv PMOS with its gate on VDD, which stays on while VDDH - VDD is above
+its threshold. Any node that must go high when VDD is off therefore needs a pull-up that VDD cannot
+switch off, and that pull-up conducts while VDD is on. The starter keeps this current small by
+feeding a gate (K) and not a latch node, so it needs picoamperes with VDD off instead of the
+nanoamperes that the injected 1 nA and the latch need.
+
+The price is time at low temperature. At ss and -40 C the starter delivers 1.3 nA into K at 0 V
+with VDD off and VDDH at 3.0 V, which lifts the 2 fF or so of K by a volt in a few microseconds. With every hv
+PMOS threshold 0.25 V weaker the current falls to about 0.27 pA, and K has not reached the trip point
+2 ms after VDD has gone, which is when ``lsup_off_high`` samples X (row lsup_vdd_off_after_high_margin,
+listed in ``signoff/pending``).
+
+Schematic results
+-----------------
+
+Run with the CDL above in ngspice 45 (one thread per run), with the kit's models and a header like the
+one that ``signoff`` writes, on 2026-12-20. The decks are those of ``benches/`` except for the energy
+and static-current runs, which used a scratch deck with the same definitions as ``benches/lsup_energy.sp``
+and ``benches/lsup.sp``. ``signoff sim signoff/meso.toml lsup_energy --schematic`` gives the same
+529.99 fJ at tt.
+
+.. list-table:: lsup (A with 50 ps edges, 10 fF on X)
    :header-rows: 1
 
    * - section
      - T (C)
      - VDD / VDDH (V)
-     - VDD on (nA)
-     - VDD at 0 V (nA)
+     - tpd (ps)
+     - works
    * - tt
      - 25
      - 1.2 / 3.3
-     - 6.4
-     - 731
+     - 302.1
+     - 1
    * - ss
      - 125
      - 1.08 / 3.0
-     - 11.1
-     - 365
+     - 521.7
+     - 1
+   * - tt
+     - -40
+     - 0.9 / 3.6
+     - 878
+     - 1
+   * - tt
+     - 125
+     - 0.9 / 3.6
+     - 994
+     - 1
    * - ss
      - -40
-     - 1.08 / 3.0
-     - 0.005
-     - 30
-   * - ff
-     - -40
-     - 1.08 / 3.0
-     - 1.3
-     - 572
-   * - ff
+     - 0.9 / 3.6
+     - 2226
+     - 1
+   * - ss
      - 125
-     - 1.08 / 3.0
-     - 139
-     - 1268
-   * - ff
-     - 125
-     - 1.32 / 3.6
-     - 363
-     - 2656
-   * - sf
-     - 125
-     - 1.08 / 3.0
-     - 81
-     - 970
-   * - fs
-     - 25
-     - 1.2 / 3.3
-     - 2.2
-     - 491
+     - 0.9 / 3.6
+     - 1691
+     - 1
 
-With VDD off the stack delivers at least 30 nA. The earlier note put the off-state leakage of MN1 at
-about 1 nA at most (ff, 125 C, from its device runs at 3.3 V), and found that the ratio of hv PMOS to
-hv NMOS off-state current per um moves from 0.17 to 120 across the sections and temperatures. No
-sizing of MP1 against MN1 can therefore hold N1 high on leakage alone, and a weak pull-up from VDDH
-that is always on would need a length of several hundred um to stay below 100 nA.
-
-Note that the source of MN5 must stay on VSS. With its source on A_B, A_B floats once VDD is off and
-the latch can stay in its A high state. With the final sizes and the source moved to A_B, X stays at
-VDDH in ``lsup_off_high`` at fs (schematic, VDDH 3.0 V), with 5.4 uA, 7.0 uA and 8.5 uA drawn from
-VDDH at -40, 25 and 125 C. At 25 C N1 is left at 1.40 V and N2 at 2.80 V. The same variant keeps X
-low at tt, ss, ff and sf and in ``lsup_off`` at fs.
-
-Sizing after layout
--------------------
-
-With the sizes chosen on the schematic, the first extracted netlist was 60 to 120 ps slower than the
-schematic at tt because of the wiring and the junction capacitance, which put it over the 400 ps of
-lsup_tpd_typical. Three sizes were changed to meet that row after extraction:
-
-- MN4 from 0.60 um to 1.20 um (two fingers), so N2B falls sooner after N2 rises and MN3 releases X
-  earlier on the rising edge.
-- MP3 from 2.10 um (seven fingers) to 2.30 um (one finger), for more pull-up current into X.
-- MN3 from 0.90 um to 0.88 um, which lowers the load on N2B and the contention with MP3.
-
-Together they move delay from the rising edge to the falling edge. Both edges at tt, 25 C, 1.2 V and
-3.3 V (``benches/lsup.sp`` with the switching cell only, run directly in ngspice with a header like
-the one that ``signoff`` writes, 1 ps step, 2026-12-20):
-
-.. list-table::
+.. list-table:: static current at 125 C and VDDH 3.6 V, larger of the two input states (nA)
    :header-rows: 1
 
-   * - netlist
-     - sizes
+   * - section
+     - VDD 1.08 V
+     - VDD 1.2 V
+     - VDD 1.32 V
+   * - tt
+     -
+     - 19.5
+     -
+   * - ss
+     - 9.6
+     -
+     -
+   * - ff
+     - 67.3
+     -
+     - 54.6
+   * - sf
+     - 39.8
+     - 33.1
+     -
+   * - fs
+     - 18.1
+     - 14.2
+     -
+
+.. list-table:: 0.1 ns input slew, fan-out 5 (13.9 fF at tt, 13.5 fF at ss)
+   :header-rows: 1
+
+   * - corner
      - rise (ps)
      - fall (ps)
-   * - schematic
-     - before the change
-     - 326.8
-     - 321.1
-   * - schematic
-     - final
-     - 322.2
-     - 334.5
-   * - extracted
-     - final
-     - 397.1
-     - 392.0
+     - energy VDD (fJ)
+     - energy VDDH (fJ)
+   * - tt
+     - 327
+     - 342
+     - 24.4
+     - 505.6
+   * - ss
+     - 541
+     - 570
+     - 18.9
+     - 437.1
 
-At ss (125 C, 1.08 V and 3.0 V) the final sizes give 575.0 ps rising and 572.5 ps falling on the
-schematic, and 721.1 ps and 699.6 ps on the extracted netlist. The typical delay after extraction
-leaves 3 ps to the limit, so any later change to the layout of N1, N2B or X must be followed by a new
-extraction and ``lsup`` run.
+On the off-state testbenches (``lsup_off``, ``lsup_off_high`` and ``lsup_off_leak`` at tt and ss, -40
+and 125 C, VDDH 3.0 V and 3.6 V) X stays below 0.22 uV at every point, and VDDH supplies at most
+0.71 nA (1.44 nA with the injected 1 nA). ``lsup_powerup`` keeps X below 0.1 uV at both ramps.
 
 Testbenches
 -----------
@@ -341,471 +334,22 @@ Testbenches
      - four cells, VDD ramped off from A high and VDDH stepped on from every node at 0 V, each with
        1 nA drawn from N1 and fed into N2 (toward X high) or the reverse
      - highest ``x_v`` and ``ivddh_na`` of the four at 2 ms
+   * - ``benches/lsup_powerup.sp``
+     - VDDH on and A at 0 V, VDD ramped from 0 V in 1 us on one cell and in 100 us on another, from
+       the operating point with VDD at 0 V
+     - ``x_fast_max_v`` and ``x_slow_max_v``, the highest X of each cell, or VDDH if X does not end
+       low
+   * - ``benches/lsup_energy.sp``
+     - A with 0.1 ns slew, 13.9 fF on X, one 6 ns window for each edge
+     - ``energy_fj``, the energy from VDD and VDDH less the static current and the load's C·V²
+   * - ``lsup_ff``, ``lsup_sf``, ``lsup_fs`` (``meso/benchdeck.py section``)
+     - ``benches/lsup.sp`` with both MOS sections of the header set to ff, sf or fs
+     - as ``lsup``
+   * - ``lsup_off_margin``, ``lsup_off_high_margin`` (``meso/benchdeck.py margin``)
+     - ``lsup_off`` and ``lsup_off_high`` with a 0.25 V source in series with the gate of every hv PMOS,
+       so each threshold is 0.25 V weaker
+     - as the plain testbenches
 
 A ramped cell that did not reach X high before VDD falls is reported with X at VDDH. The off-state
 testbenches use Gear integration, because the trapezoidal rule leaves several hundred nA of ringing
-on i(VDDH) at the sample. The 1 nA in ``lsup_off_leak`` is about the worst off-state leakage of MN1
-in any section (ff, 125 C).
-
-Sign-off rows
--------------
-
-Every figure in this section was printed by ``signoff sim`` on 2026-12-20 for the CDL above and for
-``build/extracted/LSUP_X1.spice`` as written by ``signoff extract signoff/meso.toml LSUP_X1`` on the
-same day. The commands were:
-
-- ``signoff sim signoff/meso.toml lsup -j 3`` (extracted)
-- ``signoff sim signoff/meso.toml lsup_off lsup_off_high lsup_off_leak -j 3`` (extracted)
-- ``signoff sim signoff/meso.toml lsup lsup_off lsup_off_high lsup_off_leak --schematic -j 3``
-
-Each was given ``--out`` to a scratch folder, which moves only the logs. Each command runs every
-corner and point of its rows. All 11 rows are met on both netlists.
-
-The output pin got a Metal1 arm to two free Metal2 tracks after these runs. The ``signoff run`` that
-followed on the same day gives 397.38 ps for lsup_tpd_typical and 721.5 ps for lsup_tpd, and the
-other rows as below. It also runs the hot static-current row lsup_static_hot, which is open at
-221.8 nA (tt) and 111.7 nA (ss).
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - extracted
-     - schematic
-   * - lsup_tpd_typical
-     - at most 400 ps at tt
-     - 397.05 ps
-     - 334.53 ps
-   * - lsup_tpd
-     - at most 1000 ps
-     - 721.1 ps (ss)
-     - 575.02 ps (ss)
-   * - lsup_low_vdd
-     - works at least 1 (0.9 V and 3.6 V, -40 and 125 C)
-     - 1 at all four points
-     - 1 at all four points
-   * - lsup_static
-     - at most 100 nA
-     - 12.96 nA (ss)
-     - 12.95 nA (ss)
-   * - lsup_vdd_off
-     - X from -0.05 V to 0.3 V
-     - 0.23 uV at most
-     - 0.25 uV at most
-   * - lsup_vdd_off_current
-     - at most 1000 nA
-     - 0.47 nA
-     - 0.49 nA
-   * - lsup_vdd_off_after_high
-     - X from -0.05 V to 0.3 V
-     - 0.23 uV at most
-     - 0.25 uV at most
-   * - lsup_vdd_off_after_high_current
-     - at most 1000 nA
-     - 0.46 nA
-     - 0.49 nA
-   * - lsup_vdd_off_after_high_mismatch
-     - X from -0.05 V to 0.3 V, 20 samples at each point
-     - 0.26 uV at most
-     - 0.27 uV at most
-   * - lsup_vdd_off_leak
-     - X from -0.05 V to 0.3 V
-     - 0.23 uV at most
-     - 0.25 uV at most
-   * - lsup_vdd_off_leak_current
-     - at most 1000 nA
-     - 1.46 nA
-     - 1.49 nA
-
-The X figures of the off-state rows are all positive, between 4.5 pV and the value given. Only the
-tt and ss corner points are judged by lsup_tpd and lsup_static. No row bounds the delay or the static
-current at 0.9 V.
-
-``lsup``, extracted and schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - VDD / VDDH (V)
-     - T (C)
-     - tpd_ps extracted
-     - tpd_ps schematic
-     - works
-     - istatic_na extracted
-     - istatic_na schematic
-   * - tt
-     - 1.2 / 3.3
-     - 25
-     - 397.05
-     - 334.53
-     - 1
-     - 6.60
-     - 6.57
-   * - ss
-     - 1.08 / 3.0
-     - 125
-     - 721.1
-     - 575.02
-     - 1
-     - 12.96
-     - 12.95
-   * - tt
-     - 0.9 / 3.6
-     - -40
-     - 1114
-     - 935.2
-     - 1
-     - 43.1
-     - 43.1
-   * - tt
-     - 0.9 / 3.6
-     - 125
-     - 1315.1
-     - 1082
-     - 1
-     - 431.7
-     - 431.0
-   * - ss
-     - 0.9 / 3.6
-     - -40
-     - 2774.6
-     - 2496.4
-     - 1
-     - 3.55
-     - 3.55
-   * - ss
-     - 0.9 / 3.6
-     - 125
-     - 2218.8
-     - 1855.8
-     - 1
-     - 185.8
-     - 185.8
-
-``works`` is 1 at every point on both netlists.
-
-Off-state testbenches on the extracted netlist (VDD at 0 V in ``lsup_off``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - VDDH (V)
-     - T (C)
-     - lsup_off x_v (V)
-     - lsup_off ivddh_na
-     - lsup_off_high x_v (V)
-     - lsup_off_high ivddh_na
-     - lsup_off_leak x_v (V)
-     - lsup_off_leak ivddh_na
-   * - tt
-     - 3.0
-     - -40
-     - 1.3e-11
-     - 0.019
-     - 1.3e-11
-     - 3.1e-05
-     - 1.3e-11
-     - 1.00
-   * - tt
-     - 3.6
-     - -40
-     - 6.3e-11
-     - 0.019
-     - 6.3e-11
-     - 8.2e-05
-     - 6.3e-11
-     - 1.00
-   * - tt
-     - 3.0
-     - 125
-     - 2.3e-07
-     - 0.381
-     - 2.3e-07
-     - 0.379
-     - 2.3e-07
-     - 1.38
-   * - tt
-     - 3.6
-     - 125
-     - 2.3e-07
-     - 0.466
-     - 2.3e-07
-     - 0.463
-     - 2.3e-07
-     - 1.46
-   * - ss
-     - 3.0
-     - -40
-     - 4.5e-12
-     - 0.017
-     - 4.5e-12
-     - 2.2e-05
-     - 4.5e-12
-     - 1.00
-   * - ss
-     - 3.6
-     - -40
-     - 5.3e-12
-     - 0.017
-     - 5.3e-12
-     - 2.7e-05
-     - 5.3e-12
-     - 1.00
-   * - ss
-     - 3.0
-     - 125
-     - 1.1e-07
-     - 0.129
-     - 1.1e-07
-     - 0.111
-     - 1.1e-07
-     - 1.11
-   * - ss
-     - 3.6
-     - 125
-     - 1.0e-07
-     - 0.152
-     - 1.0e-07
-     - 0.133
-     - 1.0e-07
-     - 1.13
-
-The mismatch row of ``lsup_off_high`` (20 samples at tt at each of the four points) gives X at most
-0.26 uV and at most 0.51 nA from VDDH on the extracted netlist.
-
-The same testbenches on the schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - VDDH (V)
-     - T (C)
-     - lsup_off x_v (V)
-     - lsup_off ivddh_na
-     - lsup_off_high x_v (V)
-     - lsup_off_high ivddh_na
-     - lsup_off_leak x_v (V)
-     - lsup_off_leak ivddh_na
-   * - tt
-     - 3.0
-     - -40
-     - 3.3e-11
-     - 0.020
-     - 3.3e-11
-     - 4.0e-05
-     - 3.3e-11
-     - 1.00
-   * - tt
-     - 3.6
-     - -40
-     - 2.0e-10
-     - 0.019
-     - 2.0e-10
-     - 1.9e-04
-     - 2.0e-10
-     - 1.00
-   * - tt
-     - 3.0
-     - 125
-     - 2.4e-07
-     - 0.393
-     - 2.4e-07
-     - 0.393
-     - 2.4e-07
-     - 1.39
-   * - tt
-     - 3.6
-     - 125
-     - 2.5e-07
-     - 0.487
-     - 2.5e-07
-     - 0.487
-     - 2.5e-07
-     - 1.49
-   * - ss
-     - 3.0
-     - -40
-     - 4.6e-12
-     - 0.018
-     - 4.5e-12
-     - 1.5e-05
-     - 4.5e-12
-     - 1.00
-   * - ss
-     - 3.6
-     - -40
-     - 6.1e-12
-     - 0.018
-     - 6.1e-12
-     - 2.0e-05
-     - 6.1e-12
-     - 1.00
-   * - ss
-     - 3.0
-     - 125
-     - 1.1e-07
-     - 0.125
-     - 1.1e-07
-     - 0.113
-     - 1.1e-07
-     - 1.11
-   * - ss
-     - 3.6
-     - 125
-     - 1.1e-07
-     - 0.149
-     - 1.1e-07
-     - 0.136
-     - 1.1e-07
-     - 1.14
-
-On the schematic the mismatch row gives X at most 0.27 uV and at most 0.54 nA from VDDH.
-
-Outside the sign-off corners
-----------------------------
-
-We ran the testbenches directly in ngspice 45 (one thread each) with a header like the one that
-``signoff`` writes: ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the section named,
-``res_typ``, ``cap_typ``, ``hbt_typ`` and ``dio_tt``. The netlists were the CDL above and the same
-``build/extracted/LSUP_X1.spice``. All were run on 2026-12-20. "Every pairing" means each of the 25
-combinations of an lv section and an hv section from tt, ss, ff, sf and fs.
-
-Switching at 0.9 V and 3.6 V, every pairing at -40, 25 and 125 C (``lsup`` with the switching cell
-only and a 10 ps step, which moves tpd by about 1 ps against the 1 ps step of ``signoff``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - netlist
-     - runs
-     - works
-     - tpd_ps
-     - slowest
-   * - extracted
-     - 75
-     - 1 in every run
-     - 632 to 2868
-     - ss/ss, 25 C
-   * - schematic
-     - 75
-     - 1 in every run
-     - 526 to 2550
-     - fs/ss, 25 C
-
-The slowest extracted delay at 0.9 V is at 25 C and not at -40 C, where the sign-off point lies
-(2774.6 ps). No row bounds it.
-
-Off-state testbenches (``lsup_off`` with VDD at 0 V, ``lsup_off_high`` and ``lsup_off_leak`` with VDD
-at 1.2 V before it is turned off). At VDDH 3.0 V every pairing was run, and at VDDH 3.6 V the five
-matched sections, each at -40, 25 and 125 C:
-
-.. list-table::
-   :header-rows: 1
-
-   * - netlist
-     - VDDH (V)
-     - runs of each testbench
-     - highest x_v (V)
-     - highest ivddh_na
-   * - extracted
-     - 3.0
-     - 75
-     - 6.0e-07 (hv ff, 125 C)
-     - 1.6 (``lsup_off``), 2.5 (``lsup_off_leak``)
-   * - schematic
-     - 3.0
-     - 75
-     - 6.3e-07 (hv ff, 125 C)
-     - 1.6 (``lsup_off``), 2.5 (``lsup_off_leak``)
-   * - extracted
-     - 3.6
-     - 15
-     - 5.8e-07 (ff, 125 C)
-     - 1.8 (``lsup_off``), 2.8 (``lsup_off_leak``)
-   * - schematic
-     - 3.6
-     - 15
-     - 6.5e-07 (ff, 125 C)
-     - 1.9 (``lsup_off``), 2.9 (``lsup_off_leak``)
-
-X is low in every run, and we found no VDD-off failure. We did not run VDDH 3.6 V with mixed
-sections.
-
-Static current at 125 C (operating point of the two static cells of ``lsup``, larger state, VDD plus
-VDDH). The larger state is always A high, where the stack carries current from VDDH through MP5 into
-N1 and MN1:
-
-.. list-table::
-   :header-rows: 1
-
-   * - lv/hv section
-     - VDD / VDDH (V)
-     - extracted (nA)
-     - of which VDDH (nA)
-     - schematic (nA)
-   * - ff/ff
-     - 1.08 / 3.0
-     - 204
-     - 141
-     - 195
-   * - ff/ff
-     - 1.32 / 3.6
-     - 439
-     - 365
-     - 430
-   * - sf/sf
-     - 1.08 / 3.0
-     - 105
-     - 81
-     - 102
-   * - sf/sf
-     - 1.32 / 3.6
-     - 268
-     - 240
-     - 265
-   * - tt/tt
-     - 1.08 / 3.0
-     - 56
-     - 44
-     - 55
-   * - tt/tt
-     - 1.32 / 3.6
-     - 164
-     - 150
-     - 164
-
-These exceed the 100 nA of lsup_static, which is judged only at tt (25 C) and ss (125 C). Over every
-pairing at 125 C, 8 of 25 extracted cases are above 100 nA at 1.08 V and 3.0 V, 13 at 1.2 V and
-3.3 V, and 19 at 1.32 V and 3.6 V. Every pairing with the hv section at ff is above it at all three
-supply pairs. The sign-off run itself prints 431.7 nA at tt, 125 C, 0.9 V and 3.6 V, a point that only
-lsup_low_vdd judges. The hot static current is the cost of the stack, and we must state it in the
-Liberty leakage and to the users of the library.
-
-VDD turned off while A is high
-------------------------------
-
-The case holds for the circuit of the architecture note (its device table, without MN5 and the stack).
-Started with both supplies on and A high, then VDD and A ramped to 0 V, that circuit keeps X at VDDH.
-``benches/lsup_off_high.sp`` run directly in ngspice on its schematic on 2026-12-20 starts with X high
-and ends with X at VDDH at tt and ss, at -40, 25 and 125 C and at VDDH 3.0 V and 3.6 V. At tt, 25 C,
-1.2 V and 3.3 V, N1 is at 2 mV and N2 at 3.3 V after 2 ms, so MP3 holds X high. The earlier note saw
-the same in a 10 ms run, with N1 at 0.04 V. In the same set of runs:
-
-- ``lsup_off`` at tt, 25 C and 3.3 V leaves X low, but N2 stays at 1.09 V with the MP4 and MN4
-  inverter partly on, and 25.5 uA is drawn from VDDH.
-- ``lsup_off_leak`` at tt, 25 C and 3.3 V ends with X at 3.3 V in both cells that have the 1 nA toward
-  X high, the one ramped off from A high and the one started from every node at 0 V.
-
-With MN5 and the stack, X is low after VDD is turned off from A high at every corner, point and
-section above, with and without the added 1 nA, and VDDH supplies at most 2.9 nA.
-
-Notes
------
-
-- ``lsup_off_leak`` reaches N1 and N2 by name (``xhighup.n1``). The extracted netlist keeps the
-  schematic's net names, so the rows run on it. Under a planted layout fault only labelled nets could
-  be reached, and no fault runs that bench.
+on i(VDDH) at the sample.

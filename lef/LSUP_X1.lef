@@ -6,7 +6,7 @@ MACRO LSUP_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN LSUP_X1 0 0 ;
-  SIZE 21.120 BY 10.080 ;
+  SIZE 23.040 BY 10.080 ;
   SYMMETRY X Y ;
   SITE meso_site ;
   PIN A
@@ -14,9 +14,9 @@ MACRO LSUP_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.650 1.280 3.910 2.625 ;
-        RECT 3.650 2.625 4.705 2.835 ;
-        RECT 3.650 2.835 3.910 3.580 ;
+        RECT 2.510 1.400 2.770 2.625 ;
+        RECT 2.510 2.625 3.745 2.835 ;
+        RECT 2.510 2.835 2.770 3.580 ;
     END
   END A
   PIN X
@@ -24,9 +24,9 @@ MACRO LSUP_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.900 5.465 17.160 6.825 ;
-        RECT 16.900 6.825 18.145 7.035 ;
-        RECT 16.900 7.035 17.160 7.625 ;
+        RECT 18.720 6.565 18.980 6.825 ;
+        RECT 18.720 6.825 20.065 7.035 ;
+        RECT 18.720 7.035 18.980 7.625 ;
     END
   END X
   PIN VDD
@@ -35,7 +35,7 @@ MACRO LSUP_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 21.120 5.260 ;
+        RECT 0.000 4.820 23.040 5.260 ;
     END
   END VDD
   PIN VDDH
@@ -43,7 +43,7 @@ MACRO LSUP_X1
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 16.430 0.360 16.690 9.720 ;
+        RECT 17.870 0.360 18.130 9.720 ;
     END
   END VDDH
   PIN VSS
@@ -52,11 +52,11 @@ MACRO LSUP_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 21.120 0.220 ;
+        RECT 0.000 -0.220 23.040 0.220 ;
     END
     PORT
       LAYER Metal1 ;
-        RECT 0.000 9.860 21.120 10.300 ;
+        RECT 0.000 9.860 23.040 10.300 ;
     END
   END VSS
   PIN VSSH
@@ -64,159 +64,156 @@ MACRO LSUP_X1
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 15.950 0.360 16.210 9.720 ;
+        RECT 18.350 0.360 18.610 9.720 ;
     END
   END VSSH
   OBS
     LAYER Metal1 ;
       RECT -0.080 0.000 0.000 0.220 ;
-      RECT 21.120 0.000 21.200 0.220 ;
+      RECT 23.040 0.000 23.120 0.220 ;
       RECT -0.080 0.220 0.080 2.025 ;
-      RECT 1.610 0.220 1.870 1.070 ;
-      RECT 2.630 0.220 2.890 1.070 ;
-      RECT 3.650 0.220 3.910 1.070 ;
-      RECT 4.240 0.220 4.400 2.025 ;
-      RECT 5.240 0.220 5.400 4.640 ;
-      RECT 6.060 0.220 6.320 3.720 ;
-      RECT 7.720 0.220 7.980 3.720 ;
-      RECT 18.820 0.220 18.980 4.640 ;
-      RECT 21.040 0.220 21.200 2.025 ;
-      RECT 6.725 0.465 7.165 0.675 ;
-      RECT 12.425 0.465 12.865 0.675 ;
-      RECT 13.070 0.490 16.755 0.650 ;
-      RECT 2.120 0.580 2.380 0.620 ;
-      RECT 3.140 0.580 3.400 2.580 ;
-      RECT 2.105 0.620 2.395 0.830 ;
-      RECT 13.070 0.650 13.330 0.985 ;
-      RECT 2.120 0.830 2.380 2.580 ;
-      RECT 6.890 0.860 7.150 4.085 ;
-      RECT 12.240 0.860 12.500 1.945 ;
-      RECT 13.900 0.860 14.160 1.945 ;
-      RECT 16.080 0.860 16.340 1.920 ;
-      RECT 16.910 0.860 17.170 1.125 ;
-      RECT 13.055 0.985 13.345 1.195 ;
-      RECT 16.895 1.125 17.185 1.335 ;
-      RECT 13.070 1.195 13.330 1.320 ;
-      RECT 16.910 1.335 17.170 1.600 ;
-      RECT 15.935 1.920 16.340 1.945 ;
-      RECT 12.240 1.945 16.340 2.105 ;
-      RECT 15.935 2.105 16.225 2.130 ;
-      RECT 9.980 2.465 10.140 2.490 ;
-      RECT 9.975 2.490 10.465 2.515 ;
-      RECT 9.975 2.515 18.520 2.675 ;
-      RECT 0.095 2.555 0.385 2.580 ;
-      RECT 0.095 2.580 3.400 2.740 ;
-      RECT 9.975 2.675 10.465 2.700 ;
-      RECT 9.980 2.700 10.140 3.905 ;
-      RECT 0.095 2.740 0.385 2.765 ;
-      RECT 1.100 2.740 1.360 4.290 ;
-      RECT 2.120 2.740 2.380 4.290 ;
-      RECT 3.140 2.740 3.400 4.290 ;
+      RECT 1.490 0.220 1.750 1.190 ;
+      RECT 2.510 0.220 2.770 1.190 ;
+      RECT 3.280 0.220 3.440 2.025 ;
+      RECT 4.280 0.220 4.440 4.640 ;
+      RECT 5.100 0.220 5.360 3.720 ;
+      RECT 6.760 0.220 7.020 3.425 ;
+      RECT 7.270 0.220 7.530 1.020 ;
+      RECT 20.640 0.220 20.800 4.640 ;
+      RECT 22.960 0.220 23.120 2.025 ;
+      RECT 8.540 0.400 8.830 0.715 ;
+      RECT 5.765 0.465 6.205 0.675 ;
+      RECT 11.465 0.465 11.905 0.675 ;
+      RECT 12.110 0.490 18.675 0.650 ;
+      RECT 2.000 0.580 2.260 0.620 ;
+      RECT 1.985 0.620 2.275 0.830 ;
+      RECT 12.110 0.650 12.370 0.885 ;
+      RECT 2.000 0.830 2.260 2.580 ;
+      RECT 5.930 0.860 6.190 4.085 ;
+      RECT 8.100 0.860 8.360 3.015 ;
+      RECT 11.280 0.860 11.540 1.945 ;
+      RECT 12.940 0.860 13.200 1.945 ;
+      RECT 18.000 0.860 18.260 1.920 ;
+      RECT 18.830 0.860 19.090 0.985 ;
+      RECT 12.095 0.885 12.385 1.095 ;
+      RECT 18.815 0.985 19.105 1.195 ;
+      RECT 12.110 1.095 12.370 1.120 ;
+      RECT 18.830 1.195 19.090 1.320 ;
+      RECT 18.000 1.920 18.625 1.945 ;
+      RECT 11.280 1.945 18.625 2.105 ;
+      RECT 18.185 2.105 18.625 2.130 ;
+      RECT 9.020 2.465 9.180 2.490 ;
+      RECT 9.015 2.490 9.505 2.515 ;
+      RECT 9.015 2.515 20.270 2.675 ;
+      RECT 0.980 2.580 2.260 2.740 ;
+      RECT 9.015 2.675 9.505 2.700 ;
+      RECT 9.020 2.700 9.180 2.835 ;
+      RECT 0.980 2.740 1.240 4.200 ;
+      RECT 2.000 2.740 2.260 4.200 ;
+      RECT 14.775 2.990 15.065 3.015 ;
       RECT -0.080 3.015 0.080 4.820 ;
-      RECT 4.240 3.015 4.400 4.820 ;
-      RECT 21.040 3.015 21.200 4.820 ;
-      RECT 14.015 3.490 14.305 3.515 ;
-      RECT 16.415 3.490 16.705 3.515 ;
-      RECT 11.510 3.515 17.890 3.675 ;
-      RECT 14.015 3.675 14.305 3.700 ;
-      RECT 16.415 3.675 16.705 3.700 ;
-      RECT 0.590 3.790 0.850 4.820 ;
-      RECT 1.610 3.790 1.870 4.820 ;
-      RECT 2.630 3.790 2.890 4.820 ;
-      RECT 3.650 3.790 3.910 4.820 ;
-      RECT 9.045 4.060 9.335 4.085 ;
-      RECT 12.575 4.060 12.865 4.085 ;
-      RECT 6.890 4.085 15.085 4.245 ;
-      RECT 9.045 4.245 9.335 4.270 ;
-      RECT 12.575 4.245 12.865 4.270 ;
-      RECT 13.055 4.430 13.495 4.640 ;
-      RECT 13.900 4.430 14.670 4.640 ;
-      RECT 15.240 4.430 15.745 4.640 ;
-      RECT 11.370 4.440 12.500 4.600 ;
-      RECT 12.240 4.600 12.500 4.615 ;
+      RECT 3.280 3.015 3.440 4.820 ;
+      RECT 7.685 3.015 15.065 3.175 ;
+      RECT 22.960 3.015 23.120 4.820 ;
+      RECT 7.685 3.175 7.945 3.215 ;
+      RECT 14.775 3.175 15.065 3.200 ;
+      RECT 9.020 3.355 9.180 3.380 ;
+      RECT 9.015 3.380 9.505 3.590 ;
+      RECT 6.760 3.425 7.530 3.585 ;
+      RECT 8.100 3.425 8.360 4.060 ;
+      RECT 13.055 3.490 13.345 3.515 ;
+      RECT 17.855 3.490 18.145 3.515 ;
+      RECT 10.410 3.515 19.850 3.675 ;
+      RECT 6.760 3.585 7.020 3.720 ;
+      RECT 9.020 3.590 9.180 3.905 ;
+      RECT 13.055 3.675 13.345 3.700 ;
+      RECT 17.855 3.675 18.145 3.700 ;
+      RECT 0.470 3.790 0.730 4.820 ;
+      RECT 1.490 3.790 1.750 4.820 ;
+      RECT 2.510 3.790 2.770 4.820 ;
+      RECT 8.085 4.060 8.375 4.085 ;
+      RECT 11.615 4.060 11.905 4.085 ;
+      RECT 15.965 4.060 16.405 4.270 ;
+      RECT 5.930 4.085 14.125 4.245 ;
+      RECT 8.085 4.245 8.375 4.270 ;
+      RECT 11.615 4.245 11.905 4.270 ;
+      RECT 12.095 4.430 12.535 4.640 ;
+      RECT 12.940 4.430 13.710 4.640 ;
+      RECT 14.015 4.430 14.305 4.455 ;
+      RECT 14.775 4.430 15.215 4.640 ;
+      RECT 17.170 4.430 17.655 4.640 ;
+      RECT 10.410 4.440 11.540 4.600 ;
+      RECT 14.015 4.455 14.540 4.615 ;
+      RECT 11.280 4.600 11.540 4.615 ;
+      RECT 14.015 4.615 14.305 4.640 ;
       RECT -0.080 4.820 0.000 5.260 ;
-      RECT 21.120 4.820 21.200 5.260 ;
+      RECT 23.040 4.820 23.120 5.260 ;
       RECT -0.080 5.260 0.080 7.065 ;
-      RECT 0.410 5.260 0.670 6.290 ;
-      RECT 1.430 5.260 1.690 6.290 ;
-      RECT 2.450 5.260 2.710 6.290 ;
-      RECT 4.240 5.260 4.400 7.065 ;
-      RECT 21.040 5.260 21.200 7.065 ;
-      RECT 5.240 5.440 5.400 9.860 ;
-      RECT 18.820 5.440 18.980 9.860 ;
-      RECT 12.240 5.465 12.500 5.490 ;
-      RECT 13.070 5.465 13.330 5.490 ;
-      RECT 13.900 5.465 14.160 6.275 ;
-      RECT 14.730 5.465 14.990 6.615 ;
-      RECT 15.560 5.465 15.820 5.490 ;
-      RECT 16.070 5.465 16.330 6.440 ;
-      RECT 12.240 5.490 12.865 5.700 ;
-      RECT 13.055 5.490 13.495 5.700 ;
-      RECT 15.455 5.490 15.885 5.700 ;
-      RECT 12.240 5.700 12.500 5.725 ;
-      RECT 13.070 5.700 13.330 5.725 ;
-      RECT 15.560 5.700 15.820 7.835 ;
-      RECT 0.920 5.790 1.180 7.340 ;
-      RECT 1.940 5.790 2.200 7.340 ;
-      RECT 11.615 5.910 12.055 5.935 ;
-      RECT 6.890 5.935 12.915 6.095 ;
-      RECT 16.895 5.960 16.900 6.170 ;
-      RECT 17.160 5.960 17.185 6.170 ;
-      RECT 6.890 6.095 7.150 9.220 ;
-      RECT 11.615 6.095 12.055 6.120 ;
-      RECT 13.485 6.275 14.160 6.435 ;
-      RECT 8.895 6.280 9.335 6.490 ;
-      RECT 8.230 6.305 8.490 9.860 ;
-      RECT 6.060 6.360 6.320 9.860 ;
-      RECT 7.720 6.360 7.980 9.860 ;
-      RECT 16.070 6.440 16.705 6.650 ;
-      RECT 0.410 6.500 0.670 7.245 ;
-      RECT 14.315 6.615 14.990 6.775 ;
-      RECT 16.070 6.650 16.330 7.625 ;
-      RECT 14.895 6.955 15.335 7.165 ;
-      RECT 0.095 7.245 0.670 7.455 ;
-      RECT 0.920 7.340 2.200 7.500 ;
-      RECT 0.410 7.455 0.670 8.590 ;
-      RECT 0.920 7.500 1.180 9.250 ;
-      RECT 11.615 7.810 11.905 7.835 ;
-      RECT 11.615 7.835 16.745 7.995 ;
-      RECT 11.615 7.995 11.905 8.020 ;
+      RECT 3.280 5.260 3.440 7.065 ;
+      RECT 22.960 5.260 23.120 7.065 ;
+      RECT 4.280 5.440 4.440 9.860 ;
+      RECT 17.215 5.440 17.655 5.650 ;
+      RECT 20.640 5.440 20.800 9.860 ;
+      RECT 11.280 5.465 11.540 5.490 ;
+      RECT 12.110 5.465 12.880 5.490 ;
+      RECT 15.000 5.465 15.260 6.275 ;
+      RECT 11.280 5.490 11.905 5.700 ;
+      RECT 12.095 5.490 12.880 5.625 ;
+      RECT 12.095 5.625 12.535 5.700 ;
+      RECT 17.380 5.650 17.640 6.615 ;
+      RECT 11.280 5.700 11.540 5.725 ;
+      RECT 12.110 5.700 12.370 5.725 ;
+      RECT 10.655 5.910 11.095 5.935 ;
+      RECT 5.930 5.935 11.955 6.095 ;
+      RECT 5.930 6.095 6.190 9.220 ;
+      RECT 10.655 6.095 11.095 6.120 ;
+      RECT 13.810 6.275 15.260 6.435 ;
+      RECT 7.935 6.280 8.375 6.490 ;
+      RECT 7.270 6.305 7.530 9.860 ;
+      RECT 5.100 6.360 5.360 9.860 ;
+      RECT 6.760 6.360 7.020 9.860 ;
+      RECT 17.890 6.565 18.150 6.990 ;
+      RECT 16.190 6.615 17.640 6.775 ;
+      RECT 17.855 6.990 18.150 7.200 ;
+      RECT 17.890 7.200 18.150 7.625 ;
+      RECT 10.655 7.810 10.945 7.835 ;
+      RECT 14.015 7.810 14.305 7.835 ;
+      RECT 10.655 7.835 18.565 7.995 ;
+      RECT 10.655 7.995 10.945 8.020 ;
+      RECT 14.015 7.995 14.305 8.020 ;
       RECT -0.080 8.055 0.080 9.860 ;
-      RECT 4.240 8.055 4.400 9.860 ;
-      RECT 21.040 8.055 21.200 9.860 ;
-      RECT 13.055 8.380 13.345 8.405 ;
-      RECT 16.415 8.380 16.705 8.405 ;
-      RECT 11.510 8.405 17.890 8.565 ;
-      RECT 13.055 8.565 13.345 8.590 ;
-      RECT 16.415 8.565 16.705 8.590 ;
-      RECT 0.410 8.800 0.670 9.860 ;
-      RECT 1.430 8.800 1.690 9.860 ;
-      RECT 9.980 9.015 10.140 9.860 ;
-      RECT 0.905 9.250 1.195 9.460 ;
-      RECT 6.725 9.405 7.165 9.615 ;
-      RECT 0.920 9.460 1.180 9.500 ;
+      RECT 3.280 8.055 3.440 9.860 ;
+      RECT 22.960 8.055 23.120 9.860 ;
+      RECT 12.095 8.380 12.385 8.405 ;
+      RECT 17.855 8.380 18.145 8.405 ;
+      RECT 10.410 8.405 19.850 8.565 ;
+      RECT 12.095 8.565 12.385 8.590 ;
+      RECT 17.855 8.565 18.145 8.590 ;
+      RECT 9.020 9.015 9.180 9.860 ;
+      RECT 5.765 9.405 6.205 9.615 ;
       RECT -0.080 9.860 0.000 10.080 ;
-      RECT 21.120 9.860 21.200 10.080 ;
+      RECT 23.040 9.860 23.120 10.080 ;
     LAYER Metal2 ;
-      RECT 10.220 -0.145 10.420 2.740 ;
-      RECT 6.920 0.425 7.120 0.625 ;
-      RECT 12.620 0.425 12.820 5.740 ;
-      RECT 2.150 0.580 2.350 0.625 ;
-      RECT 2.150 0.625 7.120 0.825 ;
-      RECT 2.150 0.825 2.350 0.870 ;
-      RECT 13.100 0.945 13.300 4.680 ;
-      RECT 16.940 1.085 17.140 6.210 ;
-      RECT 0.140 2.515 0.340 7.495 ;
-      RECT 14.060 3.450 14.260 4.680 ;
-      RECT 9.090 4.020 9.290 6.530 ;
-      RECT 15.500 4.390 15.700 5.740 ;
-      RECT 15.090 4.895 15.290 7.205 ;
-      RECT 13.100 5.450 13.300 8.630 ;
-      RECT 11.660 5.870 11.860 8.060 ;
-      RECT 0.950 9.210 1.150 9.255 ;
-      RECT 0.950 9.255 7.120 9.455 ;
-      RECT 0.950 9.455 1.150 9.500 ;
-      RECT 6.920 9.455 7.120 9.655 ;
+      RECT 9.260 -0.145 9.460 3.630 ;
+      RECT 5.960 0.425 6.160 0.625 ;
+      RECT 8.585 0.425 8.785 5.185 ;
+      RECT 11.660 0.425 11.860 5.740 ;
+      RECT 2.030 0.580 2.230 0.625 ;
+      RECT 2.030 0.625 6.160 0.825 ;
+      RECT 2.030 0.825 2.230 0.870 ;
+      RECT 12.140 0.845 12.340 4.680 ;
+      RECT 18.860 0.945 19.060 7.075 ;
+      RECT 3.500 2.585 3.700 9.325 ;
+      RECT 14.820 2.950 15.020 4.680 ;
+      RECT 13.100 3.450 13.300 4.680 ;
+      RECT 8.130 4.020 8.330 6.530 ;
+      RECT 16.010 4.020 16.210 5.185 ;
+      RECT 14.060 4.390 14.260 8.060 ;
+      RECT 17.410 4.390 17.610 5.690 ;
+      RECT 12.140 5.450 12.340 8.630 ;
+      RECT 10.700 5.870 10.900 8.060 ;
+      RECT 3.500 9.325 6.160 9.525 ;
+      RECT 5.960 9.525 6.160 9.655 ;
   END
 END LSUP_X1
 

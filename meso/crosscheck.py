@@ -2,13 +2,15 @@ import argparse
 import bisect
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from meso import characterise
 from meso.characterise import (CELLS, EDGE_START_NS, OWN, REFERENCE, SLEWS_NS, STEP_PS, CharacteriseError, Job,
-                               corners, end_time, instance, preamble, pulse, read_netlist, simulate, subckt_ports)
+                               corners, end_time, header, instance, netlist_path, preamble, pulse, read_netlist,
+                               simulate, subckt_ports)
 from meso.template import ROOT
 
 OUT = ROOT / "build" / "crosscheck"
@@ -19,6 +21,8 @@ CORNER = "tt"
 ENERGY_CELL = "LSUP_X1"
 ENERGY_SLEW_NS = SLEWS_NS[1]
 ENERGY_FANOUT = 5
+ENERGY_BENCH = ROOT / "benches" / "lsup_energy.sp"
+ENERGY_FIGURES = ("energy_fj", "energy_vdd_fj")
 
 
 class CrosscheckError(Exception):
@@ -43,6 +47,10 @@ CAPACITANCE = Band(2.0, 2.0)
 # the record, so the band is one-sided. A record without the C*V^2 subtraction comes out 4 % below the
 # rebuilt total and one with the subtraction made twice 24 % above it.
 ENERGY = Band(1.0, 15.0)
+
+# The bench repeats the characteriser's run at 13.9 fF instead of 13.95 fF and comes out 0.02 % above the record.
+# A load C*V^2 left in moves the total by 14 %, and rise energy used for fall moves the VDD share by 18 %.
+CYCLE_ENERGY = Band(2.0, 2.0)
 
 
 @dataclass
@@ -307,6 +315,98 @@ def check_energy(corner: dict) -> Outcome:
         raise CrosscheckError(f"{ENERGY_CELL} record at {corner['name']} lacks {error}") from error
 
 
+# ENERGY PER CYCLE
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+
+
+def bench_deck(corner: dict, text: str) -> str:
+    spec = CELLS[ENERGY_CELL]
+    if not text.strip():
+        raise CrosscheckError(f"{ENERGY_BENCH} is empty")
+    title, *body = text.splitlines()
+    params = {"vdd": corner["vdd"], **corner.get("params", {})}
+
+    # The bench feeds its own supplies, so preamble() and its supply sources are left out
+    return "\n".join([
+        title,
+        header(corner),
+        *(f".param {name}={value:g}" for name, value in params.items()),
+        f".include {netlist_path(spec)}",
+        *body,
+        "",
+    ])
+
+
+def read_figures(path: Path, names: tuple[str, ...]) -> dict[str, float]:
+    if not path.is_file():
+        raise CrosscheckError(f"{path}: ngspice wrote no log")
+    found: dict[str, float] = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        match = FIGURE.match(line)
+        if not match or match[1] not in names:
+            continue
+        name, value = match.groups()
+        try:
+            figure = float(value)
+        except ValueError:
+            raise CrosscheckError(f"{path} line {number}: {name} is not a number ({value!r})") from None
+        if not math.isfinite(figure):
+            raise CrosscheckError(f"{path} line {number}: {name} is {value}")
+        if name in found:
+            raise CrosscheckError(f"{path} line {number}: {name} printed twice")
+        found[name] = figure
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CrosscheckError(f"{path}: the bench printed no {', '.join(missing)}")
+    return found
+
+
+def run_bench(corner: dict) -> dict[str, float]:
+    if not ENERGY_BENCH.is_file():
+        raise CrosscheckError(f"no bench at {ENERGY_BENCH}")
+    deck = bench_deck(corner, ENERGY_BENCH.read_text())
+    read_netlist(CELLS[ENERGY_CELL])
+    folder = OUT / "cycle_energy"
+    (folder / "run.log").unlink(missing_ok=True)
+    simulate(Job(f"{ENERGY_BENCH.name} on {ENERGY_CELL} at {corner['name']}", folder, deck, []))
+    return read_figures(folder / "run.log", ENERGY_FIGURES)
+
+
+def compare_cycle_energy(record: dict, figures: dict[str, float], corner: dict) -> Outcome:
+    slew, fanout = point(record)
+    arc = record["arcs"][0]
+
+    def internal(pins: tuple[str, ...]) -> float:
+        return 1e3 * sum(arc[f"{edge}_energy_pj"][pin][slew][fanout] for edge in ("rise", "fall") for pin in pins)
+
+    characterised = internal(("VDD", "VDDH"))
+    core = internal(("VDD",))
+    bench, bench_core = figures["energy_fj"], figures["energy_vdd_fj"]
+    failures = []
+    for name, given, found in (("energy per cycle", characterised, bench), ("VDD energy per cycle", core, bench_core)):
+        if not CYCLE_ENERGY.admits(given, found):
+            failures.append(f"{record['cell']} {name}: characterised {given:.4g} fJ, {ENERGY_BENCH.stem} bench "
+                            f"{found:.4g} fJ, outside -{CYCLE_ENERGY.below_pct:g} to +{CYCLE_ENERGY.above_pct:g} %")
+
+    def ratio(given: float, found: float) -> float:
+        return found / given if given > 0 else math.inf
+
+    line = (f"{record['cell']} energy per cycle at {corner['name']}, slew {ENERGY_SLEW_NS:g} ns, "
+            f"fan-out {ENERGY_FANOUT}: characterised {characterised:.4g} fJ, {ENERGY_BENCH.stem} bench {bench:.4g} fJ, "
+            f"ratio {ratio(characterised, bench):.4f}; VDD {core:.4g} fJ characterised, {bench_core:.4g} fJ "
+            f"on the bench, ratio {ratio(core, bench_core):.4f}")
+    return Outcome(line, failures)
+
+
+def check_cycle_energy(corner: dict) -> Outcome:
+    record = read_record(ENERGY_CELL, corner["name"])
+    figures = run_bench(corner)
+    try:
+        return compare_cycle_energy(record, figures, corner)
+    except (KeyError, IndexError, TypeError) as error:
+        raise CrosscheckError(f"{ENERGY_CELL} record at {corner['name']} lacks {error}") from error
+
+
 # COMMAND
 def main(argv: list[str] | None = None) -> int:
     argparse.ArgumentParser(prog="python3 -m meso.crosscheck").parse_args(argv)
@@ -320,7 +420,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
     failed = False
-    for check in (check_capacitance, check_energy):
+    for check in (check_capacitance, check_energy, check_cycle_energy):
         try:
             outcome = check(corner)
         except (CrosscheckError, CharacteriseError) as error:

@@ -8,11 +8,12 @@ import pytest
 from conftest import CASES
 from meso import crosscheck
 from meso.characterise import CharacteriseError, corners
-from meso.crosscheck import CAPACITANCE, ENERGY, CrosscheckError, Outcome
+from meso.crosscheck import CAPACITANCE, CYCLE_ENERGY, ENERGY, CrosscheckError, Outcome
 
 HERE = CASES / "crosscheck"
 RECORDS = HERE / "char"
 DRAWN = {"VDD": 5.6715e-14, "VDDH": 3.3616e-13}   # no-load LSUP_X1 run at tt, both windows, in C
+BENCH = {"energy_fj": 1087.86, "energy_vdd_fj": 68.274}   # lsup_energy.sp on the extracted LSUP_X1 at tt
 
 
 @pytest.fixture(autouse=True)
@@ -38,6 +39,8 @@ def record(cell):
     (CAPACITANCE, 0.9801, True), (CAPACITANCE, 0.9799, False),
     (ENERGY, 1.1499, True), (ENERGY, 1.1501, False),
     (ENERGY, 0.9901, True), (ENERGY, 0.9899, False),
+    (CYCLE_ENERGY, 1.0199, True), (CYCLE_ENERGY, 1.0201, False),
+    (CYCLE_ENERGY, 0.9801, True), (CYCLE_ENERGY, 0.9799, False),
 ])
 def test_band_edges(band, ratio, admitted):
     assert band.admits(2.0, 2.0 * ratio) is admitted
@@ -179,6 +182,165 @@ def test_swapped_supplies_show_in_vdd_share(tt):
     assert any("expected the VDD share to be the smaller" in failure for failure in failures)
 
 
+# ENERGY PER CYCLE
+def characterised(changed, pins=("VDD", "VDDH")):
+    slew, fanout = crosscheck.point(changed)
+    tables = changed["arcs"][0]
+    return 1e3 * sum(tables[f"{edge}_energy_pj"][pin][slew][fanout] for edge in ("rise", "fall") for pin in pins)
+
+
+def bench_at(total_ratio, core_ratio):
+    found = record("LSUP_X1")
+    return {"energy_fj": characterised(found) * total_ratio,
+            "energy_vdd_fj": characterised(found, ("VDD",)) * core_ratio}
+
+
+def with_edge(source, target):
+    def change(changed, tt):
+        slew, fanout = crosscheck.point(changed)
+        tables = changed["arcs"][0]
+        for pin in ("VDD", "VDDH"):
+            tables[f"{target}_energy_pj"][pin][slew][fanout] = tables[f"{source}_energy_pj"][pin][slew][fanout]
+    return change
+
+
+def scaled_all(factor):
+    def change(changed, tt):
+        slew, fanout = crosscheck.point(changed)
+        for edge in ("rise", "fall"):
+            for row in changed["arcs"][0][f"{edge}_energy_pj"].values():
+                row[slew][fanout] *= factor
+    return change
+
+
+def test_cycle_energy_of_record_passes(tt):
+    outcome = crosscheck.compare_cycle_energy(record("LSUP_X1"), BENCH, tt)
+    assert outcome.failures == []
+    assert outcome.line == ("LSUP_X1 energy per cycle at tt, slew 0.1 ns, fan-out 5: characterised 1088 fJ, "
+                            "lsup_energy bench 1088 fJ, ratio 1.0002; VDD 68.27 fJ characterised, 68.27 fJ on the "
+                            "bench, ratio 1.0000")
+
+
+@pytest.mark.parametrize("total, core, failed", [
+    (1.0199, 1.0, []), (1.0201, 1.0, ["energy per cycle"]),
+    (0.9801, 1.0, []), (0.9799, 1.0, ["energy per cycle"]),
+    (1.0, 1.0199, []), (1.0, 1.0201, ["VDD energy per cycle"]),
+    (1.0, 0.9801, []), (1.0, 0.9799, ["VDD energy per cycle"]),
+])
+def test_cycle_energy_band_edges(tt, total, core, failed):
+    failures = crosscheck.compare_cycle_energy(record("LSUP_X1"), bench_at(total, core), tt).failures
+    assert [failure.split(":")[0].removeprefix("LSUP_X1 ") for failure in failures] == failed
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_cycle_energy_factor_of_two_fails(tt, factor):
+    assert len(crosscheck.compare_cycle_energy(record("LSUP_X1"), bench_at(factor, factor), tt).failures) == 2
+    wrong = record("LSUP_X1")
+    scaled_all(factor)(wrong, tt)
+    assert len(crosscheck.compare_cycle_energy(wrong, BENCH, tt).failures) == 2
+
+
+# The two edges draw 544.0 and 543.7 fJ in all, so one edge used for both leaves the total within 0.03 %,
+# and only the VDD share (27.9 fJ rising, 40.4 fJ falling) shows it.
+@pytest.mark.parametrize("change", [with_edge("rise", "fall"), with_edge("fall", "rise")],
+                         ids=["rise_used_for_fall", "fall_used_for_rise"])
+def test_cycle_energy_one_edge_twice_fails(tt, change):
+    wrong = record("LSUP_X1")
+    change(wrong, tt)
+    failures = crosscheck.compare_cycle_energy(wrong, BENCH, tt).failures
+    assert len(failures) == 1
+    assert failures[0].startswith("LSUP_X1 VDD energy per cycle: characterised")
+
+
+def test_cycle_energy_load_left_in_record_fails(tt):
+    wrong = record("LSUP_X1")
+    switching(1)(wrong, tt)
+    failures = crosscheck.compare_cycle_energy(wrong, BENCH, tt).failures
+    assert failures == ["LSUP_X1 energy per cycle: characterised 1240 fJ, lsup_energy bench 1088 fJ, "
+                        "outside -2 to +2 %"]
+
+
+def test_cycle_energy_load_left_in_bench_fails(tt):
+    load = dict(BENCH, energy_fj=BENCH["energy_fj"] + 13.9e-15 * tt["params"]["vddh"] ** 2 * 1e15)
+    assert crosscheck.compare_cycle_energy(record("LSUP_X1"), load, tt).failures
+
+
+def test_cycle_energy_record_without_table_fails(monkeypatch, tt):
+    wrong = record("LSUP_X1")
+    del wrong["arcs"][0]["fall_energy_pj"]
+    monkeypatch.setattr(crosscheck, "read_record", lambda cell, corner: wrong)
+    monkeypatch.setattr(crosscheck, "run_bench", lambda corner: BENCH)
+    with pytest.raises(CrosscheckError, match="LSUP_X1 record at tt lacks 'fall_energy_pj'"):
+        crosscheck.check_cycle_energy(tt)
+
+
+def test_cycle_energy_without_record_fails(monkeypatch, tmp_path, tt):
+    monkeypatch.setattr(crosscheck, "CHAR", tmp_path / "char")
+    with pytest.raises(CrosscheckError, match="LSUP_X1: no record at"):
+        crosscheck.check_cycle_energy(tt)
+
+
+@pytest.mark.parametrize("bench, message", [
+    ("absent.sp", "no bench at .*absent.sp"),
+    ("bench_empty.sp", "bench_empty.sp is empty"),
+])
+def test_cycle_energy_without_bench_fails(monkeypatch, tt, bench, message):
+    monkeypatch.setattr(crosscheck, "ENERGY_BENCH", HERE / bench)
+    with pytest.raises(CrosscheckError, match=message):
+        crosscheck.run_bench(tt)
+
+
+def test_bench_deck_takes_header_and_cell(tt):
+    deck = crosscheck.bench_deck(tt, crosscheck.ENERGY_BENCH.read_text()).splitlines()
+    assert deck[0].startswith("LSUP_X1 internal energy")
+    assert ".temp 25" in deck
+    assert [line for line in deck if line.startswith(".param v")] == [".param vdd=1.2", ".param vddh=3.3"]
+    netlist = crosscheck.netlist_path(crosscheck.CELLS["LSUP_X1"])
+    assert deck.index(f".include {netlist}") < deck.index("VDD vdd 0 {vdd}")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("energy_garbled.txt", r"line 2: energy_fj is not a number \('1087.86 fJ'\)"),
+    ("energy_not_finite.txt", "line 2: energy_fj is nan"),
+    ("energy_twice.txt", "line 4: energy_fj printed twice"),
+    ("energy_vdd_missing.txt", "the bench printed no energy_vdd_fj"),
+])
+def test_garbled_bench_log_fails(name, message):
+    with pytest.raises(CrosscheckError, match=message):
+        crosscheck.read_figures(HERE / name, crosscheck.ENERGY_FIGURES)
+
+
+def test_stale_bench_log_is_not_read(monkeypatch, scratch, tt):
+    stale = scratch / "crosscheck" / "cycle_energy" / "run.log"
+    stale.parent.mkdir(parents=True)
+    shutil.copy(HERE / "energy_stale.txt", stale)
+    monkeypatch.setattr(crosscheck, "simulate", lambda job: {})
+    with pytest.raises(CrosscheckError, match="ngspice wrote no log"):
+        crosscheck.run_bench(tt)
+
+
+def stand_in(monkeypatch, name):
+    spec = crosscheck.CELLS["LSUP_X1"]
+    monkeypatch.setitem(crosscheck.CELLS, "LSUP_X1", replace(spec, netlist=str(HERE / name)))
+
+
+# 10 fF at 1.2 V from VDD and 20 fF at 3.3 V from VDDH, with the load's own C*V^2 and 1 uA of static current
+# while A is high taken off
+def test_bench_on_known_charges(monkeypatch, tt):
+    stand_in(monkeypatch, "lsup_switches.spice")
+    figures = crosscheck.run_bench(tt)
+    assert math.isclose(figures["energy_vdd_fj"], 10 * 1.2 ** 2, rel_tol=2e-3)
+    assert math.isclose(figures["energy_fj"], 10 * 1.2 ** 2 + 20 * 3.3 ** 2, rel_tol=2e-3)
+
+
+@pytest.mark.parametrize("name", ["lsup_stuck.spice", "lsup_stuck_high.spice"])
+def test_bench_withholds_energy_when_x_does_not_switch(monkeypatch, scratch, tt, name):
+    stand_in(monkeypatch, name)
+    with pytest.raises(CrosscheckError, match="the bench printed no energy_fj, energy_vdd_fj"):
+        crosscheck.run_bench(tt)
+    assert "no energy is printed" in (scratch / "crosscheck" / "cycle_energy" / "run.log").read_text()
+
+
 # COMMAND
 def test_missing_record_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(crosscheck, "CHAR", tmp_path / "char")
@@ -214,7 +376,8 @@ def test_stale_wave_file_is_not_read(monkeypatch, scratch, capsys):
 @pytest.mark.parametrize("failures, code", [([], 0), (["too far"], 1)])
 def test_mismatch_sets_exit_code(monkeypatch, failures, code):
     monkeypatch.setattr(crosscheck, "check_capacitance", lambda corner: Outcome("capacitance", []))
-    monkeypatch.setattr(crosscheck, "check_energy", lambda corner: Outcome("energy", failures))
+    monkeypatch.setattr(crosscheck, "check_energy", lambda corner: Outcome("energy", []))
+    monkeypatch.setattr(crosscheck, "check_cycle_energy", lambda corner: Outcome("cycle energy", failures))
     assert crosscheck.main([]) == code
 
 

@@ -186,7 +186,7 @@ def test_planted_narrow_ring_line(capsys, tmp_path):
     layout.write(str(target))
     _, lines = run(capsys, target)
     assert [line for line in violations(lines) if line.startswith("HG.a")] == [
-        "HG.a LSUP_X1: ring Activ 0.355 um wide, below 0.36, at (11.497, 6.04) um"]
+        "HG.a LSUP_X1: ring Activ 0.355 um wide, below 0.36, at (10.537, 6.04) um"]
 
 
 # WORST OF TWO IN EITHER ORDER

@@ -62,10 +62,10 @@ def schematic_devices(path, cell: str) -> dict[str, tuple[str, float, float]]:
 def differences(recipe: list[Device], schematic: dict) -> list[str]:
     drawn = {}
     for device in recipe:
-        # a recipe device named A+B+C is one Activ holding the schematic's A, B and C, a finger each
+        # a recipe device named A+B+C is one Activ holding the schematic's A, B and C, with as many fingers each
         parts = device.name.split("+")
         width = device.w if len(parts) == 1 else round(device.w / len(parts), 6)
-        if len(parts) > 1 and len(parts) != device.nf:
+        if len(parts) > 1 and device.nf % len(parts):
             raise ValueError(f"{device.name} has {device.nf} fingers for {len(parts)} devices")
         for part in parts:
             drawn[part] = (device.model, width, device.l)
@@ -158,6 +158,14 @@ def test_merged_recipe_device_splits_into_fingers():
     assert differences(merged, schematic) == []
     schematic["MP5"] = ("sg13_hv_pmos", 0.35, 0.45)
     assert differences(merged, schematic) == ["MP5 w 0.3 in the recipe, 0.35 in the schematic"]
+
+
+def test_merged_device_with_two_fingers_each_splits():
+    merged = [Device("MN2+MN1", "sg13_hv_nmos", w=12.0, l=0.45, nf=4)]
+    schematic = {"MN2": ("sg13_hv_nmos", 6.0, 0.45), "MN1": ("sg13_hv_nmos", 6.0, 0.45)}
+    assert differences(merged, schematic) == []
+    schematic["MN1"] = ("sg13_hv_nmos", 3.0, 0.45)
+    assert differences(merged, schematic) == ["MN1 w 6.0 in the recipe, 3.0 in the schematic"]
 
 
 def test_merged_device_with_wrong_finger_count_fails():

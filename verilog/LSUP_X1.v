@@ -16,7 +16,7 @@ module LSUP_X1 (
   assign X = A;
 
   specify
-    (A => X) = (0.42967, 0.431037);
+    (A => X) = (0.432741, 0.421054);
   endspecify
 
 endmodule

@@ -1,30 +1,37 @@
 from meso.draw import (Box, Cell, edge_band, edge_contact_height, lv_nmos_low, lv_pmos_low, ntap, pad_height, ptap,
                        rail_contacts, row, tie_strip, via, wire)
 from meso.device import Device
-from meso.template import (PIN_ARM_TRACKS, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH,
-                           nearest_track, profile, rule, track)
+from meso.template import (RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, SUPPLY_PIN_INSET, SUPPLY_PIN_WIDTH,
+                           nearest_track, profile, rule, snap_up, track)
 
 ROWS = 2
 HEIGHT = ROWS * ROW_HEIGHT
 
-# The VDD-off pull-up MP7, MP6 and MP5 shares one Activ with MP2, in series from MP2's source to N1.
+# The starter is folded: the diodes MPS1 and MPS2 share one Activ in the upper island row, and MPS3 sits
+# in the lower row beside MP1.
 DEVICES = [
-    Device("MN0", "sg13_lv_nmos", w=2.52, l=0.13, nf=4, gate="none"),
-    Device("MP0", "sg13_lv_pmos", w=3.84, l=0.13, nf=6, gate="none"),
-    Device("MN0B", "sg13_lv_nmos", w=1.68, l=0.13, nf=2, gate="none"),
-    Device("MP0B", "sg13_lv_pmos", w=2.56, l=0.13, nf=4, gate="none"),
+    Device("MN0", "sg13_lv_nmos", w=1.5, l=0.13, nf=2, gate="none"),
+    Device("MP0", "sg13_lv_pmos", w=2.2, l=0.13, nf=4, gate="none"),
     Device("MN1", "sg13_hv_nmos", w=6.0, l=0.45, nf=2, gate="none"),
     Device("MN2", "sg13_hv_nmos", w=6.0, l=0.45, nf=2, gate="none"),
     Device("MN5", "sg13_hv_nmos", w=0.30, l=0.45, gate="none"),
+    Device("MNF", "sg13_hv_nmos", w=0.30, l=0.45, gate="none"),
+    Device("MNK", "sg13_hv_nmos", w=0.30, l=0.45, gate="none"),
     Device("MP4", "sg13_hv_pmos", w=0.60, l=0.45, nf=2, gate="none"),
     Device("MP1", "sg13_hv_pmos", w=0.30, l=0.45, gate="none"),
-    Device("MP2+MP7+MP6+MP5", "sg13_hv_pmos", w=1.60, l=0.45, nf=4, gate="none"),
-    Device("MP3", "sg13_hv_pmos", w=2.30, l=0.45, gate="none"),
-    Device("MN4", "sg13_hv_nmos", w=1.20, l=0.45, nf=2, gate="none"),
-    Device("MN3", "sg13_hv_nmos", w=0.88, l=0.45, gate="none"),
+    Device("MP2", "sg13_hv_pmos", w=0.40, l=0.45, gate="none"),
+    Device("MPS1+MPS2", "sg13_hv_pmos", w=0.60, l=2.0, nf=2, gate="none"),
+    Device("MPS3", "sg13_hv_pmos", w=0.30, l=2.0, gate="none"),
+    Device("MP3", "sg13_hv_pmos", w=1.20, l=0.45, gate="none"),
+    Device("MN4", "sg13_hv_nmos", w=0.80, l=0.45, nf=2, gate="none"),
+    Device("MN3", "sg13_hv_nmos", w=0.60, l=0.45, gate="none"),
 ]
 BY_NAME = {device.name: device for device in DEVICES}
-CHAIN = "MP2+MP7+MP6+MP5"
+DIODES = "MPS1+MPS2"
+
+# Upper island row height, kept above MP3's own width so that the two diode levels fit between the N1 line
+# and MP3's gate line.
+UPPER_ROW = 2.30
 
 
 # DIMENSIONS
@@ -47,20 +54,20 @@ def hv_gate_margin() -> float:
 
 
 def lv_column() -> float:
-    lv = [BY_NAME[name] for name in ("MN0", "MP0", "MN0B", "MP0B")]
+    lv = [BY_NAME[name] for name in ("MN0", "MP0")]
     return profile().tap + 2 * rule("Act.b") + max(activ_length(device) for device in lv)
 
 
 def island_width() -> float:
     """hv island NWell width: ring enclosure, ring, thick-oxide margin, then two devices side by side."""
     ring = rule("HG.e") + rule("HG.a") + hv_margin()
-    lower = activ_length(BY_NAME["MP4"]) + rule("Act.b") + activ_length(BY_NAME["MP1"])
-    upper = activ_length(BY_NAME[CHAIN]) + rule("Act.b") + activ_length(BY_NAME["MP3"])
+    lower = sum(activ_length(BY_NAME[name]) for name in ("MP4", "MP1", "MPS3")) + 2 * rule("Act.b")
+    upper = sum(activ_length(BY_NAME[name]) for name in ("MP2", DIODES, "MP3")) + 2 * rule("Act.b")
     return 2 * ring + max(lower, upper)
 
 
 def nmos_column() -> float:
-    """Latch pull-down column: two rings, the pull-down and MN5 beside it, with thick-oxide margins."""
+    """Latch pull-down column: two rings, the pull-down and MN5, MNF and MNK beside it, with thick-oxide margins."""
     devices = activ_length(BY_NAME["MN1"]) + rule("Act.b") + activ_length(BY_NAME["MN5"])
     return 2 * rule("HG.a") + 2 * hv_margin() + devices
 
@@ -79,6 +86,12 @@ def on_track(x: float) -> float:
     pitch, offset = SITE_WIDTH, track("Metal2", 0)
     steps = -(-round((x - offset) / pitch, 6) // 1)
     return round(offset + steps * pitch, 3)
+
+
+def track_at_or_left(x: float) -> float:
+    """Last Metal2 track at or left of x."""
+    found = on_track(x)
+    return found if found <= x + 1e-6 else round(found - SITE_WIDTH, 3)
 
 
 def column_centre() -> float:
@@ -127,7 +140,7 @@ class Plan:
         self.upper = round(rail_high + rule("M1.b") + pad - small / 2, 3)
         self.ring_low = round(self.lower - hv_gate_margin() - tap, 3)
         self.nwell_low = round(self.ring_low - rule("HG.e"), 3)
-        top = self.upper + max(BY_NAME[name].finger for name in (CHAIN, "MP3"))
+        top = self.upper + max(UPPER_ROW, BY_NAME["MP3"].finger)
         self.ring_high = round(top + hv_gate_margin(), 3)
         self.nwell_high = round(self.ring_high + tap + rule("HG.e"), 3)
         self.under_strip = round(self.nwell_low - rule("NW.f") - tap, 3)
@@ -140,11 +153,10 @@ SITES = round(Plan().width / SITE_WIDTH)
 
 # DRAWING
 
-def inverter_columns(cell: Cell, nmos, pmos, to_rail_low: bool) -> None:
-    """Sources of an lv inverter to its rails: NMOS sources to VSS, PMOS sources to VDD."""
-    vss = 0.0 if to_rail_low else HEIGHT
+def inverter_columns(cell: Cell, nmos, pmos) -> None:
+    """Sources of the lv inverter to its rails: NMOS sources to VSS, PMOS sources to VDD."""
     for column in nmos.columns[::2]:
-        cell.box("Metal1", column.x0, min(vss, column.y0), column.x1, max(vss, column.y1))
+        cell.box("Metal1", column.x0, 0.0, column.x1, column.y1)
     for column in pmos.columns[::2]:
         cell.box("Metal1", column.x0, min(ROW_HEIGHT, column.y0), column.x1, max(ROW_HEIGHT, column.y1))
 
@@ -217,49 +229,31 @@ def draw(cell: Cell, gds: dict) -> None:
     cell.add("ThickGateOx", zone)
     cell.add("ThickGateOx", Box(zone.x0, zone.y0, round(plan.gap_strip - rule("TGO.b"), 3), round(plan.under_strip - rule("TGO.b"), 3)))
 
-    # LV INVERTERS
+    # LV INVERTER
+    # The A strap is centred on a Metal2 track, so the pin keeps two access points beside A's own riser.
     pmos_low, nmos_low = lv_pmos_low(), lv_nmos_low()
-    right = round(plan.lv - half - rule("Act.b"), 3)
-    left = round(half + rule("Act.b"), 3)
-    mn0, mp0, mn0b, mp0b = (BY_NAME[name] for name in ("MN0", "MP0", "MN0B", "MP0B"))
-    n0 = cell.place(mn0, gds["MN0"], right - activ_length(mn0), nmos_low)
-    p0 = cell.place(mp0, gds["MP0"], right - activ_length(mp0), pmos_low)
-    n0b = cell.place(mn0b, gds["MN0B"], left, HEIGHT - nmos_low - mn0b.finger)
-    p0b = cell.place(mp0b, gds["MP0B"], left, HEIGHT - pmos_low - mp0b.finger)
-    for device in (p0, p0b):
-        cell.add("pSD", device.activ.grown(rule("pSD.c"), rule("pSD.i")))
-    inverter_columns(cell, n0, p0, True)
-    inverter_columns(cell, n0b, p0b, False)
+    mn0, mp0 = BY_NAME["MN0"], BY_NAME["MP0"]
+    right = round(track_at_or_left(plan.lv - half - rule("Act.b") - column_centre()) + column_centre(), 3)
+    n0 = cell.place(mn0, gds["MN0"], round(right - activ_length(mn0), 3), nmos_low)
+    p0 = cell.place(mp0, gds["MP0"], round(right - activ_length(mp0), 3), pmos_low)
+    cell.add("pSD", p0.activ.grown(rule("pSD.c"), rule("pSD.i")))
+    inverter_columns(cell, n0, p0)
 
-    # input inverter, gate contacts at its right end
+    # gate contacts at the right end
     contact_low = cell.gate_bar(n0, "top", n0.columns[-1].xc)
     contact_high = cell.gate_bar(p0, "bottom", p0.columns[-1].xc)
     a_strap = Box(n0.columns[-1].x0, contact_low.y0, n0.columns[-1].x1, contact_high.y1)
     cell.pin("A", "Metal1", a_strap)
     arm = nearest_track("Metal1", (shape.ptap_inner_top + shape.ntap_inner) / 2)
-    cell.pin("A", "Metal1", Box(a_strap.x0, arm - pad_height() / 2, on_track(plan.lv) + landing, arm + pad_height() / 2))
-    first = track("Metal2", 0)
+    riser = on_track(plan.lv)
+    cell.pin("A", "Metal1", Box(a_strap.x0, arm - pad_height() / 2, riser + landing, arm + pad_height() / 2))
     join = round(shape.ntap_inner - rule("M1.b") - wire_half, 3)
-    drain_join(cell, n0, p0, join, first - landing)
-
-    # second inverter, gate contacts at its left end
-    contact_low = cell.gate_bar(p0b, "top", p0b.columns[0].xc)
-    contact_high = cell.gate_bar(n0b, "bottom", n0b.columns[0].xc)
-    b_strap = Box(p0b.columns[0].x0, contact_low.y0, p0b.columns[0].x1, contact_high.y1)
-    cell.add("Metal1", b_strap)
-    drain_join(cell, n0b, p0b, round(HEIGHT - join, 3), p0b.columns[1].x0)
-
-    # A_N up to the second inverter, on the upper row's arm track, which clears the ring tie below it
-    level = round(HEIGHT - track("Metal1", PIN_ARM_TRACKS[1]), 3)
-    via(cell, first, join)
-    via(cell, first, level)
-    cell.box("Metal1", first, level - pad_height() / 2, b_strap.x1, level + pad_height() / 2)
-    wire(cell, "Metal2", first, join, first, level)
+    drain_join(cell, n0, p0, join, p0.columns[1].x0)
 
     # LATCH PULL-DOWNS
     # Sources outside and the drain shared in the middle, which keeps N1 and N2 light.
     bar = rule("Gat.d") + rule("Cnt.d") + rule("Cnt.a") / 2
-    n1_line = round(plan.upper + BY_NAME[CHAIN].finger + bar, 3)
+    n1_line = round(plan.upper + BY_NAME["MP2"].finger + bar, 3)
     n2_line = round(plan.lower - bar, 3)
     mn2, mn1, mn5 = (BY_NAME[name] for name in ("MN2", "MN1", "MN5"))
     n2 = cell.place(mn2, gds["MN2"], plan.pulldown_x, plan.floor)
@@ -277,28 +271,56 @@ def draw(cell: Cell, gds: dict) -> None:
     drain = n1.columns[1]
     cell.box("Metal1", drain.x0, n1_line - wire_half, drain.x1, drain.y1)
 
-    # A_N and A_B across to the pull-down gates, in Metal2
+    # A_N across to MN2's gate, A up and across to MN1's gate, in Metal2
     column = n0.columns[1]
     low = round(column.y0 + rule("V1.a") / 2 + rule("V1.c1"), 3)
     via(cell, column.xc, low)
     via(cell, gate_n2.xc, gate_n2.yc, reach=-0.15)
     wire(cell, "Metal2", column.xc, low, gate_n2.xc, low)
     wire(cell, "Metal2", gate_n2.xc, low, gate_n2.xc, gate_n2.yc)
-    column = n0b.columns[1]
-    high = round(column.y1 - rule("V1.a") / 2 - rule("V1.c1"), 3)
-    via(cell, column.xc, high)
+    high = round(HEIGHT - nmos_low - rule("V1.a") / 2 - rule("V1.c1"), 3)
+    via(cell, riser, arm)
     via(cell, gate_n1.xc, gate_n1.yc, reach=-0.15)
-    wire(cell, "Metal2", column.xc, high, gate_n1.xc, high)
+    wire(cell, "Metal2", riser, arm, riser, high)
+    wire(cell, "Metal2", riser, high, gate_n1.xc, high)
     wire(cell, "Metal2", gate_n1.xc, high, gate_n1.xc, gate_n1.yc)
+
+    # VDD DETECTOR PULL-DOWNS
+    # MNK on the floor and MNF under the N2 line, both in MN5's column. K runs in Metal1 under the island,
+    # midway between the strip under the island and the ring.
+    k_level = round((plan.under_strip + tap + plan.ring_low) / 2, 3)
+    mnk, mnf = BY_NAME["MNK"], BY_NAME["MNF"]
+    nk = cell.place(mnk, gds["MNK"], plan.mn5_x, plan.floor)
+    nf = cell.place(mnf, gds["MNF"], plan.mn5_x, round(k_level + wire_half + rule("M1.b"), 3))
+    assert nf.columns[1].y0 >= round(k_level + wire_half + rule("M1.b"), 3), "MNF's drain too close to the K level"
+    cell.box("Metal1", nk.columns[0].x0, 0, nk.columns[0].x1, nk.columns[0].y1)
+    cell.box("Metal1", nk.columns[1].x0, nk.columns[1].y0, nk.columns[1].x1, k_level + wire_half)
+
+    # MNK's gate contact sits beyond its drain, where its via landing can grow to the Metal1 area
+    n2_riser = n5.columns[1].xc
+    beside = max(nk.columns[1].x1 + rule("M1.b") + landing, n2_riser + rule("M2.a") + rule("M2.b"))
+    gate_k = cell.gate_bar(nk, "bottom", round(beside, 3))
+    via(cell, gate_k.xc, gate_k.yc)
+    bottom = RAIL_WIDTH / 2 + rule("M1.b")
+    top = snap_up(bottom + rule("M1.d") / (2 * landing) + rule("grid"))
+    cell.box("Metal1", gate_k.xc - landing, bottom, gate_k.xc + landing, top)
+    via(cell, gate_k.xc, ROW_HEIGHT)
+    wire(cell, "Metal2", gate_k.xc, gate_k.yc, gate_k.xc, ROW_HEIGHT)
+    gate_f = cell.gate_bar(nf, "bottom", nf.gates[0].xc)
+    source, drain = nf.columns
+    cell.box("Metal1", drain.x0, drain.y0, drain.x1, n2_line + wire_half)
+    cell.box("Metal1", n2.columns[2].x0, round(source.yc - wire_half, 3), source.x1, round(source.yc + wire_half, 3))
 
     # ISLAND DEVICES
     x = plan.island_x
     space = rule("Act.b")
-    mp4, mp1, chain, mp3 = (BY_NAME[name] for name in ("MP4", "MP1", CHAIN, "MP3"))
+    mp4, mp1, mps3, mp2, diodes, mp3 = (BY_NAME[name] for name in ("MP4", "MP1", "MPS3", "MP2", DIODES, "MP3"))
     p4 = cell.place(mp4, gds["MP4"], x, plan.lower)
     p1 = cell.place(mp1, gds["MP1"], x + activ_length(mp4) + space, plan.lower)
-    pc = cell.place(chain, gds[CHAIN], x, plan.upper)
-    p3 = cell.place(mp3, gds["MP3"], pc.activ.x1 + space, plan.upper)
+    ps3 = cell.place(mps3, gds["MPS3"], p1.activ.x1 + space, plan.lower)
+    p2 = cell.place(mp2, gds["MP2"], x, plan.upper)
+    ps = cell.place(diodes, gds[DIODES], p2.activ.x1 + space, plan.upper)
+    p3 = cell.place(mp3, gds["MP3"], ps.activ.x1 + space, round(plan.upper + UPPER_ROW - mp3.finger, 3))
     t0 = on_track(p4.columns[1].x0)
     t = {index: round(t0 + index * SITE_WIDTH, 3) for index in range(-4, 12)}
 
@@ -307,7 +329,7 @@ def draw(cell: Cell, gds: dict) -> None:
     for placed in (p4, p1):
         for gate in placed.gates:
             lower_gates.append(cell.gate_bar(placed.finger(gate), "bottom", gate.xc))
-    n1_contact = cell.gate_bar(pc.finger(pc.gates[0]), "top", pc.gates[0].xc)
+    n1_contact = cell.gate_bar(p2, "top", p2.gates[0].xc)
     assert (lower_gates[0].yc, n1_contact.yc) == (n2_line, n1_line), "gate lines off their planned levels"
     cell.box("Metal1", n2.columns[1].x0, n2_line - wire_half, lower_gates[-1].x1, n2_line + wire_half)
     cell.box("Metal1", n1.columns[1].x0, n1_line - wire_half, n1_contact.x1, n1_line + wire_half)
@@ -319,13 +341,13 @@ def draw(cell: Cell, gds: dict) -> None:
     wire(cell, "Metal2", drain.xc, n2_line, drain.xc, drain.yc)
 
     # N2 from MP2's drain down to the lower line
-    drain = pc.columns[0]
+    drain = p2.columns[0]
     cell.box("Metal1", drain.x0, round(drain.yc - pad_height() / 2, 3), t[-1] + landing, round(drain.yc + pad_height() / 2, 3))
     via(cell, t[-1], drain.yc)
     via(cell, t[-1], n2_line)
     wire(cell, "Metal2", t[-1], n2_line, t[-1], drain.yc)
 
-    # N1: the upper line up to the top line, MP1's drain up to the pull-up's end
+    # N1: the upper line up to the top line, MP1's drain up to the top line
     top_gate = cell.gate_bar(p3, "top", p3.gates[0].xc)
     top_line = top_gate.yc
     west = t[-3]
@@ -333,34 +355,43 @@ def draw(cell: Cell, gds: dict) -> None:
     via(cell, west, top_line)
     wire(cell, "Metal2", west, n1_line, west, top_line)
     cell.box("Metal1", west - landing, top_line - wire_half, top_gate.x1, top_line + wire_half)
-    end = pc.columns[-1]
-    cell.box("Metal1", end.x0, end.y0, end.x1, top_line)
-    rise = on_track(end.x0)
     drain = p1.columns[1]
+    rise = track_at_or_left(drain.xc)
     cell.box("Metal1", drain.x0, round(drain.yc - pad_height() / 2, 3), rise + landing, round(drain.yc + pad_height() / 2, 3))
     via(cell, rise, drain.yc)
-    via(cell, rise, end.yc, reach=0.14)
-    wire(cell, "Metal2", rise, drain.yc, rise, end.yc)
+    via(cell, rise, top_line)
+    wire(cell, "Metal2", rise, drain.yc, rise, top_line)
 
-    # VDD-off pull-up: MP7 and MP6 as diodes, MP5's gate on VDD
+    # STARTER DIODES MPS1 AND MPS2
     step = rule("M1.b") + 2 * wire_half
     diode_low = round(n1_line + step, 3)
     diode_high = round(diode_low + step, 3)
-    gate_vdd = round(diode_high + wire_half + rule("M1.b") + pad_height() / 2, 3)
-    for gate, column, level in ((pc.gates[1], pc.columns[2], diode_low), (pc.gates[2], pc.columns[3], diode_high)):
+    for gate, column, level in ((ps.gates[0], ps.columns[1], diode_low), (ps.gates[1], ps.columns[2], diode_high)):
         contact = cell.gate_riser(gate, level)
         cell.box("Metal1", column.x0, column.y0, column.x1, level + wire_half)
         cell.box("Metal1", contact.x0, level - wire_half, column.x1, level + wire_half)
 
-    # MP5's gate keeps M2.b from the Metal2 of MP1's drain
-    jumper = round(rise - rule("M2.a") - rule("M2.b"), 3)
-    cell.gate_riser(pc.gates[3], gate_vdd, jumper)
-    via(cell, jumper, gate_vdd, reach=-0.15)
-    via(cell, jumper, ROW_HEIGHT)
-    wire(cell, "Metal2", jumper, ROW_HEIGHT, jumper, gate_vdd)
+    # MPS3: gate on VDD, source up to MPS2's drain
+    gate = cell.gate_bar(ps3, "bottom", ps3.gates[0].xc)
+    via(cell, gate.xc, gate.yc, reach=0.15)
+    via(cell, gate.xc, ROW_HEIGHT)
+    wire(cell, "Metal2", gate.xc, gate.yc, gate.xc, ROW_HEIGHT)
+    s2_low, s2_high = ps3.columns[1], ps.columns[-1]
+    cell.box("Metal1", s2_low.x0, round(s2_low.yc - pad_height() / 2, 3), s2_high.xc + landing,
+             round(s2_low.yc + pad_height() / 2, 3))
+    via(cell, s2_high.xc, s2_low.yc)
+    via(cell, s2_high.xc, s2_high.yc, reach=-0.15)
+    wire(cell, "Metal2", s2_high.xc, s2_low.yc, s2_high.xc, s2_high.yc)
 
-    # VDDH: ring bars, both source bars and MP3's source
-    vddh = on_track(p3.columns[0].x1)
+    # K from MPS3's drain down to the K level and across to MNF's gate
+    end = ps3.columns[0]
+    via(cell, end.xc, end.yc, reach=0.15)
+    via(cell, end.xc, k_level)
+    wire(cell, "Metal2", end.xc, k_level, end.xc, end.yc)
+    cell.box("Metal1", gate_f.x0, k_level - wire_half, end.xc + landing, k_level + wire_half)
+
+    # VDDH: ring bars, both source bars, the starter's source and MP3's source
+    vddh = nearest_track("Metal2", p3.columns[0].xc)
     for y in ring_bars:
         via(cell, vddh, y)
     source = p3.columns[0]
@@ -372,10 +403,12 @@ def draw(cell: Cell, gds: dict) -> None:
     via(cell, t[2], a.yc)
     via(cell, t[2], ring_bars[0])
     wire(cell, "Metal2", t[2], ring_bars[0], t[2], a.yc)
-    level = pc.columns[1].yc
+    level = p2.columns[1].yc
     via(cell, t[0], level, reach=0.15)
     via(cell, t[0], ring_bars[1])
     wire(cell, "Metal2", t[0], level, t[0], ring_bars[1])
+    a, b = p2.columns[1], ps.columns[0]
+    cell.box("Metal1", a.x0, round(b.yc - wire_half, 3), b.x1, round(b.yc + wire_half, 3))
 
     # The tie runs M1.e below the rail, because it runs alongside the wide rail for over a micron.
     source = p4.columns[0]
@@ -384,14 +417,13 @@ def draw(cell: Cell, gds: dict) -> None:
     cell.contact(tie, level)
     cell.box("Metal1", tie - rule("Cnt.a") / 2 - rule("M1.c1"), level - wire_half, source.x1, level + wire_half)
 
-    # X from MP3's drain
+    # X from MP3's drain, the arm on the drain's middle track
     drain = p3.columns[1]
     x_track = on_track(drain.x0)
     cell.pin("X", "Metal1", drain)
-    arm = nearest_track("Metal1", drain.y1 - 0.6)
-    cell.pin("X", "Metal1", Box(drain.x0, arm - pad_height() / 2, round(x_track + 2 * SITE_WIDTH + landing, 3), arm + pad_height() / 2))
-    x_level = round(drain.y0 + 0.6, 3)
-    cell.box("Metal1", drain.x0, x_level - pad_height() / 2, x_track + landing, x_level + pad_height() / 2)
+    x_level = nearest_track("Metal1", drain.yc)
+    arm_end = round(x_track + 2 * SITE_WIDTH + landing, 3)
+    cell.pin("X", "Metal1", Box(drain.x0, x_level - pad_height() / 2, arm_end, x_level + pad_height() / 2))
     via(cell, x_track, x_level)
 
     # OUTPUT PULL-DOWNS UNDER THE ISLAND
@@ -419,25 +451,34 @@ def draw(cell: Cell, gds: dict) -> None:
 
     # VSSH sources
     channel = round(plan.under_strip - rule("M1.b") - 2 * wire_half - 0.05, 3)
-    vssh = on_track(n3.columns[0].x0)
+    vssh = round(vddh + SITE_WIDTH, 3)
+    assert n3.columns[0].x1 < vssh < x_track, "VSSH track off MN3's source"
     sources = (n4.columns[0], n4.columns[2], n3.columns[0])
     for source in sources:
         cell.box("Metal1", source.x0, source.y0, source.x1, channel + wire_half)
     cell.box("Metal1", sources[0].x0, channel - wire_half, vssh + landing, channel + wire_half)
-    via(cell, vssh, channel)
+    via(cell, vssh, channel, reach=-0.15)
     cell.pin("VSSH", "Metal2", Box(vssh - SUPPLY_PIN_WIDTH / 2, SUPPLY_PIN_INSET, vssh + SUPPLY_PIN_WIDTH / 2, HEIGHT - SUPPLY_PIN_INSET))
 
     # VSS ties of the ring beside, under and above the island
     x0 = plan.column_right
-    tie_strip(cell, x0 + tap / 2, plan.under_strip + 0.1, round(n2_line - wire_half - rule("M1.b") - rule("M1.c1"), 3))
+    clear = wire_half + rule("M1.b") + rule("M1.c1")
+    tie_strip(cell, x0 + tap / 2, plan.under_strip + 0.1, round(k_level - clear, 3))
+    upper = round(k_level + clear, 3)
+    tie_strip(cell, x0 + tap / 2, upper, round(n2_line - clear, 3))
     top_tie = plan.nwell_high if above is None else above + 0.1
     tie_strip(cell, x0 + tap / 2, top_tie, HEIGHT - lift)
     cell.box("Metal1", x0 + tap / 2 - rule("Cnt.a") / 2, HEIGHT - lift, x0 + tap / 2 + rule("Cnt.a") / 2, HEIGHT)
     for y in [plan.under_strip + tap / 2] + ([] if above is None else [above + tap / 2]):
-        cell.contacts(Box(x0 + tap + 0.1, y - rule("Cnt.a") / 2, plan.gap_strip - 0.1, y + rule("Cnt.a") / 2))
+        cell.contacts(Box(x0 + tap + 0.1, y - rule("Cnt.a") / 2, plan.gap_strip - rule("M1.b"), y + rule("Cnt.a") / 2))
     tie = on_track(x0)
     strip_y = plan.under_strip + tap / 2
     via(cell, tie, 0)
     via(cell, tie, strip_y, reach=-0.2)
     wire(cell, "Metal2", tie, 0, tie, strip_y)
+
+    # The K level cuts the strip beside the column, so its upper part reaches VSS over the same Metal2
+    level = round(upper + rule("Cnt.a") / 2, 3)
+    via(cell, tie, level, reach=-0.2)
+    wire(cell, "Metal2", tie, strip_y, tie, level)
     cell.boundary()
