@@ -78,8 +78,7 @@ Three rules come from the first runs of the flow (findings B1 to B3 in doc/desig
 Results
 -------
 
-``make block`` at commit e1faf6a with OpenROAD 26Q2 (``build/block/report.txt``), and the CI run of
-the same commit (doc/ci.rst), whose flow gave the same figures:
+``make block`` at commit e21ce56 with OpenROAD 26Q2 (``build/block/report.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -87,38 +86,34 @@ the same commit (doc/ci.rst), whose flow gave the same figures:
    * - figure
      - value
    * - cells
-     - 16 INV_X1, 8 ISOLO_X1, 8 LSUP_X1, 38 TAP_X1 from ``tapcell`` (24 end caps, 14 taps), 1274
+     - 16 INV_X1, 8 ISOLO_X1, 8 LSUP_X1, 38 TAP_X1 from ``tapcell`` (24 end caps, 14 taps), 1210
        TAP_X1 as fillers
    * - cell area
-     - 2051.49 um² of logic (INV_X1 154.83, ISOLO_X1 193.54, LSUP_X1 1703.12), 91.93 um² of taps
+     - 2206.32 um² of logic (INV_X1 154.83, ISOLO_X1 193.54, LSUP_X1 1857.95), 91.93 um² of taps
    * - utilisation of the core
-     - 39.3 % for the logic, 41.0 % with the taps, fillers not counted
+     - 42.2 % for the logic, 44.0 % with the taps, fillers not counted
    * - detailed-route wire length
-     - 1417.0 um, of which VDDH 127.9 um and VSSH 124.5 um
+     - 1397.1 um, of which VDDH 98.7 um and VSSH 101.1 um
    * - detailed-route violations
      - 0
    * - worst setup slack
-     - 2.345 ns (``din[0]`` to ``dout[0]``, 0.65 ns through the channel)
+     - 2.274 ns
    * - ``signoff run``, check routed
      - every row cell used as drawn, LVS 224 devices match, the kit's DRC finds no violation
 
-The utilisation agrees with the floorplan's own figure (IFP-0103, 2051.482 um² of instances in
-5225.472 um² of core). The wire lengths are OpenROAD's ``report_wire_length``; summing the DEF's
-routing statements with ``meso.routed_points`` gives 128.9 um for VDDH and 125.5 um for VSSH.
+The core is 5225.47 um². The wire lengths are OpenROAD's ``report_wire_length``.
 
-The shifters are on the row pairs 2 and 3 (x 36.00 and 64.80 um), 4 and 5 (10.56, 64.80), 6 and 7
-(64.80) and 8 and 9 (10.56, 36.00, 64.80), four of them stacked at x = 64.80 um. Each lies 12.9 to
-17.0 um (the sum of the x and y moves) from its global placement.
+The shifters' origins in ``build/block/6_final.def`` are at y = 15.12 um (x 8.64 and 64.80 um),
+25.20 um (8.64, 64.80), 35.28 um (64.80) and 45.36 um (8.64, 36.00, 64.80), all placed N.
 
 Secondary supplies
 ~~~~~~~~~~~~~~~~~~
 
 VDDH and VSSH each run from their block pin to the eight shifters on their own wires, never on the
-shared rails. All 12 vias of the two nets are Via2_DC1B, two cuts each. The router tapers the rule
-near pins: of VDDH, 119.9 um are 0.4 um wide and 9.0 um are drawn at the default 0.2 um width, of
-VSSH 117.0 um and 8.5 um (``meso.routed_points --wires``). Every tapered piece is a Metal2 wire that
-starts or ends on a shifter's VDDH or VSSH pin, among them the 1.26 um links across the VSS rail
-between the pins of stacked shifters.
+shared rails. The router tapers the rule near pins: of VDDH, 90.6 um are drawn at its own width and
+9.3 um are tapered, of VSSH 90.6 um and 11.7 um, with four Via2_DC1B on each net
+(``meso.routed_points --wires`` in ``make block`` at commit e21ce56). Every tapered piece is a
+Metal2 wire that starts or ends on a shifter's VDDH or VSSH pin.
 
-The hardening deck on the block GDS (``make check`` of the same CI run) finds 22 wells, 8 of them
-VDDH islands, and 184 devices, and no violation (doc/hardening.rst).
+The hardening deck on the block GDS (``make check`` at commit e21ce56) finds 22 wells, 8 of them
+VDDH islands, and 200 devices, and no violation (doc/hardening.rst).

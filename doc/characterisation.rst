@@ -146,9 +146,9 @@ compares each with a second calculation at one point:
 
 The capacitance must agree within 2 %. The rebuilt energy may lie 1 % below and 15 % above the
 characterised one, because the cell's own VDDH energy falls as the load grows, so the unloaded
-run always reads high. In the CI run of commit 29480ba the check printed 1.259 pJ rebuilt (0.150 pJ
-of load C·VDDH² and 1.109 pJ unloaded) against 1.170 pJ characterised, a ratio of 1.076, and the
-reference capacitance agreed to 0.1 % (2.745 fF both ways). The band fails a factor of 2 on
+run always reads high. In ``make check`` at commit e21ce56 the check printed 0.9425 pJ rebuilt
+(0.1519 pJ of load C·VDDH² and 0.7906 pJ unloaded) against 0.8781 pJ characterised, a ratio of 1.073,
+and the reference capacitance agreed to 0.1 % (2.789 fF both ways). The band fails a factor of 2 on
 either edge, swapped supplies, and a load energy left in or taken off twice. It does not fail a
 record that keeps half of the load's C·V², which stands as a listed miss in ``signoff/pending``.
 

@@ -5,9 +5,9 @@ Hardening deck
 it, and ``meso/harden.py`` checks it on the drawn GDS, so a rule holds because it was measured and not
 because a recipe was meant to keep it. ``make check`` runs ``python3 -m meso.harden`` on every cell of
 ``[library]`` in ``signoff/meso.toml``, and on the routed block's ``build/block/6_final.gds``. The deck
-takes any GDS and flattens its top cell. In the block (CI run of commit e1faf6a, doc/ci.rst) it finds
-the 8 VDDH islands among 22 wells, 184 devices and 4655 supply contacts, and no violation; the least
-well space between VDD and VDDH is 2.06 um and the greatest distance to a ring contact 2.687 um, as in
+takes any GDS and flattens its top cell. In the block (``make check`` at commit e21ce56) it finds
+the 8 VDDH islands among 22 wells, 200 devices and 4711 supply contacts, and no violation. The least
+well space between VDD and VDDH is 2.16 um and the greatest distance to a ring contact 2.752 um, as in
 LSUP_X1 alone.
 
 Well potentials
@@ -57,7 +57,7 @@ Rules
      - distance from points of the Activ to the inner edge of the enclosing ring, every 5 nm
 
 Each violation is printed on one line that starts with the rule, the cell and the place in um, for
-example ``HG.a LSUP_X1: ring Activ 0.355 um wide, below 0.36, at (11.497, 6.04) um``. Then each rule
+example ``HG.a LSUP_X1: ring Activ 0.355 um wide, below 0.36, at (10.537, 6.04) um``. Then each rule
 prints what it looked at and its worst figure. The exit code is 0 when every rule ran on every file
 and found nothing, 1 on a violation and 2 on a file or rule table it could not read or a rule it
 could not finish. A GDS with MOS devices but no NWell, no ring or no labelled supply net exits 2, so
@@ -66,7 +66,8 @@ a wrong layer map never passes as a clean cell.
 Results
 -------
 
-``python3 -m meso.harden`` at commit 48f22b0 found no violation. The worst figure of each rule:
+``python3 -m meso.harden`` at commit 48f22b0 found no violation (LSUP_X1 at commit e21ce56). The worst
+figure of each rule:
 
 .. list-table::
    :header-rows: 1
@@ -96,13 +97,13 @@ Results
      - none
      - 0
    * - LSUP_X1
-     - 2.06
+     - 2.16
      - 0.36
-     - 2.69
+     - 2.75
      - 0.835
      - 0.40
      - 2.19
-     - 13
+     - 15
    * - ISOLO_X1
      - one well
      - 0.36

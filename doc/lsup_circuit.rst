@@ -175,7 +175,8 @@ Normal operation
   MP3 off.
 
 MN1 takes A itself rather than a second lv inverter, which removes one stage from the rising edge
-and two lv devices. A then sees the gate of MN1 (about 12 fF with the lv inverter). The pull-downs
+and two lv devices. A then sees the gate of MN1, 21 fF with the lv inverter after extraction at tt,
+which is about the 20 fF of the kit's level shifter. The pull-downs
 stay at 6 um, because at 0.9 V and -40 C in the ss section they must still win against the
 cross-coupled PMOS with their gates at VDD. At 4 um the latch no longer flips there. The output
 devices are half the width of the earlier MP3 and MN3, which cuts the current that flows through both
@@ -185,8 +186,8 @@ VDD off
 -------
 
 With VDD on, MNK holds K at VSS and MNF is off. The starter (MPS1 and MPS2 as diodes, then MPS3 with
-its gate on VDD) carries only a subthreshold current into K, at most 20 nA in the sections of the
-static rows. With VDD at 0 V, MPS3 turns on, MNK is off and the starter lifts K towards VDDH. MNF then
+its gate on VDD) carries only a subthreshold current into K. On its own it draws 38 nA at ff, 125 C,
+1.08 V and 3.6 V, the worst point of the static rows. With VDD at 0 V, MPS3 turns on, MNK is off and the starter lifts K towards VDDH. MNF then
 pulls N2 low against MP2, MP1 lifts N1 and MP3 turns off, while N2B turns MN3 on. The latch settles
 with X low and no path conducting, so VDDH supplies leakage only. The 1 nA injected into N1 and N2 by
 ``lsup_off_leak`` does not reach K, so the starter needs to beat only the leakage of MNK.
@@ -353,3 +354,133 @@ Testbenches
 A ramped cell that did not reach X high before VDD falls is reported with X at VDDH. The off-state
 testbenches use Gear integration, because the trapezoidal rule leaves several hundred nA of ringing
 on i(VDDH) at the sample.
+
+Layout
+------
+
+LSUP_X1 is 48 sites wide (23.04 x 10.08 um, 232.24 um2). The floorplan is that of the first
+LSUP_X1 (doc/template.rst), with the VDD detector added: MNK and MNF sit beside MN5 in the pull-down
+column, MPS1 and MPS2 share one Activ in the island's upper row and MPS3 joins the lower row. The
+width budget along the island's upper row, which sets the width (``needed_width()`` of the recipe,
+22.20 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - width (um)
+   * - lv column (MP0 Activ 2.34 um, ring strip, spacing)
+     - 3.12
+   * - edge band and NW.f
+     - 0.82
+   * - pull-down column (MN1 and MN2 1.96 um, MN5, MNF and MNK 1.13 um, rings, thick-oxide margins)
+     - 5.10
+   * - NW.f
+     - 0.24
+   * - island (rings and margins 2.60 um, then MP2 1.13, MPS1 and MPS2 5.06, MP3 1.13 and two Act.b)
+     - 10.34
+   * - HW.a and the right edge band
+     - 2.58
+
+The drawn width adds 0.84 um of rounding to whole sites and to a Metal2 track for MP4's drain. The
+23 sites of the target cannot be reached with this circuit. The island alone needs 2.60 um of rings
+and margins, 2.00 um of HW.a on its right and, on its left, either HW.a or the 5.10 um pull-down
+column, which leaves no room for the 5.06 um starter Activ. A second floorplan, with MN2 and MN1 as
+one four-finger Activ across the middle rail and the starter stacked below the rail in three
+strips, was drawn clean at 36 sites (17.28 x 10.08 um, 174.18 um2) in a scratch copy. After
+extraction it gave 409.35 ps for lsup_tpd_typical (limit 400 ps) and 780.58 fJ for the energy
+(``signoff sim signoff/meso.toml lsup lsup_energy`` on 2026-12-20), so it was not taken. The same
+floorplan with MN2 and MN1 as single 6 um fingers (33 sites) did not switch at 0.9 V, ss and -40 C:
+the kit's model of one 6 um finger is weaker at low gate drive than two 3 um fingers, which is why
+the schematic gives MN1 and MN2 four fingers and the layout at least two.
+
+Sign-off rows
+-------------
+
+From ``signoff run signoff/meso.toml`` on 2026-12-20 of the tree committed as e21ce56, on the
+extracted netlist (``build/signoff/meso/spec/values.csv``). The schematic figures above differ
+mostly by the wiring and junctions of N1, N2 and X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - extracted
+   * - lsup_tpd_typical
+     - at most 400 ps at tt
+     - 397.48 ps
+   * - lsup_tpd
+     - at most 1000 ps
+     - 686.31 ps (ss)
+   * - lsup_low_vdd
+     - works at 0.9 / 3.6 V, -40 and 125 C
+     - 1 at all four points (2604 ps at ss, -40 C)
+   * - lsup_static
+     - at most 100 nA
+     - 1.81 nA (ss)
+   * - lsup_static_hot
+     - at most 100 nA at 3.6 V, 125 C
+     - 19.82 nA (tt), 9.56 nA (ss)
+   * - lsup_static_hot_ff, _sf, _fs
+     - at most 100 nA at 3.6 V, 125 C, VDD 1.08 and 1.32 V
+     - 71.11 nA (ff, 1.08 V), 40.96 nA (sf, 1.08 V), 18.14 nA (fs, 1.08 V)
+   * - lsup_vdd_off and lsup_vdd_off_current
+     - X from -0.05 to 0.3 V, at most 1000 nA
+     - X at most 0.20 uV, 0.85 nA
+   * - lsup_vdd_off_after_high, _current and _mismatch
+     - as above
+     - X at most 0.24 uV over 20 samples, 0.44 nA
+   * - lsup_vdd_off_leak and _current
+     - as above
+     - X at most 0.20 uV, 1.44 nA (1 nA of it injected)
+   * - lsup_power_up_fast and _slow
+     - X at most 0.3 V
+     - 0.43 uV (ss, 1 us ramp)
+   * - lsup_vdd_off_margin
+     - X from -0.05 to 0.3 V
+     - 17 pV
+   * - lsup_vdd_off_after_high_margin
+     - X from -0.05 to 0.3 V
+     - 3.0 V at VDDH 3.0 V (open, finding V1), 8 pV at VDDH 3.6 V
+   * - lsup_energy
+     - at most 671 fJ at tt
+     - 751.86 fJ (open)
+
+``python3 -m meso.crosscheck`` runs the energy bench once more on the extracted netlist and finds
+751.9 fJ against 751.7 fJ characterised (``make check`` at commit e21ce56).
+
+Beside the kit
+--------------
+
+From doc/kit_comparison.rst (``make compare`` of 2026-12-20 at commit e21ce56), against
+sg13g2_LevelUp's schematic, at 0.1 ns input slew and fan-out 5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - target
+   * - area
+     - 232 um2, 2.44 times
+     - same
+     - 23 sites, 1.17 times
+   * - delay, X rising
+     - 433 ps, 0.753 times
+     - 729 ps, 0.534 times
+     - 0.75 times
+   * - delay, X falling
+     - 421 ps, 0.642 times
+     - 733 ps, 0.571 times
+     - 0.75 times
+   * - internal energy, VDD plus VDDH
+     - 752 fJ against 671 fJ
+     - 646 fJ against 630 fJ
+     - at most the kit's
+
+The area, the rising delay at tt and the energy at both corners are open in ``signoff/pending``.
+Against the first LSUP_X1 the energy at tt falls from 1088 fJ to 752 fJ and the hot static current
+at tt from 221.8 nA to 19.8 nA, while the cell grows from 44 to 48 sites.
+

@@ -88,8 +88,8 @@ the rings as ptap1 and ntap1. The inner strips have no contacts, so Metal1 cross
 NMOS gate to its PMOS gate. Gate poly never crosses a ring. HG.b bounds the distance along a ring
 from any point to a contact. With contacts near the rails only, the middle of an inner strip lies
 about 1.5 um plus half the cell width from the nearest one, so every cell wider than about 3 um broke
-HG.b (the hardening deck found 3.75 um in ISOLO_X1 and 3.52 um in LSUP_X1). A ring tie beside each
-inner strip brings it to 2.34 um in ISOLO_X1 and 2.69 um in LSUP_X1. The tie's Metal1 runs along the
+HG.b (the hardening deck found 3.75 um in ISOLO_X1 and 3.52 um in the first LSUP_X1). A ring tie beside
+each inner strip brings it to 2.34 um in ISOLO_X1 and 2.75 um in LSUP_X1. The tie's Metal1 runs along the
 cell edge between the rail and the tie, so the outer Metal2 tracks give no Via1 access there, and
 pin arms that reach a cell edge must lie on Metal1 track 5 or 6 (2.31 and 2.73 um from the VSS edge).
 A cell wider than about 6 um will need a tap inside it.
@@ -137,13 +137,13 @@ pins, and for ISOLO_X1 at the commit that adds the cell):
      - 1.20, 1.68
    * - LSUP_X1
      - A
-     - 4.08, 4.56
+     - 2.64, 3.12
    * - LSUP_X1
      - X
-     - 17.04, 17.52, 18.00
+     - 19.44, 19.92
    * - LSUP_X1
      - VDDH, VSSH
-     - 16.56 and 16.08, a Via2 landing on each of 22 Metal3 tracks
+     - 18.00 and 18.48, a Via2 landing on each of 22 Metal3 tracks
    * - ISOLO_X1
      - Y
      - 0.24, 0.72
@@ -214,15 +214,15 @@ Level shifters
 An hv island does not fit in one 5.04 um row, so the shifters are two rows high. LSUP_X1 is laid out
 from left to right as:
 
-- the lv input inverters, with their PMOS in the lv NWell band around the middle VDD rail at the left
-  edge and their NMOS below and above it;
+- the lv input inverter, with its PMOS in the lv NWell band around the middle VDD rail at the left
+  edge and its NMOS below it;
 - the latch pull-downs MN2 (below the middle rail) and MN1 (above it) in a ringed thick-oxide
-  p-substrate column, each with its drain shared between two fingers so N1 and N2 stay light, and MN5
-  beside MN1 with its gate on the N1 line;
+  p-substrate column, each with its drain shared between two fingers so N1 and N2 stay light, and
+  beside them MN5, MNF and MNK;
 - the hv island, an NWell at VDDH centred on the middle rail, with its ntap1 ring outside
-  ThickGateOx (HG.e), one row of PMOS below the rail (MP4, MP1) and one above it (MP2 with the VDD-off
-  stack MP7, MP6, MP5 on one Activ, then MP3), and the output pull-downs MN4 and MN3 in the ringed
-  p-substrate zone beneath it;
+  ThickGateOx (HG.e). The upper row holds MP2, the starter diodes MPS1 and MPS2 on one Activ, and
+  MP3, and the lower row MP4, MP1 and MPS3, whose gate takes VDD from the middle rail. The output
+  pull-downs MN4 and MN3 sit in the ringed p-substrate zone beneath the island;
 - a gap of at least HW.a to the lv NWell band at the right edge.
 
 The island keeps 1.0 um (half of HW.a) from each outer VSS edge, so a shifter stacked on itself across
@@ -240,7 +240,7 @@ Drawn sizes
 -----------
 
 Measured from ``python3 -m meso.build`` on 2026-12-20, at the commit that adds this table (ISOLO_X1 at
-the commit that adds the cell).
+the commit that adds the cell, LSUP_X1 at commit e21ce56).
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +261,9 @@ the commit that adds the cell).
      - 2.42
      -
    * - LSUP_X1
-     - 44
-     - 21.12 x 10.08
-     - 212.89
+     - 48
+     - 23.04 x 10.08
+     - 232.24
      - sg13g2_LevelUp, 95.19
    * - ISOLO_X1
      - 10
@@ -271,11 +271,10 @@ the commit that adds the cell).
      - 24.19
      - sg13g2_nor2b_1, 9.07
 
-The rule sum for LSUP_X1 gives 20.44 um; the drawn cell rounds it up to whole sites and puts the
-first island drain on a Metal2 track. LSUP_X1 is far over the 16 to 24 sites first estimated, and
-over twice the kit's level shifter. The cell holds 16 devices against the plan's 12, the lv input
-inverters need 9 sites for their 3.84 um and 2.56 um PMOS, and the HW.a gaps on both sides of the
-island and the thick-oxide margins of the ringed pull-down column take most of the rest.
+The rule sum for LSUP_X1 gives 22.20 um. The drawn cell rounds the lv column and the whole cell up to
+whole sites and puts MP4's drain on a Metal2 track. LSUP_X1 is over the 16 to 24 sites first
+estimated, and 2.4 times the kit's level shifter. The island's upper row sets the width, because
+the starter's two 2 um diodes lie between MP2 and MP3 (doc/lsup_circuit.rst gives the budget).
 
 Use in a block
 --------------
