@@ -87,7 +87,7 @@ MACRO LSUP_X1
       RECT 12.110 0.490 18.675 0.650 ;
       RECT 2.000 0.580 2.260 0.620 ;
       RECT 1.985 0.620 2.275 0.830 ;
-      RECT 12.110 0.650 12.370 0.885 ;
+      RECT 12.110 0.650 12.370 0.985 ;
       RECT 2.000 0.830 2.260 2.580 ;
       RECT 5.930 0.860 6.190 4.085 ;
       RECT 8.100 0.860 8.360 3.015 ;
@@ -95,9 +95,9 @@ MACRO LSUP_X1
       RECT 12.940 0.860 13.200 1.945 ;
       RECT 18.000 0.860 18.260 1.920 ;
       RECT 18.830 0.860 19.090 0.985 ;
-      RECT 12.095 0.885 12.385 1.095 ;
+      RECT 12.095 0.985 12.385 1.195 ;
       RECT 18.815 0.985 19.105 1.195 ;
-      RECT 12.110 1.095 12.370 1.120 ;
+      RECT 12.110 1.195 12.370 1.320 ;
       RECT 18.830 1.195 19.090 1.320 ;
       RECT 18.000 1.920 18.625 1.945 ;
       RECT 11.280 1.945 18.625 2.105 ;
@@ -201,7 +201,7 @@ MACRO LSUP_X1
       RECT 2.030 0.580 2.230 0.625 ;
       RECT 2.030 0.625 6.160 0.825 ;
       RECT 2.030 0.825 2.230 0.870 ;
-      RECT 12.140 0.845 12.340 4.680 ;
+      RECT 12.140 0.945 12.340 4.680 ;
       RECT 18.860 0.945 19.060 7.075 ;
       RECT 3.500 2.585 3.700 9.325 ;
       RECT 14.820 2.950 15.020 4.680 ;

@@ -16,7 +16,7 @@ module LSUP_X1 (
   assign X = A;
 
   specify
-    (A => X) = (0.432741, 0.421054);
+    (A => X) = (0.422577, 0.432447);
   endspecify
 
 endmodule

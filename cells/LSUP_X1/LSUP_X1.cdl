@@ -21,7 +21,7 @@ MNK K VDD VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 MNF N2 K VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 * OUTPUT STAGE
 MP4 N2B N2 VDDH VDDH sg13_hv_pmos m=1 w=0.60u l=0.45u ng=1
-MN4 N2B N2 VSSH VSS sg13_hv_nmos m=1 w=0.80u l=0.45u ng=1
+MN4 N2B N2 VSSH VSS sg13_hv_nmos m=1 w=1.20u l=0.45u ng=1
 MP3 X N1 VDDH VDDH sg13_hv_pmos m=1 w=1.20u l=0.45u ng=1
 MN3 X N2B VSSH VSS sg13_hv_nmos m=1 w=0.60u l=0.45u ng=1
 .ENDS

@@ -23,7 +23,7 @@ DEVICES = [
     Device("MPS1+MPS2", "sg13_hv_pmos", w=0.60, l=2.0, nf=2, gate="none"),
     Device("MPS3", "sg13_hv_pmos", w=0.30, l=2.0, gate="none"),
     Device("MP3", "sg13_hv_pmos", w=1.20, l=0.45, gate="none"),
-    Device("MN4", "sg13_hv_nmos", w=0.80, l=0.45, nf=2, gate="none"),
+    Device("MN4", "sg13_hv_nmos", w=1.20, l=0.45, nf=2, gate="none"),
     Device("MN3", "sg13_hv_nmos", w=0.60, l=0.45, gate="none"),
 ]
 BY_NAME = {device.name: device for device in DEVICES}
