@@ -78,7 +78,7 @@ Three rules come from the first runs of the flow (findings B1 to B3 in doc/desig
 Results
 -------
 
-``make block`` at commit e21ce56 with OpenROAD 26Q2 (``build/block/report.txt``):
+``make block`` at commit abdb055 with OpenROAD 26Q2 (``build/block/report.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ Results
    * - detailed-route violations
      - 0
    * - worst setup slack
-     - 2.274 ns
+     - 2.284 ns
    * - ``signoff run``, check routed
      - every row cell used as drawn, LVS 224 devices match, the kit's DRC finds no violation
 

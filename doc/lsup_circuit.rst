@@ -146,7 +146,7 @@ device has L = 0.45 um except the starter.
      - VDDH
    * - MN4
      - sg13_hv_nmos
-     - 0.80 / 0.45
+     - 1.20 / 0.45
      - N2
      - N2B
      - VSSH
@@ -214,7 +214,7 @@ listed in ``signoff/pending``).
 Schematic results
 -----------------
 
-Run with the CDL above in ngspice 45 (one thread per run), with the kit's models and a header like the
+Run with the CDL above, but MN4 at 0.80 um (see Sizing after layout), in ngspice 45 (one thread per run), with the kit's models and a header like the
 one that ``signoff`` writes, on 2026-12-20. The decks are those of ``benches/`` except for the energy
 and static-current runs, which used a scratch deck with the same definitions as ``benches/lsup_energy.sp``
 and ``benches/lsup.sp``. ``signoff sim signoff/meso.toml lsup_energy --schematic`` gives the same
@@ -394,10 +394,39 @@ floorplan with MN2 and MN1 as single 6 um fingers (33 sites) did not switch at 0
 the kit's model of one 6 um finger is weaker at low gate drive than two 3 um fingers, which is why
 the schematic gives MN1 and MN2 four fingers and the layout at least two.
 
+Sizing after layout
+-------------------
+
+The first extraction gave 397.48 ps for lsup_tpd_typical and 433 ps for the rising delay at fan-out 5
+(0.753 times the kit's). N2 rises slowly through MP2 on the rising edge, and MN3 holds X down until
+N2B has fallen. MN4 was therefore widened from 0.80 um to 1.20 um, so N2B falls sooner. On the
+extracted netlist (``signoff sim`` and ``make compare`` on 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - MN4
+     - lsup_tpd_typical (ps)
+     - rise / fall at tt, fan-out 5 (ps)
+     - rise / fall at ss, fan-out 5 (ps)
+     - energy at tt (fJ)
+   * - 0.80 um
+     - 397.48
+     - 433 / 421
+     - 729 / 733
+     - 751.86
+   * - 1.20 um
+     - 392.38
+     - 423 / 432
+     - 715 / 760
+     - 761.50
+
+The wider MN4 loads N2, so the falling edge is slower, and it costs 10 fJ.
+
 Sign-off rows
 -------------
 
-From ``signoff run signoff/meso.toml`` on 2026-12-20 of the tree committed as e21ce56, on the
+From ``signoff run signoff/meso.toml`` on 2026-12-20 of the tree committed as abdb055, on the
 extracted netlist (``build/signoff/meso/spec/values.csv``). The schematic figures above differ
 mostly by the wiring and junctions of N1, N2 and X.
 
@@ -409,13 +438,13 @@ mostly by the wiring and junctions of N1, N2 and X.
      - extracted
    * - lsup_tpd_typical
      - at most 400 ps at tt
-     - 397.48 ps
+     - 392.38 ps
    * - lsup_tpd
      - at most 1000 ps
-     - 686.31 ps (ss)
+     - 712.84 ps (ss)
    * - lsup_low_vdd
      - works at 0.9 / 3.6 V, -40 and 125 C
-     - 1 at all four points (2604 ps at ss, -40 C)
+     - 1 at all four points (2677 ps at ss, -40 C)
    * - lsup_static
      - at most 100 nA
      - 1.81 nA (ss)
@@ -424,16 +453,16 @@ mostly by the wiring and junctions of N1, N2 and X.
      - 19.82 nA (tt), 9.56 nA (ss)
    * - lsup_static_hot_ff, _sf, _fs
      - at most 100 nA at 3.6 V, 125 C, VDD 1.08 and 1.32 V
-     - 71.11 nA (ff, 1.08 V), 40.96 nA (sf, 1.08 V), 18.14 nA (fs, 1.08 V)
+     - 71.11 nA (ff, 1.08 V), 40.96 nA (sf, 1.08 V), 18.15 nA (fs, 1.08 V)
    * - lsup_vdd_off and lsup_vdd_off_current
      - X from -0.05 to 0.3 V, at most 1000 nA
-     - X at most 0.20 uV, 0.85 nA
+     - X at most 0.20 uV, 0.86 nA
    * - lsup_vdd_off_after_high, _current and _mismatch
      - as above
-     - X at most 0.24 uV over 20 samples, 0.44 nA
+     - X at most 0.24 uV over 20 samples, 0.45 nA
    * - lsup_vdd_off_leak and _current
      - as above
-     - X at most 0.20 uV, 1.44 nA (1 nA of it injected)
+     - X at most 0.20 uV, 1.45 nA (1 nA of it injected)
    * - lsup_power_up_fast and _slow
      - X at most 0.3 V
      - 0.43 uV (ss, 1 us ramp)
@@ -445,15 +474,16 @@ mostly by the wiring and junctions of N1, N2 and X.
      - 3.0 V at VDDH 3.0 V (open, finding V1), 8 pV at VDDH 3.6 V
    * - lsup_energy
      - at most 671 fJ at tt
-     - 751.86 fJ (open)
+     - 761.50 fJ (open)
 
 ``python3 -m meso.crosscheck`` runs the energy bench once more on the extracted netlist and finds
-751.9 fJ against 751.7 fJ characterised (``make check`` at commit e21ce56).
+751.9 fJ against 751.7 fJ characterised (``make check`` at commit e21ce56, MN4 at 0.80 um; doc/ci.rst
+gives the run of the final commit).
 
 Beside the kit
 --------------
 
-From doc/kit_comparison.rst (``make compare`` of 2026-12-20 at commit e21ce56), against
+From doc/kit_comparison.rst (``make compare`` of 2026-12-20 at commit abdb055), against
 sg13g2_LevelUp's schematic, at 0.1 ns input slew and fan-out 5:
 
 .. list-table::
@@ -468,19 +498,19 @@ sg13g2_LevelUp's schematic, at 0.1 ns input slew and fan-out 5:
      - same
      - 23 sites, 1.17 times
    * - delay, X rising
-     - 433 ps, 0.753 times
-     - 729 ps, 0.534 times
+     - 423 ps, 0.736 times
+     - 715 ps, 0.524 times
      - 0.75 times
    * - delay, X falling
-     - 421 ps, 0.642 times
-     - 733 ps, 0.571 times
+     - 432 ps, 0.659 times
+     - 760 ps, 0.592 times
      - 0.75 times
    * - internal energy, VDD plus VDDH
-     - 752 fJ against 671 fJ
-     - 646 fJ against 630 fJ
+     - 762 fJ against 671 fJ
+     - 653 fJ against 630 fJ
      - at most the kit's
 
-The area, the rising delay at tt and the energy at both corners are open in ``signoff/pending``.
-Against the first LSUP_X1 the energy at tt falls from 1088 fJ to 752 fJ and the hot static current
-at tt from 221.8 nA to 19.8 nA, while the cell grows from 44 to 48 sites.
+The area and the energy at both corners are open in ``signoff/pending``. Against the first LSUP_X1
+the energy at tt falls from 1088 fJ to 762 fJ and the hot static current at tt from 221.8 nA to
+19.8 nA, while the cell grows from 44 to 48 sites.
 
