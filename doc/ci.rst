@@ -22,8 +22,8 @@ run must end within 60 minutes on this machine.
 Measured times
 --------------
 
-Run on 2026-12-20 at 12:46 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
-of commit ``290027f`` with a copy of the shared folder beside it.
+Run on 2026-12-20 at 13:03 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
+of commit ``a74bfd9`` with a copy of the shared folder beside it.
 
 .. list-table::
    :header-rows: 1
@@ -41,18 +41,18 @@ of commit ``290027f`` with a copy of the shared folder beside it.
        characterises them at tt and ss, writes the Liberty and Verilog views, places and routes the
        block and writes its GDS, runs pytest, the three cross-checks, the synthesis check, the pin access
        checker and the hardening deck on the cells and the block)
-     - 241 s
+     - 254 s
      - detailed routing 0 violations, 619 passed, 1 listed miss (xfail), cross-checks passed,
        synthesis 16 runs on 2 Liberty files, 0 failed, 2 listed misses (``synthesis:lsup_buffer``),
        pin access 9 pins in 3 cells, 0 missed, hardening deck 4 cell files and the block, 0 violations
    * - sign-off
      - ``signoff run signoff/meso.toml``
-     - 147 s
+     - 159 s
      - SIGNOFF OPEN, every open item in ``signoff/pending`` (spec rows lsup_energy and
        lsup_vdd_off_after_high_margin), check routed passed, faults 5 of 5 caught
    * - whole run
      - ``bash .ci/run``
-     - 394 s
+     - 419 s
      - exit 0
 
 The run stays far inside the 60 minute budget. The spec check, with the 20-sample mismatch row of the

@@ -477,8 +477,7 @@ mostly by the wiring and junctions of N1, N2 and X.
      - 761.50 fJ (open)
 
 ``python3 -m meso.crosscheck`` runs the energy bench once more on the extracted netlist and finds
-751.9 fJ against 751.7 fJ characterised (``make check`` at commit e21ce56, MN4 at 0.80 um; doc/ci.rst
-gives the run of the final commit).
+761.5 fJ against 761.4 fJ characterised (the CI run of a74bfd9 in doc/ci.rst).
 
 Beside the kit
 --------------
