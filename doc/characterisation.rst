@@ -170,7 +170,10 @@ Synthesis
 of ``tests/cases/synthesis/logic.v`` with Yosys and ``abc -liberty``, once with ABC's default
 script and once buffered, that is with ``-constr`` (INV_X1 as driver, 13.9 fF load) and a 200 ps
 target. Each run has its own folder under ``build/synthesis``. A Liberty file that Yosys or ABC
-cannot use stops the check with the file named.
+cannot use stops the check with the file named. A Yosys run that has not finished after 30 s is
+stopped with ABC, and its case fails with the Liberty file, the module and the script named. The
+longest run measured took 0.38 s (buffered ``fanout`` on the tt file, 8 cores shared with a
+characterisation run, commit 12cdd1b).
 
 .. list-table::
    :header-rows: 1
@@ -203,5 +206,34 @@ read the kit's Liberty file as well and pass ``-dont_use LSUP_X1`` to Yosys' ``a
 kit's typical file beside ours, the buffered ``fanout`` maps to the kit's sg13g2_nor2b_1 and
 buffers with or without that option (Yosys 0.69 on the files of commit b002c66, outside
 ``make check``).
+
+Runs without a terminal
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Yosys 0.69 keeps ABC running as a child process on two pipes. For each module it writes
+``source <scratch>/yosys-abc-XXXXXX/abc.script`` to ABC's readline prompt and reads ABC's output
+until the completion marker, and it takes the marker only after the echo of that command. Without
+a terminal (TERM unset or ``dumb``) readline takes an 80 column screen and redraws a longer prompt
+line from its tail, after a carriage return. The word ``source`` then never reaches Yosys, ABC
+waits at its next prompt and Yosys waits for more output, both at 0 % CPU. The prompt line is the
+scratch base (TMPDIR) plus 43 characters, so a scratch base of 36 characters or more waits.
+
+We reproduced this on 2026-12-20 with the ss file of commit 12cdd1b and the ``inverter`` module,
+Yosys run by hand in ``env -i`` with TERM unset. TMPDIR of 30 to 35 characters finished, and 36 and
+45 characters waited until the shell's time-out. The same 45 character TMPDIR finished with
+TERM=xterm and also with COLUMNS=4096. An strace of a waiting run showed ABC writing the prompt line
+as a carriage return, a ``<`` and the line's last 51 characters, then the marker, and Yosys reading
+the marker and going on to read. Through ``meso.synthesis`` with COLUMNS taken out of its
+environment, a 105 character scratch base waited until a 5 s bound stopped the run.
+
+``meso/synthesis.py`` therefore gives Yosys a scratch folder made directly under ``/tmp``
+(``/tmp/meso-abc-`` and eight characters, 22 in all) as TMPDIR, whatever the project's path and the
+caller's TMPDIR, and sets COLUMNS to 4096 in its environment. Each measure alone keeps the prompt
+line on one screen line. The short folder makes the line 65 characters long (66 once ABC's prompt
+number has three digits), where 79 waits, and readline takes its screen width from COLUMNS when it
+has no terminal to ask. ``tests/test_synthesis.py`` maps the ``inverter`` module with TERM
+unset, TMPDIR, the run folder and the scratch base all over 100 characters, so only COLUMNS holds
+there. A stand-in for Yosys that never exits gives the failed case, and its process is ended.
+``.ci/run`` unsets TERM, COLUMNS and LINES, so CI runs the tests as a batch job does.
 
 The comparison with the kit's cells is in ``doc/kit_comparison.rst``.

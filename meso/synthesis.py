@@ -2,8 +2,10 @@ import argparse
 import json
 import os
 import shutil
+import signal
 import subprocess
 import sys
+import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +14,17 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "synthesis" / "logic.toml"
 WORK = ROOT / "build" / "synthesis"
 SCRIPTS = ("default", "buffered")
+
+# Yosys 0.69 hands ABC "source <scratch>/yosys-abc-XXXXXX/abc.script" at ABC's readline prompt. Without
+# a terminal, readline takes an 80 column screen and redraws a longer line from its tail, so the echo
+# loses the word "source", Yosys never accepts ABC's completion marker and both wait forever. That line
+# stays short in a scratch folder directly under /tmp, and COLUMNS widens readline's screen in any case.
+SCRATCH_BASE = Path("/tmp")
+SCREEN_COLUMNS = "4096"
+
+# The longest run measured took 0.38 s (buffered fanout on the tt file, 8 cores shared with a
+# characterisation run), so a run still going after 30 s is waiting, not working.
+YOSYS_LIMIT_S = 30
 
 
 class SynthesisError(Exception):
@@ -40,6 +53,7 @@ class Outcome:
     liberty: Path
     case: Case
     cells: dict[str, int]
+    finished: bool = True
 
     @property
     def missing(self) -> list[str]:
@@ -51,13 +65,16 @@ class Outcome:
 
     @property
     def passed(self) -> bool:
-        return not self.missing and not self.extra
+        return self.finished and not self.missing and not self.extra
 
     @property
     def failed(self) -> bool:
-        return self.passed == (self.case.listed is not None)
+        return not self.finished or self.passed == (self.case.listed is not None)
 
     def line(self) -> str:
+        if not self.finished:
+            return (f"MISS {self.liberty.name} {self.case.module} {self.case.script}: "
+                    f"Yosys did not finish within {YOSYS_LIMIT_S} s and was stopped")
         used = ", ".join(f"{name} {count}" for name, count in sorted(self.cells.items())) or "no cells"
         text = f"{self.liberty.name} {self.case.module} {self.case.script}: {used}"
         if self.missing:
@@ -85,7 +102,7 @@ def read_plan(path: Path) -> Plan:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SynthesisError(f"{path}: unreadable case list ({error})") from error
-    folder = path.parent
+    folder = path.resolve().parent
     try:
         netlist = folder / data["netlist"]
         constraints = folder / data["constraints"]
@@ -141,7 +158,27 @@ def last_error(log: str) -> str:
     return errors[-1] if errors else "no ERROR line"
 
 
-def synthesise(liberty: Path, plan: Plan, case: Case, folder: Path) -> dict[str, int]:
+def yosys_environment(scratch: Path) -> dict[str, str]:
+    return dict(os.environ, TMPDIR=str(scratch), COLUMNS=SCREEN_COLUMNS)
+
+
+def yosys_run(yosys: str, folder: Path, scratch: Path) -> tuple[int, str] | None:
+    """Exit status and output of one Yosys run, or None when it did not finish in time."""
+    # Yosys starts ABC as a child, so the whole process group is stopped on a time-out.
+    process = subprocess.Popen([yosys, "-s", "run.ys", "-l", "yosys.log"], cwd=folder, env=yosys_environment(scratch),
+                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=YOSYS_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        return None
+    return process.returncode, stdout + stderr
+
+
+def synthesise(liberty: Path, plan: Plan, case: Case, folder: Path) -> dict[str, int] | None:
+    """Cells of the mapped module, or None when Yosys did not finish."""
     yosys = shutil.which("yosys")
     if yosys is None:
         raise SynthesisError("yosys is not on PATH")
@@ -153,13 +190,19 @@ def synthesise(liberty: Path, plan: Plan, case: Case, folder: Path) -> dict[str,
     folder.mkdir(parents=True)
     (folder / "run.ys").write_text(script(liberty.resolve(), plan, case))
 
-    # ABC's scratch files and Yosys' converted library go to the run folder, not a shared /tmp.
-    environment = dict(os.environ, TMPDIR=str(folder))
-    run = subprocess.run([yosys, "-s", "run.ys", "-l", "yosys.log"], cwd=folder, env=environment,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    if run.returncode != 0:
-        status = f"signal {-run.returncode}" if run.returncode < 0 else f"exit {run.returncode}"
+    try:
+        scratch = Path(tempfile.mkdtemp(prefix="meso-abc-", dir=SCRATCH_BASE))
+    except OSError as error:
+        raise SynthesisError(f"no scratch folder for ABC under {SCRATCH_BASE} ({error})") from error
+    try:
+        run = yosys_run(yosys, folder, scratch)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    if run is None:
+        return None
+    returncode, log = run
+    if returncode != 0:
+        status = f"signal {-returncode}" if returncode < 0 else f"exit {returncode}"
         raise SynthesisError(f"{liberty}: Yosys with ABC stopped on module {case.module} ({status}, {last_error(log)})")
 
     try:
@@ -177,7 +220,8 @@ def check(liberties: list[Path], plan: Plan, work: Path) -> list[Outcome]:
     for liberty in liberties:
         for case in plan.cases:
             folder = work / liberty.stem / f"{case.module}_{case.script}"
-            outcomes.append(Outcome(liberty, case, synthesise(liberty, plan, case, folder)))
+            cells = synthesise(liberty, plan, case, folder)
+            outcomes.append(Outcome(liberty, case, cells or {}, finished=cells is not None))
     return outcomes
 
 
@@ -196,7 +240,7 @@ def main(arguments: list[str] | None = None) -> int:
     for outcome in outcomes:
         print(outcome.line())
     failed = [outcome for outcome in outcomes if outcome.failed]
-    listed = [outcome for outcome in outcomes if outcome.case.listed and not outcome.passed]
+    listed = [outcome for outcome in outcomes if outcome.case.listed and outcome.finished and not outcome.passed]
     print(f"synthesis: {len(outcomes)} runs on {len(options.liberty)} Liberty files, "
           f"{len(failed)} failed, {len(listed)} listed misses")
     return 1 if failed else 0

@@ -102,7 +102,60 @@ def test_unusable_case_list_fails(capsys, tmp_path, cases, message):
     assert code == 2 and message in lines[0]
 
 
+def test_relative_case_list_maps(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(SYNTHESIS.parent)
+    code = synthesis.main([str(TYPICAL), "--cases", "synthesis/inverter.toml", "--work", str(tmp_path)])
+    assert code == 0, capsys.readouterr().out
+
+
 def test_missing_yosys_fails(capsys, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     code, lines = run(capsys, tmp_path, TYPICAL, cases="inverter.toml")
     assert (code, lines) == (2, ["synthesis: ERROR yosys is not on PATH"])
+
+
+# RUNS WITHOUT A TERMINAL
+
+def long_folder(tmp_path, length=100):
+    folder = tmp_path / "scratch"
+    folder = folder / ("s" * max(1, length - len(str(folder)) - 1))
+    folder.mkdir(parents=True)
+    assert len(str(folder)) >= length
+    return folder
+
+
+@pytest.mark.parametrize("long_base", [False, True])
+def test_long_paths_without_terminal_map(capsys, tmp_path, monkeypatch, long_base):
+    folder = long_folder(tmp_path)
+    for name in ("TERM", "COLUMNS", "LINES"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("TMPDIR", str(folder))
+    if long_base:
+        monkeypatch.setattr(synthesis, "SCRATCH_BASE", folder)
+    code = synthesis.main([str(TYPICAL), "--cases", str(SYNTHESIS / "inverter.toml"), "--work", str(folder / "work")])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0, lines
+    assert lines[0] == f"{TYPICAL.name} inverter default: INV_X1 1"
+
+
+def test_scratch_line_fits_readline_screen(tmp_path):
+    scratch = synthesis.SCRATCH_BASE / "meso-abc-12345678"
+    echoed = f"abc 100> source {scratch}/yosys-abc-123456/abc.script"
+    assert len(echoed) < 79
+    environment = synthesis.yosys_environment(tmp_path)
+    assert environment["TMPDIR"] == str(tmp_path) and int(environment["COLUMNS"]) >= 1000
+
+
+@pytest.mark.parametrize("cases, summary", [
+    ("inverter.toml", "synthesis: 1 runs on 1 Liberty files, 1 failed, 0 listed misses"),
+    ("listed_passes.toml", "synthesis: 1 runs on 1 Liberty files, 1 failed, 0 listed misses"),
+])
+def test_yosys_that_never_exits_is_a_failed_case(capsys, tmp_path, monkeypatch, cases, summary):
+    monkeypatch.setenv("PATH", f"{SYNTHESIS / 'never_exits'}:{synthesis.os.environ['PATH']}")
+    monkeypatch.setattr(synthesis, "YOSYS_LIMIT_S", 1)
+    code, lines = run(capsys, tmp_path, TYPICAL, cases=cases)
+    assert code == 1
+    assert lines == [f"MISS {TYPICAL.name} inverter default: Yosys did not finish within 1 s and was stopped", summary]
+    pid = int((tmp_path / TYPICAL.stem / "inverter_default" / "stand_in.pid").read_text())
+    with pytest.raises(ProcessLookupError):
+        synthesis.os.kill(pid, 0)
