@@ -4,7 +4,8 @@ Pin access
 Every signal pin of a meso-shift cell must offer Via1 access points on at least two Metal2 tracks.
 ``python3 -m meso.access`` judges this on the committed LEF files in ``make check``, together with
 two rules on the pin shapes themselves (every shape inside the cell, every PORT one connected
-group). ``doc/template.rst`` gives the rules it applies and the tracks each pin reaches. This note
+group) and one on the OBS shapes (inside the cell, but for the edge strips' Metal1 at the side
+edges). ``doc/template.rst`` gives the rules it applies and the tracks each pin reaches. This note
 keeps the second opinion from OpenROAD's detailed router and its comparison with the checker.
 
 Second opinion

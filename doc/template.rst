@@ -120,6 +120,16 @@ PORT whose shapes do not form one connected group is refused with the pin named.
 one layer join along an edge of positive length, not at a corner, and ``meso/lef.py`` writes one
 PORT for each connected group. LSUP_X1 therefore has two VSS PORTs, one for each rail.
 
+The OBS shapes are judged the same way, because neither the placer nor the router compares one
+cell's shapes with its neighbour's across a row edge. An OBS shape on any layer but Metal1 must lie
+inside the SIZE box. Metal1 may reach past a side edge by the half width of the edge strip's contact
+Metal1 (Cnt.a / 2, 0.08 um), which meets the same strip in every neighbour, and not past the bottom
+or top edge. A miss names the cell, the layer, the distance and the RECT, one line for the shape of
+each layer that reaches furthest past what its side allows. Up to commit 12cdd1b LSUP_X1 had the
+Via1 of the VSS tie beside the island centred on the bottom edge, and its Metal2 reached 0.145 um
+into the row below. The via now sits 0.25 um above the edge, so its Metal2 keeps half of M2.b
+(0.105 um) from the edge, and its Metal1 pad joins the rail from above.
+
 Access tracks in the committed LEF files (``python3 -m meso.access`` at the commit that redrew the
 pins, and for ISOLO_X1 at the commit that adds the cell):
 

@@ -79,6 +79,7 @@ MACRO LSUP_X1
       RECT 5.100 0.220 5.360 3.720 ;
       RECT 6.760 0.220 7.020 3.425 ;
       RECT 7.270 0.220 7.530 1.020 ;
+      RECT 9.215 0.220 9.505 0.355 ;
       RECT 20.640 0.220 20.800 4.640 ;
       RECT 22.960 0.220 23.120 2.025 ;
       RECT 8.540 0.400 8.830 0.715 ;
@@ -194,7 +195,7 @@ MACRO LSUP_X1
       RECT -0.080 9.860 0.000 10.080 ;
       RECT 23.040 9.860 23.120 10.080 ;
     LAYER Metal2 ;
-      RECT 9.260 -0.145 9.460 3.630 ;
+      RECT 9.260 0.105 9.460 3.630 ;
       RECT 5.960 0.425 6.160 0.625 ;
       RECT 8.585 0.425 8.785 5.185 ;
       RECT 11.660 0.425 11.860 5.740 ;

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from meso.template import ROOT, TRACKS, kit_root
+from meso.template import ROOT, TRACKS, edge_metal1_half, kit_root
 
 CONFIG = ROOT / "signoff" / "meso.toml"
 NEEDED_POINTS = 2
@@ -193,6 +193,7 @@ class Technology:
     grid: int
     layers: dict[str, RoutingLayer]
     vias: dict[str, list[Via]]
+    names: list[str] = field(default_factory=list)
 
     def layer(self, name: str) -> RoutingLayer:
         if name not in self.layers:
@@ -326,7 +327,7 @@ def read_technology_file(path: Path) -> Technology:
         raise AccessError(f"{path}: no MANUFACTURINGGRID")
     if not layers:
         raise AccessError(f"{path}: no routing layer")
-    return Technology(grid, layers, vias)
+    return Technology(grid, layers, vias, order)
 
 
 # CELL LEF
@@ -761,10 +762,13 @@ class Outside:
     layer: str
     shape: Rect
     reach: int
+    allowed: int = 0
+    obstruction: bool = False
     passed = False  # only misses are kept
 
     def line(self) -> str:
-        return f"{self.cell} {self.pin}: {self.layer} shape reaches {um(self.reach)} um outside the cell ({written(self.shape)})"
+        limit = f", {um(self.allowed)} um allowed there" if self.allowed else ""
+        return f"{self.cell} {self.pin}: {self.layer} shape reaches {um(self.reach)} um outside the cell{limit} ({written(self.shape)})"
 
 
 def outside(macro: Macro, pin: Pin) -> Outside | None:
@@ -788,11 +792,36 @@ def outside(macro: Macro, pin: Pin) -> Outside | None:
     return worst
 
 
-def check(config: Path, root: Path, tech: Path, tracks_path: Path) -> tuple[list[Result | Outside], list[str]]:
+def obstructions_outside(macro: Macro, technology: Technology, edge_metal1: int) -> list[Outside]:
+    """OBS shape of each layer that reaches furthest past the cell's SIZE box, beyond what its layer may."""
+    found = []
+    for layer, shapes in macro.obstructions.items():
+        if layer not in technology.names:
+            raise AccessError(f"{macro.name}: OBS layer {layer} is not a layer of the technology LEF")
+
+        # Metal1 of the edge strips straddles the side edges and meets the same strip in every neighbour.
+        side = edge_metal1 if layer == "Metal1" else 0
+        allowed = {"left": side, "bottom": 0, "right": side, "top": 0}
+        worst = None
+        for shape in shapes:
+            sides = {"left": -shape.x0, "bottom": -shape.y0, "right": shape.x1 - macro.width, "top": shape.y1 - macro.height}
+            for name, reach in sides.items():
+                excess = reach - allowed[name]
+                if excess > 0 and (worst is None or excess > worst.reach - worst.allowed):
+                    worst = Outside(macro.name, "OBS", layer, shape, reach, allowed[name], obstruction=True)
+        if worst:
+            found.append(worst)
+    return found
+
+
+def check(config: Path, root: Path, tech: Path, tracks_path: Path,
+          edge_metal1: int | None = None) -> tuple[list[Result | Outside], list[str]]:
     listed, lefs = read_configuration(config, root)
     technology = read_technology(tech)
     tracks = read_tracks(tracks_path, technology, ["Metal1", "Metal2"])
     checker = Checker(technology, tracks)
+    if edge_metal1 is None:
+        edge_metal1 = round(edge_metal1_half() * 1000)
     macros: dict[str, Macro] = {}
     for path in lefs:
         for name, macro in read_cells(path).items():
@@ -837,6 +866,7 @@ def check(config: Path, root: Path, tech: Path, tracks_path: Path) -> tuple[list
             # Mirroring in x keeps a shape inside the cell exactly when it was inside, so one placement is enough.
             if found := outside(macro, pin):
                 results.append(found)
+        results += obstructions_outside(macro, technology, edge_metal1)
     return results, notes
 
 
@@ -865,11 +895,13 @@ def main(arguments: list[str] | None = None) -> int:
                 found.setdefault(result.cell, {})[result.pin] = [[point.x / 1000, point.y / 1000, point.via] for point in result.points]
         options.json.parent.mkdir(parents=True, exist_ok=True)
         options.json.write_text(json.dumps(found, indent=1) + "\n")
-    pins = {(result.cell, result.pin) for result in results}
-    misses = {(result.cell, result.pin) for result in results if not result.passed}
+    obstructions = [result for result in results if isinstance(result, Outside) and result.obstruction]
+    results_of_pins = [result for result in results if result not in obstructions]
+    pins = {(result.cell, result.pin) for result in results_of_pins}
+    misses = {(result.cell, result.pin) for result in results_of_pins if not result.passed}
     cells = len({cell for cell, _ in pins})
-    print(f"pin access: {len(pins)} pins in {cells} cells, {len(misses)} missed")
-    return 1 if misses else 0
+    print(f"pin access: {len(pins)} pins in {cells} cells, {len(misses)} missed, {len(obstructions)} OBS layers outside their cells")
+    return 1 if misses or obstructions else 0
 
 
 if __name__ == "__main__":

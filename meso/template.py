@@ -237,6 +237,11 @@ def profile() -> Profile:
     )
 
 
+def edge_metal1_half() -> float:
+    """How far the Metal1 over an edge strip's contacts reaches past the cell's side edge."""
+    return rule("Cnt.a") / 2
+
+
 def check_width(cell: str, drawn: float, needed: float) -> None:
     if drawn + DBU / 2 < needed:
         raise RuleError(f"{cell}: drawn width {drawn:.3f} um is narrower than the {needed:.3f} um its rules need")

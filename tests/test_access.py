@@ -59,7 +59,7 @@ def test_case_result(capsys, case, options, code, line):
 def test_miss_names_cell_pin_and_points(capsys):
     assert run(capsys, "one_point") == (1, [
         "MISS ONE_X1 A: 1 Via1 points on 1 Metal2 tracks (x = 0.240)",
-        "pin access: 1 pins in 1 cells, 1 missed",
+        "pin access: 1 pins in 1 cells, 1 missed, 0 OBS layers outside their cells",
     ])
 
 
@@ -103,14 +103,14 @@ def test_outside_miss_beside_access_points(capsys):
         "INV_X1 A: 4 Via1 points on 2 Metal2 tracks (x = 0.240, 0.720)",
         "MISS INV_X1 A: Metal1 shape reaches 0.160 um outside the cell (RECT -0.160 2.415 0.150 3.580)",
         "INV_X1 Y: 3 Via1 points on 2 Metal2 tracks (x = 1.200, 1.680)",
-        "pin access: 2 pins in 1 cells, 1 missed",
+        "pin access: 2 pins in 1 cells, 1 missed, 0 OBS layers outside their cells",
     ])
 
 
 @pytest.mark.parametrize("case, summary", [
-    ("rail_off_centre", "pin access: 2 pins in 1 cells, 1 missed"),   # rail pin has no access line
-    ("stub_other_layer", "pin access: 2 pins in 1 cells, 1 missed"),  # Via2 line and outside line for VSS
-    ("largest_reach", "pin access: 2 pins in 2 cells, 2 missed"),
+    ("rail_off_centre", "pin access: 2 pins in 1 cells, 1 missed, 0 OBS layers outside their cells"),   # rail pin has no access line
+    ("stub_other_layer", "pin access: 2 pins in 1 cells, 1 missed, 0 OBS layers outside their cells"),  # Via2 line and outside line for VSS
+    ("largest_reach", "pin access: 2 pins in 2 cells, 2 missed, 0 OBS layers outside their cells"),
 ])
 def test_outside_pin_counted_once(capsys, case, summary):
     assert run(capsys, case)[1][-1] == summary
@@ -147,6 +147,61 @@ def test_mirrored_placement_keeps_reach(case, lef):
         found, flipped = access.outside(macro, pin), access.outside(mirror, mirror.pins[name])
         assert (found and found.reach) == (flipped and flipped.reach)
         assert (found and found.shape.mirrored(macro.width)) == (flipped and flipped.shape)
+
+
+# OBSTRUCTIONS
+
+def test_obstructions_on_each_edge_pass(capsys):
+    code, lines = run(capsys, "obs_on_edges")
+    assert code == 0
+    assert lines[-1] == "pin access: 1 pins in 1 cells, 0 missed, 0 OBS layers outside their cells"
+
+
+def test_obstructions_just_past_each_edge(capsys):
+    code, lines = run(capsys, "obs_past_edges")
+    assert code == 1
+    assert [line for line in lines if line.startswith("MISS ")] == [
+        "MISS M2_LEFT_X1 OBS: Metal2 shape reaches 0.005 um outside the cell (RECT -0.005 4.200 0.195 4.600)",
+        "MISS M2_RIGHT_X1 OBS: Metal2 shape reaches 0.005 um outside the cell (RECT 1.245 0.600 1.445 1.200)",
+        "MISS M2_BOTTOM_X1 OBS: Metal2 shape reaches 0.005 um outside the cell (RECT 0.600 -0.005 0.800 0.395)",
+        "MISS M2_TOP_X1 OBS: Metal2 shape reaches 0.005 um outside the cell (RECT 0.600 4.645 0.800 5.045)",
+        "MISS M3_TOP_X1 OBS: Metal3 shape reaches 0.005 um outside the cell (RECT 0.000 4.845 1.440 5.045)",
+        "MISS M1_LEFT_X1 OBS: Metal1 shape reaches 0.085 um outside the cell, 0.080 um allowed there (RECT -0.085 0.220 0.075 2.025)",
+        "MISS M1_RIGHT_X1 OBS: Metal1 shape reaches 0.085 um outside the cell, 0.080 um allowed there (RECT 1.365 0.220 1.525 2.025)",
+        "MISS M1_BOTTOM_X1 OBS: Metal1 shape reaches 0.005 um outside the cell (RECT 0.600 -0.005 0.800 0.200)",
+    ]
+    assert lines[-1] == "pin access: 8 pins in 8 cells, 0 missed, 8 OBS layers outside their cells"
+
+
+def test_shifter_metal2_below_its_row_is_a_miss(capsys):
+    # LSUP_X1's LEF as committed at 12cdd1b
+    code, lines = run(capsys, "obs_below_row")
+    assert code == 1
+    assert "MISS LSUP_X1 OBS: Metal2 shape reaches 0.145 um outside the cell (RECT 9.260 -0.145 9.460 3.630)" in lines
+
+
+@pytest.mark.parametrize("layer, shapes, reach, allowed", [
+    ("Metal2", [Rect(600, -5, 800, 400), Rect(600, -10, 800, 400)], 10, 0),
+    ("Metal2", [Rect(600, -10, 800, 400), Rect(600, -5, 800, 400)], 10, 0),
+    ("Metal1", [Rect(-90, 220, 70, 2025), Rect(600, -5, 800, 200)], 90, 80),   # 10 past the strip, 5 past the rail edge
+    ("Metal1", [Rect(600, -5, 800, 200), Rect(-90, 220, 70, 2025)], 90, 80),
+    ("Metal1", [Rect(-85, 220, 75, 2025), Rect(600, -10, 800, 200)], 10, 0),   # 5 past the strip, 10 past the rail edge
+    ("Metal1", [Rect(600, -10, 800, 200), Rect(-85, 220, 75, 2025)], 10, 0),
+])
+def test_obstruction_furthest_past_its_allowance(layer, shapes, reach, allowed):
+    macro = access.Macro("OBS_X1", 1440, 5040, obstructions={layer: shapes})
+    [found] = access.obstructions_outside(macro, kit(), 80)
+    assert (found.reach, found.allowed) == (reach, allowed)
+
+
+def test_obstruction_on_unknown_layer_fails():
+    macro = access.Macro("OBS_X1", 1440, 5040, obstructions={"Metal9": [Rect(0, 0, 100, 100)]})
+    with pytest.raises(access.AccessError, match="OBS_X1: OBS layer Metal9 is not a layer of the technology LEF"):
+        access.obstructions_outside(macro, kit(), 80)
+
+
+def test_edge_strip_allowance_from_row_template():
+    assert round(template.edge_metal1_half() * 1000) == 80
 
 
 # PORT SHAPES
@@ -264,6 +319,7 @@ def test_corner_distance_is_euclidean():
     ("port_missing/empty.toml", (), "PORT_X1: PORT 1 of pin VSS holds no shape"),
     ("port_missing/none.toml", (), "PORT_X1: pin VSS has no PORT"),
     ("via_fit", (), "GAP_X1: PORT 1 of pin A holds 2 groups .* 0.715 2.835 and Metal1 RECT 0.720 2.625"),
+    ("obs_garbled", (), r"cells.lef: OBS_X1 OBS: geometry statement 'RECT 0.600 0.000 0.800' is not read"),
 ])
 def test_input_error(capsys, case, options, message):
     code, lines = run(capsys, case, *options)

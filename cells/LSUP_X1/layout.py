@@ -471,11 +471,13 @@ def draw(cell: Cell, gds: dict) -> None:
     cell.box("Metal1", x0 + tap / 2 - rule("Cnt.a") / 2, HEIGHT - lift, x0 + tap / 2 + rule("Cnt.a") / 2, HEIGHT)
     for y in [plan.under_strip + tap / 2] + ([] if above is None else [above + tap / 2]):
         cell.contacts(Box(x0 + tap + 0.1, y - rule("Cnt.a") / 2, plan.gap_strip - rule("M1.b"), y + rule("Cnt.a") / 2))
+    # The rail via sits above the edge, so its Metal2 keeps half of M2.b to the cell in the row below.
     tie = on_track(x0)
     strip_y = plan.under_strip + tap / 2
-    via(cell, tie, 0)
+    rail_via = snap_up(rule("M2.b") / 2 + rule("V1.a") / 2 + rule("M2.c1"))
+    via(cell, tie, rail_via)
     via(cell, tie, strip_y, reach=-0.2)
-    wire(cell, "Metal2", tie, 0, tie, strip_y)
+    wire(cell, "Metal2", tie, rail_via, tie, strip_y)
 
     # The K level cuts the strip beside the column, so its upper part reaches VSS over the same Metal2
     level = round(upper + rule("Cnt.a") / 2, 3)
