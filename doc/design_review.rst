@@ -386,3 +386,48 @@ ramp and mismatch cases, and found:
      - Accepted. The specification's lowest VDD is 0.9 V, where lsup_low_vdd passes.
      - None. Named in the closing note of this change.
 
+
+Batch runs and cell edges
+-------------------------
+
+Two faults found by running the project from a clean clone of commit 12cdd1b as a batch job runs it
+(``env -i`` with TERM unset and an empty HOME) and by reading the committed LEF files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - case and evidence
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - ``.ci/run`` never ended. The synthesis check waited in Yosys' ABC step at 0 % CPU, first in
+       ``test_both_corners_map_with_abc`` on the ss file. Without a terminal readline redraws ABC's
+       prompt line from its tail once it reaches 79 characters, so Yosys never sees the echo of its
+       ``source`` command and does not take the completion marker. The run folder, given to Yosys as
+       TMPDIR, was about 100 characters long under pytest and over 36 under ``build/synthesis``.
+     - high
+     - Yosys gets a scratch folder directly under ``/tmp`` as TMPDIR and COLUMNS=4096, each of which
+       alone keeps the prompt line on one screen line. A run that has not finished after 30 s is
+       stopped and fails its case, naming the Liberty file and the module. ``.ci/run`` unsets TERM,
+       COLUMNS and LINES. doc/characterisation.rst gives the trigger and the runs that showed it.
+     - ``tests/test_synthesis.py``: the ``inverter`` module maps with TERM unset and TMPDIR, run
+       folder and scratch base over 100 characters; a stand-in for Yosys that never exits gives the
+       failed case. Every CI run, without a terminal.
+   * - A3
+     - LSUP_X1's LEF had a Metal2 OBS (x 9.26 to 9.46 um) reaching 0.145 um below the cell's bottom
+       edge, the Metal2 pad of a Via1 centred on the VSS rail. That space belongs to the cell in the
+       row below, whose own Metal2 there would short to VSS. The pin access checker judged pin shapes
+       only.
+     - medium
+     - The via sits 0.25 um above the edge, so the cell's Metal2 keeps half of M2.b from the edge.
+       The checker refuses an OBS shape outside the SIZE box on any layer but Metal1, and a Metal1
+       OBS shape that reaches past a side edge further than the edge strip (0.08 um) or past the
+       bottom or top edge.
+     - ``tests/cases/access/obs_on_edges`` (exactly on each edge, passes), ``obs_past_edges`` (0.005 um
+       past each edge on Metal2, past the top on Metal3, 0.085 um past each side and 0.005 um below on
+       Metal1), ``obs_below_row`` (the LEF of commit 12cdd1b), the furthest shape in both orders, and
+       the checker on every committed LEF in ``make check``. DRC, abutment, LVS, pex and LEF of
+       ``signoff run`` on the moved via.

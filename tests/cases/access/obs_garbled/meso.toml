@@ -1,4 +1,4 @@
 [library]
 cells = ["OBS_X1"]
 lef = "cells.lef"
-verilog = "cells.v"
+verilog = "../obs_on_edges/cells.v"
