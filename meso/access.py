@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from meso.template import ROOT, TRACKS, edge_metal1_half, kit_root
+from meso.template import ROOT, TRACKS, RuleError, edge_metal1_half, kit_root
 
 CONFIG = ROOT / "signoff" / "meso.toml"
 NEEDED_POINTS = 2
@@ -821,7 +821,10 @@ def check(config: Path, root: Path, tech: Path, tracks_path: Path,
     tracks = read_tracks(tracks_path, technology, ["Metal1", "Metal2"])
     checker = Checker(technology, tracks)
     if edge_metal1 is None:
-        edge_metal1 = round(edge_metal1_half() * 1000)
+        try:
+            edge_metal1 = round(edge_metal1_half() * 1000)
+        except RuleError as error:
+            raise AccessError(f"no edge strip width from the row template ({error})") from error
     macros: dict[str, Macro] = {}
     for path in lefs:
         for name, macro in read_cells(path).items():
@@ -896,9 +899,9 @@ def main(arguments: list[str] | None = None) -> int:
         options.json.parent.mkdir(parents=True, exist_ok=True)
         options.json.write_text(json.dumps(found, indent=1) + "\n")
     obstructions = [result for result in results if isinstance(result, Outside) and result.obstruction]
-    results_of_pins = [result for result in results if result not in obstructions]
-    pins = {(result.cell, result.pin) for result in results_of_pins}
-    misses = {(result.cell, result.pin) for result in results_of_pins if not result.passed}
+    of_pins = [result for result in results if not (isinstance(result, Outside) and result.obstruction)]
+    pins = {(result.cell, result.pin) for result in of_pins}
+    misses = {(result.cell, result.pin) for result in of_pins if not result.passed}
     cells = len({cell for cell, _ in pins})
     print(f"pin access: {len(pins)} pins in {cells} cells, {len(misses)} missed, {len(obstructions)} OBS layers outside their cells")
     return 1 if misses or obstructions else 0

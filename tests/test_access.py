@@ -204,6 +204,14 @@ def test_edge_strip_allowance_from_row_template():
     assert round(template.edge_metal1_half() * 1000) == 80
 
 
+def test_missing_row_template_fails(capsys, monkeypatch):
+    def missing():
+        raise template.RuleError("kit rule values not found")
+    monkeypatch.setattr(access, "edge_metal1_half", missing)
+    code, lines = run(capsys, "two_points")
+    assert (code, lines) == (2, ["pin access: ERROR no edge strip width from the row template (kit rule values not found)"])
+
+
 # PORT SHAPES
 
 @pytest.mark.parametrize("first, second, joined", [
