@@ -218,9 +218,9 @@ line from its tail, after a carriage return. The word ``source`` then never reac
 waits at its next prompt and Yosys waits for more output, both at 0 % CPU. The prompt line is the
 scratch base (TMPDIR) plus 43 characters, so a scratch base of 36 characters or more waits.
 
-We reproduced this on 2026-12-20 with the ss file of commit 12cdd1b and the ``inverter`` module,
-Yosys run by hand in ``env -i`` with TERM unset. TMPDIR of 30 to 35 characters finished, and 36 and
-45 characters waited until the shell's time-out. The same 45 character TMPDIR finished with
+We reproduced this on 2026-12-20 by starting Yosys alone in ``env -i`` with TERM unset, on the ss
+file of commit 12cdd1b and the ``inverter`` module. TMPDIR of 30 to 35 characters finished, and 36
+and 45 characters waited until the shell's time-out. The same 45 character TMPDIR finished with
 TERM=xterm and also with COLUMNS=4096. An strace of a waiting run showed ABC writing the prompt line
 as a carriage return, a ``<`` and the line's last 51 characters, then the marker, and Yosys reading
 the marker and going on to read. Through ``meso.synthesis`` with COLUMNS taken out of its
