@@ -14,7 +14,9 @@ built cell and on the block GDS.
 Last comes ``signoff run signoff/meso.toml`` on the views just built, and its
 exit status decides the run. SIGNOFF PASS and SIGNOFF OPEN exit 0, and
 ``signoff/pending`` is printed after the verdict. HOME is set to an empty
-temporary folder when it is unset or empty.
+temporary folder when it is unset or empty, and TERM, COLUMNS and LINES are unset, so the tests meet
+the environment of a batch job on every machine (Yosys once waited forever there, see the synthesis
+section of doc/characterisation.rst).
 
 Each step prints its wall time (``date +%s``, so to the second). A whole CI
 run must end within 60 minutes on this machine.
@@ -22,8 +24,9 @@ run must end within 60 minutes on this machine.
 Measured times
 --------------
 
-Run on 2026-12-20 at 13:03 UTC, on 8 cores, as ``env -u HOME CI=true bash .ci/run`` in a fresh clone
-of commit ``a74bfd9`` with a copy of the shared folder beside it.
+Run on 2026-12-20 at 16:48 UTC, on 8 cores, as
+``env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`` (no TERM) in a fresh clone of
+commit ``1c681d9`` with a copy of the shared folder beside it.
 
 .. list-table::
    :header-rows: 1
@@ -41,20 +44,21 @@ of commit ``a74bfd9`` with a copy of the shared folder beside it.
        characterises them at tt and ss, writes the Liberty and Verilog views, places and routes the
        block and writes its GDS, runs pytest, the three cross-checks, the synthesis check, the pin access
        checker and the hardening deck on the cells and the block)
-     - 254 s
-     - detailed routing 0 violations, 619 passed, 1 listed miss (xfail), cross-checks passed,
+     - 258 s
+     - detailed routing 0 violations, 638 passed, 1 listed miss (xfail), cross-checks passed,
        synthesis 16 runs on 2 Liberty files, 0 failed, 2 listed misses (``synthesis:lsup_buffer``),
-       pin access 9 pins in 3 cells, 0 missed, hardening deck 4 cell files and the block, 0 violations
+       pin access 9 pins in 3 cells, 0 missed, 0 OBS layers outside their cells, hardening deck 4
+       cell files and the block, 0 violations
    * - sign-off
      - ``signoff run signoff/meso.toml``
-     - 159 s
+     - 150 s
      - SIGNOFF OPEN, every open item in ``signoff/pending`` (spec rows lsup_energy and
        lsup_vdd_off_after_high_margin), check routed passed, faults 5 of 5 caught
    * - whole run
      - ``bash .ci/run``
-     - 419 s
+     - 414 s
      - exit 0
 
 The run stays far inside the 60 minute budget. The spec check, with the 20-sample mismatch row of the
-VDD-off bench, is the longest step of the sign-off. Timed alone on the same commit, the block flow
+VDD-off bench, is the longest step of the sign-off. Timed alone on commit a74bfd9, the block flow
 took 32 s and the hardening deck on the flattened block GDS 84 s, both on one thread.
