@@ -771,6 +771,11 @@ class Outside:
         return f"{self.cell} {self.pin}: {self.layer} shape reaches {um(self.reach)} um outside the cell{limit} ({written(self.shape)})"
 
 
+def reaches(shape: Rect, macro: Macro) -> dict[str, int]:
+    """How far a shape reaches past each edge of the cell, negative inside."""
+    return {"left": -shape.x0, "bottom": -shape.y0, "right": shape.x1 - macro.width, "top": shape.y1 - macro.height}
+
+
 def outside(macro: Macro, pin: Pin) -> Outside | None:
     """Shape of the pin that reaches furthest past the cell's SIZE box, beyond what a shared rail may."""
     worst = None
@@ -785,7 +790,7 @@ def outside(macro: Macro, pin: Pin) -> Outside | None:
             if rail.y0 + rail.y1 == 2 * macro.height:
                 allowed["top"] = max(allowed["top"], rail.y1 - macro.height)
         for shape in shapes:
-            sides = {"left": -shape.x0, "bottom": -shape.y0, "right": shape.x1 - macro.width, "top": shape.y1 - macro.height}
+            sides = reaches(shape, macro)
             past = [reach for side, reach in sides.items() if reach > allowed[side]]
             if past and (worst is None or max(past) > worst.reach):
                 worst = Outside(macro.name, pin.name, layer, shape, max(past))
@@ -804,7 +809,7 @@ def obstructions_outside(macro: Macro, technology: Technology, edge_metal1: int)
         allowed = {"left": side, "bottom": 0, "right": side, "top": 0}
         worst = None
         for shape in shapes:
-            sides = {"left": -shape.x0, "bottom": -shape.y0, "right": shape.x1 - macro.width, "top": shape.y1 - macro.height}
+            sides = reaches(shape, macro)
             for name, reach in sides.items():
                 excess = reach - allowed[name]
                 if excess > 0 and (worst is None or excess > worst.reach - worst.allowed):
