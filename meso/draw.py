@@ -164,6 +164,42 @@ class Cell:
         half = size / 2 + rule("M1.c1")
         return Box(round(x - half, 3), round(centre - size / 2, 3), round(x + half, 3), round(centre + size / 2, 3))
 
+    def gate_pad(self, placed: Placed, bar: str, side: str, offset: float | None = None) -> Box:
+        """Join the gates of a device by a poly bar beside its Activ and contact it on a pad past its left or right end.
+
+        Returns the contact's Metal1 cover, drawn upright for a vertical strap. With no contact above or below the
+        Activ, the finger may be as long as the implant rules allow. A contact nearer the Activ than pad_offset()
+        moves away from it along the bar's side by pad_lift(offset), so its Metal1 clears the end column's corner.
+        """
+        activ = placed.activ
+        size, enclosure = rule("Cnt.a"), rule("Cnt.d")
+        pad = size + 2 * enclosure
+        offset = pad_offset() if offset is None else offset
+        if bar == "top":
+            low = round(activ.y1 + rule("Gat.d"), 3)
+            high = round(low + rule("Gat.a"), 3)
+            pad_high = max(high, round(activ.y1 + pad_reach(offset), 3))
+            pad_low = round(pad_high - pad, 3)
+        else:
+            high = round(activ.y0 - rule("Gat.d"), 3)
+            low = round(high - rule("Gat.a"), 3)
+            pad_low = min(low, round(activ.y0 - pad_reach(offset), 3))
+            pad_high = round(pad_low + pad, 3)
+        x = round(activ.x0 - offset if side == "left" else activ.x1 + offset, 3)
+        left = min(min(gate.x0 for gate in placed.gates), round(x - pad / 2, 3))
+        right = max(max(gate.x1 for gate in placed.gates), round(x + pad / 2, 3))
+        self.box("GatPoly", left, low, right, high)
+        self.box("GatPoly", round(x - pad / 2, 3), pad_low, round(x + pad / 2, 3), pad_high)
+        for gate in placed.gates:
+            if bar == "top":
+                self.box("GatPoly", gate.x0, activ.y1, gate.x1, low)
+            else:
+                self.box("GatPoly", gate.x0, high, gate.x1, activ.y0)
+        centre = round((pad_low + pad_high) / 2, 3)
+        self.contact(x, centre, endcap="y")
+        cover = size / 2 + rule("M1.c1")
+        return Box(round(x - size / 2, 3), round(centre - cover, 3), round(x + size / 2, 3), round(centre + cover, 3))
+
     def gate_riser(self, gate: Box, level: float, contact_x: float | None = None) -> Box:
         """Run one gate finger up in poly from its Activ to a contact centred at level, for a diode or a jumper.
 
@@ -282,6 +318,55 @@ def lv_nmos_low() -> float:
 def lv_pmos_low() -> float:
     """Lowest lv PMOS Activ in a row, with a gate contact between it and the inner ntap1 strip."""
     return snap_up(profile().ntap_inner_top + rule("Gat.d") + rule("Cnt.d") + rule("Cnt.a") + rule("Cnt.e"))
+
+
+def pad_offset() -> float:
+    """Distance from an Activ end to the centre of a gate contact beside it.
+
+    Cnt.e to the Activ, and M1.b from the contact's Metal1 to the end column's, which covers its contacts by
+    M1.c1 on every side.
+    """
+    size = rule("Cnt.a")
+    return round(max(rule("Cnt.e") + size / 2, rule("M1.b") + rule("M1.c1") - rule("Cnt.c") + size / 2), 3)
+
+
+def pad_lift(offset: float) -> float:
+    """How far a gate contact at offset from an Activ end sits past the Activ's edge along the bar, centre to edge.
+
+    Nearer than pad_offset(), the contact's Metal1 keeps M1.b to the end column's Metal1 corner diagonally. The
+    generated devices cover each column's contacts by M1.c1 across the finger and stop its Metal1 Cnt.c inside the
+    Activ along it.
+    """
+    size = rule("Cnt.a")
+    if offset < rule("Cnt.e") + size / 2 - 1e-6:
+        raise BuildError(f"a gate contact {offset} um from the Activ breaks Cnt.e")
+    centre = rule("Gat.d") + rule("Gat.a") - size / 2 - rule("Cnt.d")
+    across = round(offset - size / 2 + rule("Cnt.c") - rule("M1.c1"), 3)
+    if across >= rule("M1.b"):
+        return round(centre, 3)
+    upright = size / 2 + rule("M1.c1")
+    clear = snap_up((rule("M1.b") ** 2 - across ** 2) ** 0.5 - rule("Cnt.c") + upright)
+    return round(max(centre, clear), 3)
+
+
+def pad_reach(offset: float) -> float:
+    """Far edge of a gate pad from the Activ edge."""
+    return round(pad_lift(offset) + rule("Cnt.a") / 2 + rule("Cnt.d"), 3)
+
+
+def lv_nmos_high() -> float:
+    """Highest lv NMOS Activ in a row with its gate contact beside it: pSD.j below the inner ptap1 strip's implant."""
+    return round(profile().ptap_inner - rule("pSD.c1") - rule("pSD.j"), 3)
+
+
+def lv_pmos_beside_low() -> float:
+    """Lowest lv PMOS Activ with its gate contact beside it: pSD.i and pSD.d1 above the inner ntap1 strip."""
+    return snap_up(profile().ntap_inner_top + rule("pSD.d1") + rule("pSD.i"))
+
+
+def lv_pmos_high() -> float:
+    """Highest lv PMOS Activ in a row: pSD.i and pSD.d1 below the rail ntap1 strip."""
+    return round(ROW_HEIGHT - profile().half_tap - rule("pSD.d1") - rule("pSD.i"), 3)
 
 
 def row(cell: Cell, y: float, flipped: bool, left: float, right: float, nwell: bool = True, ptap_inner: bool = True,
