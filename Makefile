@@ -21,7 +21,8 @@ endif
 LIBS = $(LIBRARIES:%=build/lib/%.lib)
 TYPICAL = build/lib/$(firstword $(LIBRARIES)).lib
 VERILOG = $(CELLS:%=build/verilog/%.v)
-KIT_CELLS = sg13g2_inv_1 sg13g2_nor2b_1 sg13g2_LevelUp
+KIT_CELLS = sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_4 sg13g2_nor2b_1 sg13g2_LevelUp
+KIT_EXTRACTED = sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_4 sg13g2_nor2b_1
 DEPS = build/packages
 TEST_DEPS = build/test-packages
 
@@ -81,8 +82,7 @@ build/block/6_final.gds: build/block/6_final.def $(GDS) meso/block_gds.py signof
 
 # KIT COMPARISON
 compare: build/char/done
-	signoff extract signoff/meso.toml sg13g2_inv_1
-	signoff extract signoff/meso.toml sg13g2_nor2b_1
+	signoff extract signoff/meso.toml $(KIT_EXTRACTED)
 	$(PYTHON) -m meso.characterise $(KIT_CELLS)
 	$(PYTHON) -m meso.compare --out doc/kit_comparison.rst
 

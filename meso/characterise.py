@@ -27,6 +27,9 @@ SETTLE_PCT = 1.0            # output within this share of its swing at the end o
 STEP_PS = 2.0               # ngspice 45 aborted 23 of 30 shifter runs at their stop time with 1 ps, none with 2 ps
 EDGE_START_NS = 0.1
 REFERENCE = ("INV_X1", "A")
+FO4_FANOUT = 4
+FO4_STAGES = 5              # the third stage is measured, the fourth loads it as it loads the second
+FO4_MEASURED = 3
 
 
 class CharacteriseError(Exception):
@@ -55,6 +58,8 @@ class CellSpec:
     physical_only: bool = False
     source: str = "extracted"
     kit: bool = False
+    fo4: bool = False           # a chain of the cell, each stage driving four copies of itself
+    dont_use: bool = False
 
     @property
     def inputs(self) -> list[Pin]:
@@ -72,12 +77,17 @@ CORE = {"VDD": "primary_power", "VSS": "primary_ground"}
 TWO_SUPPLY = {"VDD": "primary_power", "VSS": "primary_ground", "VDDH": "primary_power", "VSSH": "primary_ground"}
 INVERTER = (Pin("A", "input", "VDD", "VSS"), Pin("Y", "output", "VDD", "VSS", "!A"))
 
+BUFFER = (Pin("A", "input", "VDD", "VSS"), Pin("X", "output", "VDD", "VSS", "A"))
+
+# LSUP_X1 reads as a buffer to ABC, which ignores is_level_shifter, so it is kept out of mapping.
 CELLS = {
-    "INV_X1": CellSpec("INV_X1", INVERTER, CORE, "build/extracted/INV_X1.spice"),
+    "INV_X1": CellSpec("INV_X1", INVERTER, CORE, "build/extracted/INV_X1.spice", fo4=True),
+    "INV_X4": CellSpec("INV_X4", INVERTER, CORE, "build/extracted/INV_X4.spice", fo4=True),
+    "BUF_X4": CellSpec("BUF_X4", BUFFER, CORE, "build/extracted/BUF_X4.spice", fo4=True),
     "TAP_X1": CellSpec("TAP_X1", (), CORE, "build/extracted/TAP_X1.spice", physical_only=True),
     "LSUP_X1": CellSpec(
         "LSUP_X1", (Pin("A", "input", "VDD", "VSS"), Pin("X", "output", "VDDH", "VSSH", "A")), TWO_SUPPLY,
-        "build/extracted/LSUP_X1.spice", window_ns=6.0,
+        "build/extracted/LSUP_X1.spice", window_ns=6.0, dont_use=True,
         level_shifter={"type": "LH", "data_pin": "A", "input_voltage_range": [1.08, 1.32],
                        "output_voltage_range": [3.0, 3.6]},
     ),
@@ -86,7 +96,9 @@ CELLS = {
         (Pin("D", "input", "VDD", "VSS"), Pin("ISO", "input", "VDD", "VSS"), Pin("Y", "output", "VDD", "VSS", "D&!ISO")),
         CORE, "build/extracted/ISOLO_X1.spice", isolation={"enable_pin": "ISO", "data_pin": "D"},
     ),
-    "sg13g2_inv_1": CellSpec("sg13g2_inv_1", INVERTER, CORE, "build/extracted/sg13g2_inv_1.spice", kit=True),
+    "sg13g2_inv_1": CellSpec("sg13g2_inv_1", INVERTER, CORE, "build/extracted/sg13g2_inv_1.spice", kit=True, fo4=True),
+    "sg13g2_inv_4": CellSpec("sg13g2_inv_4", INVERTER, CORE, "build/extracted/sg13g2_inv_4.spice", kit=True, fo4=True),
+    "sg13g2_buf_4": CellSpec("sg13g2_buf_4", BUFFER, CORE, "build/extracted/sg13g2_buf_4.spice", kit=True, fo4=True),
     "sg13g2_nor2b_1": CellSpec(
         "sg13g2_nor2b_1",
         (Pin("A", "input", "VDD", "VSS"), Pin("B_N", "input", "VDD", "VSS"), Pin("Y", "output", "VDD", "VSS", "!(A|!B_N)")),
@@ -102,8 +114,8 @@ CELLS = {
         source="schematic", kit=True,
     ),
 }
-OWN = ["INV_X1", "TAP_X1", "LSUP_X1", "ISOLO_X1"]
-KIT = ["sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_LevelUp"]
+OWN = ["INV_X1", "INV_X4", "BUF_X4", "TAP_X1", "LSUP_X1", "ISOLO_X1"]
+KIT = ["sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_buf_4", "sg13g2_nor2b_1", "sg13g2_LevelUp"]
 
 
 # CORNERS
@@ -322,6 +334,54 @@ def reference(corner: dict, ports: list[str]) -> tuple[str, list[str]]:
         "",
     ]
     return "\n".join(lines), ["qin_rise", "qin_fall", "done"]
+
+
+def fo4(spec: CellSpec, corner: dict, ports: list[str]) -> tuple[str, list[str]]:
+    """A chain of the cell from a ramp, each stage driving the next and three more copies of the cell."""
+    (source,), (target,) = [pin.name for pin in spec.inputs], [pin.name for pin in spec.outputs]
+    levels = voltages(corner)
+    high = levels[spec.pin(source).power]
+    sense = arcs_of(spec)[0][2]
+    window = spec.window_ns
+    rise_at, fall_at = EDGE_START_NS, EDGE_START_NS + window
+    stop = EDGE_START_NS + 2 * window
+    nodes = ["in"] + [f"n{stage}" for stage in range(1, FO4_STAGES + 1)]
+    lines = [
+        *preamble(spec, corner, f"{spec.name} in a chain at {corner['name']}, each stage driving {FO4_FANOUT} copies"),
+        f"VIN in 0 {pulse(high, spec, SLEWS_NS[1])}",
+    ]
+    for stage in range(1, FO4_STAGES + 1):
+        lines.append(instance(spec, ports, {source: nodes[stage - 1], target: nodes[stage]}, name=f"XS{stage}"))
+        if stage < FO4_STAGES:
+            lines += [instance(spec, ports, {source: nodes[stage], target: f"d{stage}_{copy}"}, name=f"XL{stage}_{copy}")
+                      for copy in range(1, FO4_FANOUT)]
+    lines += [".control", f"tran {STEP_PS / 10:g}p {end_time(stop):.6g}n 0 {STEP_PS:g}p"]
+
+    names = []
+    into, out = nodes[FO4_MEASURED - 1], nodes[FO4_MEASURED]
+    flips = 0 if sense == "positive_unate" else 1
+    for edge, (start, end) in {"rise": (rise_at, fall_at), "fall": (fall_at, stop)}.items():
+        other = "fall" if edge == "rise" else "rise"
+        in_edge = edge if (flips * (FO4_MEASURED - 1)) % 2 == 0 else other
+        out_edge = edge if (flips * FO4_MEASURED) % 2 == 0 else other
+        lines.append(f"meas tran fo4_{out_edge} trig v({into}) val={high / 2:.6g} {in_edge}=1 td={start}n "
+                     f"targ v({out}) val={high / 2:.6g} {out_edge}=1 td={start}n")
+        lines.append(f"meas tran vout_{out_edge} find v({out}) at={end:.6g}n")
+        names += [f"fo4_{out_edge}", f"vout_{out_edge}"]
+    lines += [f'echo "result {name} $&{name}"' for name in names]
+    lines += ['echo "result done 1"', ".endc", ".end", ""]
+    return "\n".join(lines), names + ["done"]
+
+
+def fo4_figures(spec: CellSpec, corner: dict, result: dict[str, float], where: str) -> dict:
+    high = voltages(corner)[spec.pin(spec.outputs[0].name).power]
+    found = {}
+    for edge in ("rise", "fall"):
+        settled(result[f"vout_{edge}"], high if edge == "rise" else 0.0, high, f"{where}, output {edge}")
+        if result[f"fo4_{edge}"] <= 0:
+            raise CharacteriseError(f"{where}: delay of the output {edge} is {result[f'fo4_{edge}']:.4g} s")
+        found[f"{edge}_ns"] = round(result[f"fo4_{edge}"] * 1e9, 6)
+    return {"fanout": FO4_FANOUT, "stage": FO4_MEASURED, **found}
 
 
 # RUNS
@@ -581,7 +641,22 @@ def characterise(names: list[str], corners_found: list[dict]) -> list[dict]:
                 leak_jobs[(spec.name, setting.corner["name"], when(state))] = Job(
                     where, job_folder(setting.corner, spec.name, f"leak_{when(state).replace('!', 'n').replace('&', '_')}"),
                     deck, names_printed)
-    leaks = dict(zip(leak_jobs, run_all(list(leak_jobs.values()))))
+    fo4_jobs = {}
+    for spec in specs:
+        if not spec.fo4:
+            continue
+        if len(spec.inputs) != 1 or len(spec.outputs) != 1:
+            raise CharacteriseError(f"{spec.name}: a chain needs one input and one output")
+        for setting in settings:
+            deck, names_printed = fo4(spec, setting.corner, ports[spec.name])
+            fo4_jobs[(spec.name, setting.corner["name"])] = Job(
+                f"{spec.name} FO4 chain at {setting.corner['name']}", job_folder(setting.corner, spec.name, "fo4"),
+                deck, names_printed)
+    results = run_all(list(leak_jobs.values()) + list(fo4_jobs.values()))
+    leaks = dict(zip(leak_jobs, results[:len(leak_jobs)]))
+    corner_of = {setting.corner["name"]: setting.corner for setting in settings}
+    chains = {key: fo4_figures(CELLS[key[0]], corner_of[key[1]], result, fo4_jobs[key].where)
+              for key, result in zip(fo4_jobs, results[len(leak_jobs):])}
     evaluate(pending, tables, leaks)
 
     # slew points where the tables bend
@@ -615,7 +690,8 @@ def characterise(names: list[str], corners_found: list[dict]) -> list[dict]:
                         added.append(midpoint(low, high))
                 slews[key] = sorted(slews[key] + added)
 
-    return [record(spec, setting, slews[(spec.name, setting.corner["name"])], tables, leaks)
+    return [record(spec, setting, slews[(spec.name, setting.corner["name"])], tables, leaks,
+                   chains.get((spec.name, setting.corner["name"])))
             for spec in specs for setting in settings]
 
 
@@ -653,7 +729,8 @@ def bent(tables: dict, key: tuple, arc: tuple, low: float, middle: float, high: 
     return False
 
 
-def record(spec: CellSpec, setting: Corner, slews: list[float], tables: dict, leaks: dict) -> dict:
+def record(spec: CellSpec, setting: Corner, slews: list[float], tables: dict, leaks: dict,
+           chain: dict | None = None) -> dict:
     corner = setting.corner
     key = (spec.name, corner["name"])
     count = len(FANOUTS)
@@ -710,6 +787,8 @@ def record(spec: CellSpec, setting: Corner, slews: list[float], tables: dict, le
         "level_shifter": spec.level_shifter,
         "isolation_cell": spec.isolation,
         "physical_only": spec.physical_only,
+        "dont_use": spec.dont_use,
+        "fo4": chain,
     }
 
 

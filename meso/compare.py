@@ -6,10 +6,11 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from meso.characterise import LIMITS, OUT, SLEWS_NS, CharacteriseError, corners
+from meso.characterise import FO4_MEASURED, FO4_STAGES, LIMITS, OUT, SLEWS_NS, CharacteriseError, corners
 from meso.template import ROOT
 
-PAIRS = (("INV_X1", "sg13g2_inv_1"), ("LSUP_X1", "sg13g2_LevelUp"), ("ISOLO_X1", "sg13g2_nor2b_1"))
+PAIRS = (("INV_X1", "sg13g2_inv_1"), ("INV_X4", "sg13g2_inv_4"), ("BUF_X4", "sg13g2_buf_4"),
+         ("LSUP_X1", "sg13g2_LevelUp"), ("ISOLO_X1", "sg13g2_nor2b_1"))
 # each kit pin with the pin of ours that plays its part; kit cells not listed share our pin names
 KIT_PINS = {"sg13g2_nor2b_1": {"A": "ISO", "B_N": "D", "Y": "Y"}}
 SLEW_NS = SLEWS_NS[1]
@@ -125,6 +126,11 @@ def figures(record: dict, corner: str, names: dict[str, str] | None = None) -> d
             found[f"delay {prefix}, {target} falling"] = arc["cell_fall"][slew][load] * 1e3
             found[f"transition {prefix}, {target} rising"] = arc["rise_transition"][slew][load] * 1e3
             found[f"transition {prefix}, {target} falling"] = arc["fall_transition"][slew][load] * 1e3
+        chain = record.get("fo4")
+        if chain is not None:
+            (output,) = [name for name, pin in record["pins"].items() if pin["direction"] == "output"]
+            found[f"delay in FO4, {names[output]} rising"] = chain["rise_ns"] * 1e3
+            found[f"delay in FO4, {names[output]} falling"] = chain["fall_ns"] * 1e3
         for name, pin in record["pins"].items():
             if pin["direction"] == "input":
                 found[f"capacitance {names[name]}, rising"] = pin["rise_capacitance_pf"] * 1e3
@@ -137,7 +143,7 @@ def figures(record: dict, corner: str, names: dict[str, str] | None = None) -> d
         for state in record["leakage"]:
             for supply, power in state["power_nw"].items():
                 found[f"leakage {supply}, {state_text(state['when'], names)}"] = power
-    except (KeyError, IndexError, TypeError) as error:
+    except (KeyError, IndexError, TypeError, ValueError) as error:
         raise CompareError(f"{where}: the record has no usable {error}") from None
     return found
 
@@ -242,7 +248,9 @@ def report(records: dict, corner_names: list[str], run: str) -> str:
         f"We compare {cells}, every cell characterised by meso.characterise on the same testbenches at each "
         f"corner. Delay is measured at {thresholds['delay_pct']:g} % and transitions from "
         f"{thresholds['slew_low_pct']:g} to {thresholds['slew_high_pct']:g} % of the supply of each pin, and the "
-        "loads are fan-outs of the input capacitance of INV_X1, given in fF for each corner below.",
+        "loads are fan-outs of the input capacitance of INV_X1, given in fF for each corner below. "
+        "The delay in FO4 is that of one cell driving four copies of itself, in a chain of such stages "
+        f"driven by a ramp of {SLEW_NS:g} ns, taken at stage {FO4_MEASURED} of {FO4_STAGES}.",
         "",
         f"This report was written by ``{COMMAND}`` at {run} from {revision()}.",
         "",

@@ -1,5 +1,6 @@
 import argparse
 import bisect
+import functools
 import json
 import math
 import re
@@ -8,9 +9,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from meso import characterise
-from meso.characterise import (CELLS, EDGE_START_NS, OWN, REFERENCE, SLEWS_NS, STEP_PS, CharacteriseError, Job,
-                               corners, end_time, header, instance, netlist_path, preamble, pulse, read_netlist,
-                               simulate, subckt_ports)
+from meso.characterise import (CELLS, EDGE_START_NS, FO4_FANOUT, FO4_MEASURED, FO4_STAGES, OWN, REFERENCE, SLEWS_NS,
+                               STEP_PS, CharacteriseError, Job, corners, end_time, header, instance, netlist_path,
+                               preamble, pulse, read_netlist, simulate, subckt_ports)
 from meso.template import ROOT
 
 OUT = ROOT / "build" / "crosscheck"
@@ -407,6 +408,85 @@ def check_cycle_energy(corner: dict) -> Outcome:
         raise CrosscheckError(f"{ENERGY_CELL} record at {corner['name']} lacks {error}") from error
 
 
+# FO4 DELAY FROM THE WAVES
+# The chain is written again and its delays are read from the waves, with each edge named by the way the
+# output moves. Swapped edges of INV_X1 differ by 5 %, and the two readings of one run by less than 0.1 %.
+FO4 = Band(2.0, 2.0)
+FO4_CELLS = [name for name in OWN if CELLS[name].fo4]
+
+
+def chain_deck(cell: str, corner: dict, ports: list[str]) -> tuple[str, list[str]]:
+    spec = CELLS[cell]
+    (source,), (target,) = [pin.name for pin in spec.inputs], [pin.name for pin in spec.outputs]
+    lines = [
+        *preamble(spec, corner, f"{cell} chain at {corner['name']}, each stage loaded by {FO4_FANOUT} copies, waves"),
+        f"VS s0 0 {pulse(corner['vdd'], spec, SLEWS_NS[1])}",
+    ]
+    for stage in range(1, FO4_STAGES + 1):
+        lines.append(instance(spec, ports, {source: f"s{stage - 1}", target: f"s{stage}"}, name=f"XC{stage}"))
+        spares = FO4_FANOUT - 1 if stage < FO4_STAGES else 0
+        lines += [instance(spec, ports, {source: f"s{stage}", target: f"spare{stage}_{copy}"}, name=f"XP{stage}_{copy}")
+                  for copy in range(spares)]
+    vectors = [f"v(s{FO4_MEASURED - 1})", f"v(s{FO4_MEASURED})"]
+    return "\n".join([*lines, *control(cell, vectors)]), vectors
+
+
+def crossings(times: list[float], values: list[float], level: float, start: float, end: float) -> list[tuple[float, str]]:
+    found = []
+    for index in range(1, len(times)):
+        if not start <= times[index] <= end:
+            continue
+        before, after = values[index - 1] - level, values[index] - level
+        if before * after < 0 or (after == 0 and before != 0):
+            at = times[index - 1] + before / (before - after) * (times[index] - times[index - 1])
+            found.append((at, "rise" if after > before else "fall"))
+    return found
+
+
+def chain_delays(waves: dict[str, list[float]], cell: str, corner: dict) -> dict[str, float]:
+    """Delay of the measured stage for each output edge, named by the way its output crosses half VDD."""
+    times, level = waves["time"], corner["vdd"] / 2
+    into, out = waves[f"v(s{FO4_MEASURED - 1})"], waves[f"v(s{FO4_MEASURED})"]
+    found: dict[str, float] = {}
+    for window, (start, end) in windows(cell).items():
+        first, second = crossings(times, into, level, start, end), crossings(times, out, level, start, end)
+        if len(first) != 1 or len(second) != 1:
+            raise CrosscheckError(f"{cell} chain, {window} window: stage {FO4_MEASURED} input crosses half VDD "
+                                  f"{len(first)} times and its output {len(second)} times, expected once each")
+        (entering, _), (leaving, edge) = first[0], second[0]
+        if edge in found:
+            raise CrosscheckError(f"{cell} chain: the output moves the same way ({edge}) in both windows")
+        found[edge] = leaving - entering
+    return found
+
+
+def compare_fo4(record: dict, delays: dict[str, float], corner: dict) -> Outcome:
+    chain = record["fo4"]
+    if chain is None:
+        raise CrosscheckError(f"{record['cell']} record at {corner['name']} has no FO4 figures")
+    failures = []
+    for edge in ("rise", "fall"):
+        characterised, rebuilt = chain[f"{edge}_ns"] * 1e-9, delays[edge]
+        if not FO4.admits(characterised, rebuilt):
+            failures.append(f"{record['cell']} FO4 {edge}: characterised {characterised * 1e12:.4g} ps, "
+                            f"from the waves {rebuilt * 1e12:.4g} ps, outside {-FO4.below_pct:g} to +{FO4.above_pct:g} %")
+    line = (f"{record['cell']} FO4 at {corner['name']}: characterised rise {chain['rise_ns'] * 1e3:.4g} ps, "
+            f"fall {chain['fall_ns'] * 1e3:.4g} ps; from the waves rise {delays['rise'] * 1e12:.4g} ps, "
+            f"fall {delays['fall'] * 1e12:.4g} ps")
+    return Outcome(line, failures)
+
+
+def check_fo4(corner: dict, cell: str) -> Outcome:
+    record = read_record(cell, corner["name"])
+    spec = CELLS[cell]
+    deck, vectors = chain_deck(cell, corner, subckt_ports(read_netlist(spec), cell))
+    waves = run(f"fo4_{cell}", f"{cell} chain at {corner['name']}", deck, vectors)
+    try:
+        return compare_fo4(record, chain_delays(waves, cell, corner), corner)
+    except (KeyError, TypeError) as error:
+        raise CrosscheckError(f"{cell} record at {corner['name']} lacks {error}") from error
+
+
 # COMMAND
 def main(argv: list[str] | None = None) -> int:
     argparse.ArgumentParser(prog="python3 -m meso.crosscheck").parse_args(argv)
@@ -420,7 +500,9 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
     failed = False
-    for check in (check_capacitance, check_energy, check_cycle_energy):
+    checks = [check_capacitance, check_energy, check_cycle_energy,
+              *(functools.partial(check_fo4, cell=cell) for cell in FO4_CELLS)]
+    for check in checks:
         try:
             outcome = check(corner)
         except (CrosscheckError, CharacteriseError) as error:

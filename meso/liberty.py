@@ -441,10 +441,15 @@ def cell_group(cell: str, record: dict, voltages: dict, grid: Grid) -> list[str]
         raise LibertyError(f"{cell}: level_shifter is neither null nor a table")
     lines = [f"area : {number(area)};"]
 
+    dont_use = record.get("dont_use", False)
+    if not isinstance(dont_use, bool):
+        raise LibertyError(f"{cell}: dont_use is {dont_use!r}, not true or false")
     if field(cell, record, "physical_only", kind=bool):
         if pins:
             raise LibertyError(f"{cell}: a physical-only cell has signal pins")
         lines += ["dont_use : true;", "dont_touch : true;"]
+    elif dont_use:
+        lines.append("dont_use : true;")
     if shifter is not None:
         data_pin = field(cell, shifter, "data_pin", "level_shifter", str)
         if field(cell, pins.get(data_pin), "direction", f"pin {data_pin}") != "input":

@@ -41,8 +41,15 @@ def reference_result(vdd, rise_pf=REFERENCE_PF, fall_pf=REFERENCE_PF):
 
 
 def canned_runs(vdd):
+    def canned(job):
+        if "qin_fall" in job.names:
+            return reference_result(vdd)
+        if "fo4_rise" in job.names:
+            return {"fo4_rise": 7e-11, "fo4_fall": 6e-11, "vout_rise": vdd, "vout_fall": 0.0, "done": 1.0}
+        return {"i_vdd": -1e-12, "done": 1.0}
+
     def run_all(jobs, workers=None):
-        return [reference_result(vdd) if "qin_fall" in job.names else {"i_vdd": -1e-12, "done": 1.0} for job in jobs]
+        return [canned(job) for job in jobs]
     return run_all
 
 
@@ -120,13 +127,21 @@ def failing_runs(vdd, passing=("reference",)):
             return reference_result(vdd)
         if "leakage" in job.where and "leakage" in passing:
             return {"i_vdd": -1e-12, "done": 1.0}
+        if "FO4" in job.where and "FO4" in passing:
+            return {"fo4_rise": 7e-11, "fo4_fall": 6e-11, "vout_rise": vdd, "vout_fall": 0.0, "done": 1.0}
         raise CharacteriseError(f"{job.where}: ngspice exited with 1")
     return simulate
 
 
 def test_failed_table_run_stops_characterise(monkeypatch, tt):
-    monkeypatch.setattr(characterise, "simulate", failing_runs(tt["vdd"], passing=("reference", "leakage")))
+    monkeypatch.setattr(characterise, "simulate", failing_runs(tt["vdd"], passing=("reference", "leakage", "FO4")))
     with pytest.raises(CharacteriseError, match="INV_X1 A to Y at tt, slew 0.02 ns, fan-out 1: ngspice"):
+        characterise.characterise(["INV_X1"], [tt])
+
+
+def test_failed_fo4_run_stops_characterise(monkeypatch, tt):
+    monkeypatch.setattr(characterise, "simulate", failing_runs(tt["vdd"], passing=("reference", "leakage")))
+    with pytest.raises(CharacteriseError, match="INV_X1 FO4 chain at tt: ngspice"):
         characterise.characterise(["INV_X1"], [tt])
 
 
@@ -401,6 +416,61 @@ def test_kit_nor2b_ports_map_to_its_pins():
     assert characterise.instance(NOR2B, found, {}) == "XDUT y a b_n vdd vss sg13g2_nor2b_1"
 
 
+# FO4 CHAIN
+def chain_lines(deck: str, prefix: str) -> list[str]:
+    return [line for line in deck.splitlines() if line.startswith(prefix)]
+
+
+def test_fo4_deck_of_an_inverter(tt):
+    deck, names = characterise.fo4(characterise.CELLS["INV_X1"], tt, ["A", "Y", "VDD", "VSS"])
+    assert len(chain_lines(deck, "XS")) == characterise.FO4_STAGES
+    assert len(chain_lines(deck, "XL")) == (characterise.FO4_STAGES - 1) * (characterise.FO4_FANOUT - 1)
+    assert "XS3 n2 n3 vdd vss INV_X1" in deck.splitlines()
+    assert sum(" n3 " in f" {line} " for line in chain_lines(deck, "X")) == 1 + characterise.FO4_FANOUT
+    measures = chain_lines(deck, "meas tran fo4")
+    assert measures == [
+        "meas tran fo4_fall trig v(n2) val=0.6 rise=1 td=0.1n targ v(n3) val=0.6 fall=1 td=0.1n",
+        "meas tran fo4_rise trig v(n2) val=0.6 fall=1 td=2.1n targ v(n3) val=0.6 rise=1 td=2.1n",
+    ]
+    assert names == ["fo4_fall", "vout_fall", "fo4_rise", "vout_rise", "done"]
+
+
+def test_fo4_deck_of_a_buffer(tt):
+    deck, _ = characterise.fo4(characterise.CELLS["BUF_X4"], tt, ["A", "X", "VDD", "VSS"])
+    assert "XL3_1 n3 d3_1 vdd vss BUF_X4" in deck.splitlines()
+    assert chain_lines(deck, "meas tran fo4") == [
+        "meas tran fo4_rise trig v(n2) val=0.6 rise=1 td=0.1n targ v(n3) val=0.6 rise=1 td=0.1n",
+        "meas tran fo4_fall trig v(n2) val=0.6 fall=1 td=2.1n targ v(n3) val=0.6 fall=1 td=2.1n",
+    ]
+
+
+@pytest.mark.parametrize("rise_ns, fall_ns", [(0.07, 0.06), (0.06, 0.07)])
+def test_fo4_figures_keep_each_edge(tt, rise_ns, fall_ns):
+    result = {"fo4_rise": rise_ns * 1e-9, "fo4_fall": fall_ns * 1e-9, "vout_rise": 1.2, "vout_fall": 0.0}
+    found = characterise.fo4_figures(characterise.CELLS["INV_X1"], tt, result, "chain")
+    assert (found["rise_ns"], found["fall_ns"]) == (rise_ns, fall_ns)
+    assert found["fanout"] == 4
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"fo4_fall": 0.0}, "chain: delay of the output fall is 0 s"),
+    ({"fo4_rise": -1e-12}, "chain: delay of the output rise is -1e-12 s"),
+    ({"vout_rise": 1.2 - 0.0121}, "chain, output rise: output at 1.188 V"),
+    ({"vout_fall": 0.0121}, "chain, output fall: output at 0.0121 V"),
+])
+def test_fo4_figures_refuse(tt, change, message):
+    result = {"fo4_rise": 7e-11, "fo4_fall": 6e-11, "vout_rise": 1.2, "vout_fall": 0.0, **change}
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        characterise.fo4_figures(characterise.CELLS["INV_X1"], tt, result, "chain")
+
+
+def test_fo4_needs_one_input_and_one_output(monkeypatch, tt):
+    point_at(monkeypatch, "ISOLO_X1", CASES / "ISOLO_X1.spice")
+    monkeypatch.setitem(characterise.CELLS, "ISOLO_X1", replace(characterise.CELLS["ISOLO_X1"], fo4=True))
+    with pytest.raises(CharacteriseError, match="ISOLO_X1: a chain needs one input and one output"):
+        characterise.characterise(["ISOLO_X1"], [tt])
+
+
 # NGSPICE END TO END
 def test_inv_x1_at_tt(tt):
     [record] = characterise.characterise(["INV_X1"], [tt])
@@ -416,6 +486,8 @@ def test_inv_x1_at_tt(tt):
         assert len(arc[table]) == len(slews)
         assert all(len(row) == len(FANOUTS) and min(row) > 0 for row in arc[table])
     assert [state["when"] for state in record["leakage"]] == ["!A", "A"]
+    assert record["fo4"]["rise_ns"] > 0 and record["fo4"]["fall_ns"] > 0
+    assert record["dont_use"] is False
 
 
 def test_isolo_x1_at_tt(monkeypatch, tt, scratch):

@@ -96,6 +96,33 @@ def test_isolation_cell_beside_nor2b_1(tmp_path):
     assert not any(label.startswith(("delay A", "delay B_N", "capacitance A", "capacitance B_N")) for label in isolation)
 
 
+def test_fo4_rows(tmp_path):
+    code, out = run(tmp_path)
+    assert code == 0
+    text = out.read_text()
+    assert "one cell driving four copies of itself" in text
+    found = tables(text)
+    inverter = found["INV_X1 and sg13g2_inv_1"]
+    assert inverter["delay in FO4, Y rising"][1:] == ["ps", "66.0", "60.0", "1.10"]
+    assert inverter["delay in FO4, Y falling"][2:] == ["55.0", "50.0", "1.10"]
+    assert found["INV_X4 and sg13g2_inv_4"]["delay in FO4, Y falling"][2:] == ["60.0", "54.0", "1.11"]
+
+    # a buffer names its output X, and its falling edge is the slower one here
+    buffer = found["BUF_X4 and sg13g2_buf_4"]
+    assert buffer["delay in FO4, X rising"][2:] == ["80.0", "75.0", "1.07"]
+    assert buffer["delay in FO4, X falling"][2:] == ["90.0", "70.0", "1.29"]
+    assert buffer["area"][2:] == ["21.8", "14.5", "1.50"]
+    assert not any("FO4" in label for label in found["LSUP_X1 and sg13g2_LevelUp"])
+
+
+def test_fo4_without_edge_fails(tmp_path, capsys):
+    folder = copied(tmp_path)
+    edit(folder, "sg13g2_buf_4", lambda record: record["fo4"].pop("fall_ns"))
+    code, out = run(tmp_path, folder)
+    assert code == 1 and not out.exists()
+    assert "sg13g2_buf_4 at tt: the record has no usable 'fall_ns'" in capsys.readouterr().err
+
+
 # FAULTY RECORDS
 
 def test_missing_record_fails(tmp_path, capsys):

@@ -3,6 +3,7 @@ import math
 import shutil
 from dataclasses import replace
 
+import numpy
 import pytest
 
 from conftest import CASES
@@ -341,6 +342,70 @@ def test_bench_withholds_energy_when_x_does_not_switch(monkeypatch, scratch, tt,
     assert "no energy is printed" in (scratch / "crosscheck" / "cycle_energy" / "run.log").read_text()
 
 
+# FO4 FROM THE WAVES
+def chain_waves(into: list[tuple[float, float]], out: list[tuple[float, float]]) -> dict[str, list[float]]:
+    """Piecewise-linear waves of the measured stage, sampled every picosecond over both windows."""
+    times = [index * 1e-12 for index in range(4200)]
+
+    def sample(corners_of):
+        return [float(value) for value in numpy.interp(times, *zip(*corners_of))]
+
+    return {"time": times, "v(s2)": sample(into), "v(s3)": sample(out)}
+
+
+# s2 rises through 0.6 V at 500 ps and falls at 2500 ps; s3 answers 72 ps and 69 ps later
+INVERTER_WAVES = chain_waves([(0, 0), (0.45e-9, 0), (0.55e-9, 1.2), (2.45e-9, 1.2), (2.55e-9, 0), (4.2e-9, 0)],
+                             [(0, 1.2), (0.522e-9, 1.2), (0.622e-9, 0), (2.519e-9, 0), (2.619e-9, 1.2), (4.2e-9, 1.2)])
+
+
+def fo4_record(rise_ps, fall_ps):
+    return {"cell": "INV_X1", "fo4": {"fanout": 4, "stage": 3, "rise_ns": rise_ps / 1e3, "fall_ns": fall_ps / 1e3}}
+
+
+def test_chain_delays_name_edges_by_the_output(tt):
+    found = crosscheck.chain_delays(INVERTER_WAVES, "INV_X1", tt)
+    assert found["fall"] == pytest.approx(72e-12, abs=1e-15)
+    assert found["rise"] == pytest.approx(69e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(69.0, 72.0), (72.0, 69.0)])
+def test_fo4_record_with_swapped_edges_fails(tt, rise_ps, fall_ps):
+    outcome = crosscheck.compare_fo4(fo4_record(rise_ps, fall_ps), {"rise": 69e-12, "fall": 72e-12}, tt)
+    assert len(outcome.failures) == (0 if rise_ps < fall_ps else 2)
+
+
+@pytest.mark.parametrize("ratio, failed", [(1.0199, False), (1.0201, True), (0.9801, False), (0.9799, True), (2.0, True)])
+def test_fo4_band_edges(tt, ratio, failed):
+    outcome = crosscheck.compare_fo4(fo4_record(69.0, 72.0), {"rise": 69e-12 * ratio, "fall": 72e-12}, tt)
+    assert bool(outcome.failures) == failed
+    assert all("INV_X1 FO4 rise" in failure for failure in outcome.failures)
+
+
+def test_fo4_record_without_figures_fails(tt):
+    with pytest.raises(CrosscheckError, match="INV_X1 record at tt has no FO4 figures"):
+        crosscheck.compare_fo4({"cell": "INV_X1", "fo4": None}, {"rise": 1e-11, "fall": 1e-11}, tt)
+
+
+@pytest.mark.parametrize("out, message", [
+    ([(0, 1.2), (4.2e-9, 1.2)], "output 0 times"),
+    ([(0, 1.2), (0.522e-9, 1.2), (0.622e-9, 0), (0.7e-9, 1.2), (0.8e-9, 0), (2.519e-9, 0), (2.619e-9, 1.2), (4.2e-9, 1.2)],
+     "output 3 times"),
+])
+def test_chain_without_one_clean_edge_fails(tt, out, message):
+    waves = chain_waves([(0, 0), (0.45e-9, 0), (0.55e-9, 1.2), (2.45e-9, 1.2), (2.55e-9, 0), (4.2e-9, 0)], out)
+    with pytest.raises(CrosscheckError, match=message):
+        crosscheck.chain_delays(waves, "INV_X1", tt)
+
+
+def test_chain_deck_loads_every_stage_but_the_last(tt):
+    deck, vectors = crosscheck.chain_deck("BUF_X4", tt, ["A", "X", "VDD", "VSS"])
+    lines = deck.splitlines()
+    assert vectors == ["v(s2)", "v(s3)"]
+    assert sum(line.startswith("XC") for line in lines) == crosscheck.FO4_STAGES
+    assert sum(line.startswith("XP") for line in lines) == (crosscheck.FO4_STAGES - 1) * (crosscheck.FO4_FANOUT - 1)
+    assert sum(line.split()[1] == "s3" for line in lines if line.startswith("X")) == crosscheck.FO4_FANOUT
+
+
 # COMMAND
 def test_missing_record_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(crosscheck, "CHAR", tmp_path / "char")
@@ -378,6 +443,7 @@ def test_mismatch_sets_exit_code(monkeypatch, failures, code):
     monkeypatch.setattr(crosscheck, "check_capacitance", lambda corner: Outcome("capacitance", []))
     monkeypatch.setattr(crosscheck, "check_energy", lambda corner: Outcome("energy", []))
     monkeypatch.setattr(crosscheck, "check_cycle_energy", lambda corner: Outcome("cycle energy", failures))
+    monkeypatch.setattr(crosscheck, "check_fo4", lambda corner, cell: Outcome(f"{cell} FO4", []))
     assert crosscheck.main([]) == code
 
 

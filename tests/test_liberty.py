@@ -112,6 +112,23 @@ def test_level_shifter_attributes(tmp_path):
         assert line in text
 
 
+@pytest.mark.parametrize("value, lines", [(True, 1), (False, 0), (None, 0)])
+def test_dont_use_on_a_signal_cell(tmp_path, value, lines):
+    [shifter] = records("LSUP_X1")
+    shifter.pop("dont_use", None)
+    if value is not None:
+        shifter["dont_use"] = value
+    text = written(tmp_path, [shifter]).read_text()
+    assert group_lines(text, "cell (LSUP_X1)").count("dont_use : true;") == lines
+
+
+def test_garbled_dont_use_fails(tmp_path):
+    [shifter] = records("LSUP_X1")
+    shifter["dont_use"] = "yes"
+    with pytest.raises(LibertyError, match="LSUP_X1: dont_use is 'yes', not true or false"):
+        written(tmp_path, [shifter])
+
+
 def test_limits_at_the_table_edges(tmp_path):
     text = written(tmp_path, records("LSUP_X1")).read_text()
     assert "max_transition : 0.4;" in text
