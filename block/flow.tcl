@@ -4,7 +4,7 @@ set_thread_count 1
 set root [file dirname [file dirname [file normalize [info script]]]]
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set out_dir [expr {[info exists ::env(BLOCK_DIR)] ? $::env(BLOCK_DIR) : "$root/build/block"}]
-set cells {INV_X1 TAP_X1 LSUP_X1 ISOLO_X1}
+set cells {INV_X1 INV_X4 BUF_X4 TAP_X1 LSUP_X1 ISOLO_X1}
 set shifter LSUP_X1
 file mkdir $out_dir
 foreach name {6_final.odb 6_final.def report.txt router_points.txt wire_length.txt} {
@@ -297,7 +297,7 @@ foreach kind [lsort [dict keys $counts]] {
 set core_box [$block getCoreArea]
 set core_area [expr {[ord::dbu_to_microns [$core_box dx]] * [ord::dbu_to_microns [$core_box dy]]}]
 set logic_area 0
-foreach kind {INV_X1 ISOLO_X1 LSUP_X1} {
+foreach kind {INV_X1 INV_X4 BUF_X4 ISOLO_X1 LSUP_X1} {
   set logic_area [expr {$logic_area + [dict get $areas $kind]}]
 }
 set tap_area [expr {[dict get $areas TAP_X1]}]

@@ -11,6 +11,6 @@ set_input_delay 1.0 -clock vclk $inputs
 set_output_delay 1.0 -clock vclk $outputs
 set_input_transition 0.1 $inputs
 
-# The load of each output is five INV_X1 inputs (13.9 fF at tt), as in the
-# locked delay rows.
-set_load 0.0139 $outputs
+# The load of each output is five INV_X1 inputs (31.4 fF at tt), the fan-out-5
+# load of the Liberty tables.
+set_load 0.0314 $outputs

@@ -3,7 +3,7 @@ Routed block
 
 The routed block shows that the cells place, route and pass the kit's DRC and LVS together. It holds
 eight channels, each an inverter pair, an isolation cell and a level shifter, so that shifters sit
-next to each other and next to lv cells.
+next to each other and next to lv cells, and a buffer for the isolation enable.
 
 .. list-table:: Ports of ``meso_block``
    :header-rows: 1
@@ -27,10 +27,11 @@ next to each other and next to lv cells.
      - inout
      - core supply, Metal5 pins on the power grid
 
-Each channel is ``din`` to INV_X1, INV_X1, ISOLO_X1 (D, with ISO on ``iso``) and LSUP_X1 to ``dout``.
-``block/meso_block.sdc`` times every path from an input to an output against a 5 ns virtual clock
-with 1 ns input and output delays, 0.1 ns input transitions and a 13.9 fF load (fan-out 5) on each
-output.
+Each channel is ``din`` to INV_X1, a second inverter (INV_X4 in the even channels, INV_X1 in the odd
+ones), ISOLO_X1 (D) and LSUP_X1 to ``dout``. BUF_X4 drives ``iso`` to the ISO pins of all eight
+ISOLO_X1. ``block/meso_block.sdc`` times every path from an input to an output against a 5 ns
+virtual clock with 1 ns input and output delays, 0.1 ns input transitions and a 31.4 fF load
+(fan-out 5 of INV_X1 at tt) on each output.
 
 Flow
 ----
@@ -78,7 +79,8 @@ Three rules come from the first runs of the flow (findings B1 to B3 in doc/desig
 Results
 -------
 
-``make block`` at commit abdb055 with OpenROAD 26Q2 (``build/block/report.txt``):
+``make block`` on 2026-12-20 at the commit that adds INV_X4 and BUF_X4, with OpenROAD 26Q2
+(``build/block/report.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -86,34 +88,37 @@ Results
    * - figure
      - value
    * - cells
-     - 16 INV_X1, 8 ISOLO_X1, 8 LSUP_X1, 38 TAP_X1 from ``tapcell`` (24 end caps, 14 taps), 1210
-       TAP_X1 as fillers
+     - 12 INV_X1, 4 INV_X4, 1 BUF_X4, 8 ISOLO_X1, 8 LSUP_X1, 38 TAP_X1 from ``tapcell`` (24 end caps,
+       14 taps), 1177 TAP_X1 as fillers
    * - cell area
-     - 2206.32 um² of logic (INV_X1 154.83, ISOLO_X1 193.54, LSUP_X1 1857.95), 91.93 um² of taps
+     - 2286.15 um² of logic (INV_X1 145.15, INV_X4 67.74, BUF_X4 21.77, ISOLO_X1 193.54, LSUP_X1
+       1857.95), 91.93 um² of taps
    * - utilisation of the core
-     - 42.2 % for the logic, 44.0 % with the taps, fillers not counted
+     - 43.8 % for the logic, 45.5 % with the taps, fillers not counted
    * - detailed-route wire length
-     - 1397.1 um, of which VDDH 98.7 um and VSSH 101.1 um
+     - 1562.8 um, of which VDDH 136.0 um and VSSH 140.4 um
    * - detailed-route violations
      - 0
    * - worst setup slack
-     - 2.284 ns
+     - 2.168 ns
    * - ``signoff run``, check routed
-     - every row cell used as drawn, LVS 224 devices match, the kit's DRC finds no violation
+     - every row cell used as drawn, LVS 228 devices match, the kit's DRC finds no violation
 
 The core is 5225.47 um². The wire lengths are OpenROAD's ``report_wire_length``.
 
-The shifters' origins in ``build/block/6_final.def`` are at y = 15.12 um (x 8.64 and 64.80 um),
-25.20 um (8.64, 64.80), 35.28 um (64.80) and 45.36 um (8.64, 36.00, 64.80), all placed N.
+The shifters' origins in ``build/block/6_final.def`` are at y = 15.12 um (x 8.64, 36.00 and
+64.80 um), 25.20 um (64.80), 35.28 um (8.64) and 45.36 um (8.64, 37.44, 64.80), all placed N.
 
 Secondary supplies
 ~~~~~~~~~~~~~~~~~~
 
 VDDH and VSSH each run from their block pin to the eight shifters on their own wires, never on the
-shared rails. The router tapers the rule near pins: of VDDH, 90.6 um are drawn at its own width and
-9.3 um are tapered, of VSSH 90.6 um and 11.7 um, with four Via2_DC1B on each net
-(``meso.routed_points --wires`` in ``make block`` at commit e21ce56). Every tapered piece is a
+shared rails. The router tapers the rule near pins: of VDDH, 126.9 um are drawn at its own width and
+10.1 um are tapered, of VSSH 128.4 um and 13.0 um, with six and seven Via2_DC1B
+(``meso.routed_points --wires`` in ``make block`` on 2026-12-20 at the commit that adds INV_X4 and
+BUF_X4). Every tapered piece is a
 Metal2 wire that starts or ends on a shifter's VDDH or VSSH pin.
 
-The hardening deck on the block GDS (``make check`` at commit e21ce56) finds 22 wells, 8 of them
-VDDH islands, and 200 devices, and no violation (doc/hardening.rst).
+The hardening deck on the block GDS (``python3 -m meso.harden`` on 2026-12-20 at the commit that adds
+INV_X4 and BUF_X4) finds 22 wells, 8 of them VDDH islands, and 202 devices, and no violation
+(doc/hardening.rst).

@@ -106,8 +106,11 @@ Energy and leakage
 ------------------
 
 Each transient has a rising and a falling input edge, each followed by a window in which the output
-settles to within 1 % of its swing (2 ns for INV_X1, 6 ns for the shifters). A run that has not
-settled at the end of a window stops the characterisation. For each supply pin the energy of an
+settles to within 1 % of its swing (2 ns for the inverters and the buffer, 3 ns for ISOLO_X1 and
+sg13g2_nor2b_1, 6 ns for the shifters). A run that has not settled at the end of a window stops the
+characterisation. The two gates with a two-transistor stack got the longer window when INV_X1's
+redraw raised fan-out 11 to 69 fF, because their output reached only 98.9 % of VDD within 2 ns at
+ss with the 0.4 ns slew. For each supply pin the energy of an
 edge is the supply voltage times the charge drawn over the window, less the static current of the
 state after the edge over the same time. The static current comes from the leakage operating
 points, because the supply current of the transient rings from step to step after an edge (by up
@@ -128,6 +131,23 @@ and the runs share the cores through a pool of ``nproc`` workers. Nothing is lim
 A run that exits non-zero, prints no value for a measure, or prints a line the parser can't read
 stops the characterisation with the cell, corner and arc in the message.
 
+ngspice 45 can end a transient that has reached its stop time with "Timestep too small", at a time
+a fraction of a femtosecond short of the stop and with a step of about 1e-24 s, and then exits
+non-zero although every measure holds. With the 3 ns windows it did so in 21 of 36 ISOLO_X1 runs.
+Which runs it hits changes with the stop time and the largest step, so no setting avoids it. Each
+deck therefore ends its control block with ``quit``, and the characteriser reads every
+``doAnalyses`` message of the log itself. Only "Timestep too small" within 1 fs of the deck's stop
+time passes, and any other break-off of the analysis stops the characterisation with its time.
+
+FO4 chain
+---------
+
+INV_X1, INV_X4, BUF_X4 and the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 are also run as a
+chain. A 0.1 ns ramp drives five copies of the cell in a row, and each of the first four drives the
+next one and three more copies, which are otherwise unloaded. The delay of the third stage, from
+50 % of its input to 50 % of its output, is the cell's FO4 delay for each output edge. It is stored
+in the record, given in doc/kit_comparison.rst and not written to Liberty.
+
 The maximum time step is 2 ps. With 1 ps, ngspice 45 aborted 23 of 30 shifter runs at their stop
 time ("Timestep too small"), and with 0.5 ps and 2 ps none, while delays and slews agreed within
 0.03 ps between 0.5 and 2 ps.
@@ -135,20 +155,28 @@ time ("Timestep too small"), and with 0.5 ps and 2 ps none, while delays and sle
 Checks on the figures
 ---------------------
 
-signoff's arcs check simulates delays, slews, pin capacitance, energy and leakage again. Two
+signoff's arcs check simulates delays, slews, pin capacitance, energy and leakage again. Three
 figures are not simulated again by it, and ``python3 -m meso.crosscheck`` (run by ``make check``)
 compares each with a second calculation at one point:
 
 - the reference capacitance that sets the loads, against charge over swing integrated in Python
   from a transient of INV_X1 at tt,
 - the VDDH energy of LSUP_X1 at tt, 0.1 ns and fan-out 5, against C·VDDH² of the load plus the
-  VDDH energy of the same transient with the load removed.
+  VDDH energy of the same transient with the load removed,
+- the FO4 delays of INV_X1, INV_X4 and BUF_X4 at tt, against the same chain written again and read
+  from its waves in Python, each edge named by the way the third stage's output crosses half VDD.
+  They must agree within 2 %. Swapped edges differ by 5 % for INV_X1 and 7 % for INV_X4, and the two
+  readings of one run agreed to 0.01 ps in ``make check`` on 2026-12-20 at the commit that adds
+  INV_X4 and BUF_X4. The check does not judge BUF_X4's swapped edges, which differ by only 1.6 %.
 
 The capacitance must agree within 2 %. The rebuilt energy may lie 1 % below and 15 % above the
 characterised one, because the cell's own VDDH energy falls as the load grows, so the unloaded
 run always reads high. In ``make check`` at commit e21ce56 the check printed 0.9425 pJ rebuilt
 (0.1519 pJ of load C·VDDH² and 0.7906 pJ unloaded) against 0.8781 pJ characterised, a ratio of 1.073,
-and the reference capacitance agreed to 0.1 % (2.789 fF both ways). The band fails a factor of 2 on
+and the reference capacitance agreed to 0.1 % (2.789 fF both ways). With the redrawn INV_X1 the
+fan-out-5 load is 31.4 fF, and on 2026-12-20 at the commit that adds INV_X4 and BUF_X4 it printed
+1.141 pJ rebuilt (0.3418 pJ of load C·VDDH² and 0.7988 pJ unloaded) against 1.034 pJ, a ratio of
+1.103, and 6.277 fF both ways. The band fails a factor of 2 on
 either edge, swapped supplies, and a load energy left in or taken off twice. It does not fail a
 record that keeps half of the load's C·V², which stands as a listed miss in ``signoff/pending``.
 
@@ -157,9 +185,10 @@ our own testbench ``benches/lsup_energy.sp``. The bench drives A with a 0.1 ns s
 13.9 fF and integrates the current from VDD and VDDH over one 6 ns window per edge. Each window is
 reduced by the static current of the state after its edge, taken from an operating point, and the
 rising output by the C·V² charged into the load, which is the characteriser's own definition.
-``python3 -m meso.crosscheck`` runs the bench on the extracted netlist at tt and requires its total,
-and its VDD share, to lie within 2 % of the sum of the record's rise and fall energies at 0.1 ns and
-fan-out 5. The total fails a load C·V² left in or a wrong scale. The VDD share fails one edge's energy
+``python3 -m meso.crosscheck`` runs the bench on the extracted netlist at tt with the record's
+fan-out-5 load in place of its own 13.9 fF (the bench's single ``.param cload`` line) and requires
+its total, and its VDD share, to lie within 2 % of the sum of the record's rise and fall energies at
+0.1 ns and fan-out 5. The total fails a load C·V² left in or a wrong scale. The VDD share fails one edge's energy
 used for both, because the two edges draw almost the same total but not the same VDD share. A bench
 whose X does not end within 10 % of each rail prints no figure, and the check fails.
 
@@ -168,7 +197,7 @@ Synthesis
 
 ``python3 -m meso.synthesis`` (run by ``make check`` on both built Liberty files) maps each module
 of ``tests/cases/synthesis/logic.v`` with Yosys and ``abc -liberty``, once with ABC's default
-script and once buffered, that is with ``-constr`` (INV_X1 as driver, 13.9 fF load) and a 200 ps
+script and once buffered, that is with ``-constr`` (INV_X1 as driver, 31.4 fF load) and a 200 ps
 target. Each run has its own folder under ``build/synthesis``. A Liberty file that Yosys or ABC
 cannot use stops the check with the file named. A Yosys run that has not finished after 30 s is
 stopped with ABC, and its case fails with the Liberty file, the module and the script named. The
@@ -192,20 +221,28 @@ characterisation run, commit 12cdd1b).
      - none
    * - ``fanout``
      - 64 outputs y[i] = b[i] & !a
-     - INV_X1, ISOLO_X1
+     - INV_X1, INV_X4, BUF_X4 and ISOLO_X1. The buffered run must use BUF_X4 and ISOLO_X1.
+   * - ``tree``
+     - 256 outputs y[i] = b[i] & !a, buffered only
+     - as ``fanout``, and BUF_X4 and ISOLO_X1 must be used
+   * - ``nand_bus``
+     - 64 outputs y[i] = !(b[i] & a), buffered only
+     - as ``fanout``, and INV_X4 must be used (listed miss)
 
-TAP_X1 carries ``dont_use``, so ABC skips it. LSUP_X1 carries no ``dont_use``. ABC reads its
-function X = A as a buffer and does not look at ``is_level_shifter``, so only ``dont_use`` would keep
-it out. With it, though, ABC is left with INV_X1 and ISOLO_X1, and it refuses a library of fewer
-than three function classes ("Library with only 2 cell classes cannot be used"). Neither file could
-then be used on its own. The default script places no buffer, so LSUP_X1 stays out of every module
-with it. The buffered script does use it, seven LSUP_X1 in the 64-load net of ``fanout`` at both
-corners (CI run of commit b002c66), and this stands as the listed miss ``synthesis:lsup_buffer`` in ``signoff/pending``.
-LSUP_X1 gets ``dont_use`` once BUF_X4 gives ABC a buffer class. Until then a buffered run should
-read the kit's Liberty file as well and pass ``-dont_use LSUP_X1`` to Yosys' ``abc``. With the
-kit's typical file beside ours, the buffered ``fanout`` maps to the kit's sg13g2_nor2b_1 and
-buffers with or without that option (Yosys 0.69 on the files of commit b002c66, outside
-``make check``).
+TAP_X1 and LSUP_X1 carry ``dont_use``, so ABC skips them. ABC reads LSUP_X1's function X = A as a
+buffer and does not look at ``is_level_shifter``. Without ``dont_use`` its buffered script put seven
+LSUP_X1 into the 64-load net of ``fanout`` at both corners (CI run of commit b002c66). ``dont_use``
+was left off as long as the library had no buffer, because ABC then had only INV_X1 and ISOLO_X1 and
+refuses a library of fewer than three function classes ("Library with only 2 cell classes cannot
+be used"). With BUF_X4 in both files the buffered ``fanout`` takes six BUF_X4 and ``tree`` 28, with
+two BUF_X4 in series on its critical path at tt (``python3 -m meso.synthesis`` of 2026-12-20 on the
+files of the commit that adds BUF_X4).
+
+ABC does not map onto INV_X4. In ``nand_bus`` it puts an INV_X1 at each of the 128 gate inputs that
+need an inversion instead of sharing one inverter, so its ``upsize`` step finds no INV_X1 whose load
+an INV_X4 would carry better, and it counts no load on an output port (``stime`` gives 0 fF there).
+The case stands as the listed miss ``synthesis:inv_x4`` in ``signoff/pending``. INV_X4 enters a
+design through a structural netlist, as in the routed block.
 
 Runs without a terminal
 ~~~~~~~~~~~~~~~~~~~~~~~

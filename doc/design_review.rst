@@ -431,3 +431,56 @@ Two faults found by running the project from a clean clone of commit 12cdd1b as 
        Metal1), ``obs_below_row`` (the LEF of commit 12cdd1b), the furthest shape in both orders, and
        the checker on every committed LEF in ``make check``. DRC, abutment, LVS, pex and LEF of
        ``signoff run`` on the moved via.
+
+Drive cells of release 0.2
+--------------------------
+
+Finding E3 of the plan's review, and three faults found while INV_X1 was redrawn and INV_X4 and
+BUF_X4 were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - case and evidence
+     - severity
+     - fix
+     - covered by
+   * - E3
+     - The row template limits one lv PMOS finger to 0.81 um where the kit's cells use 1.12 um. The
+       INV_X1 of commit 773db81 (4 sites, 0.54 / 0.80 um) was 1.28 to 1.30 times slower than
+       sg13g2_inv_1 in FO4, mostly through its wiring (doc/lv_cells.rst).
+     - medium
+     - Gate contacts beside the Activ give PMOS fingers of 0.92 um. INV_X1 has two fingers a side in
+       5 sites, INV_X4 four in 7 sites (1.56 times sg13g2_inv_4), BUF_X4 six on one Activ in 9 sites
+       (1.50 times sg13g2_buf_4).
+     - ``tests/test_width.py`` sums the rule table of every recipe, the three new ones included.
+       ``make compare`` at fan-out 5 and in FO4, tt and ss (doc/kit_comparison.rst): every delay of
+       the three cells is within 1.1 times its kit cell. ``python3 -m meso.crosscheck`` reads the
+       FO4 delays again from the waves.
+   * - C1
+     - With INV_X1's input capacitance at 6.28 fF, fan-out 11 is 69 fF, and ISOLO_X1 and
+       sg13g2_nor2b_1 no longer settled within their 2 ns windows at ss (98.9 % of VDD). With 3 ns
+       windows ngspice 45 ended 21 of 36 ISOLO_X1 runs with "Timestep too small" at their stop time
+       and exit status 1, with every measure printed.
+     - medium
+     - Both cells have 3 ns windows. Every deck ends with ``quit``, and the characteriser fails any
+       break-off of the analysis in the log except "Timestep too small" within 1 fs of the stop.
+     - ``tests/test_characterise.py``: the message at the stop time passes, 10 ps before it, with
+       another reason and in a deck without a stop time it fails. ``make`` characterises every cell.
+   * - C2
+     - The characteriser read each cell's area from the committed LEF, so a new cell could not be
+       characterised before its views were copied, and the area could come from an older layout
+       than the extracted netlist.
+     - low
+     - The area comes from the LEF built with the GDS.
+     - ``tests/test_characterise.py`` reads a built LEF and fails on a missing one. signoff's liberty
+       check compares the areas of all views.
+   * - C3
+     - The energy cross-check compared the lsup_energy bench at its fixed 13.9 fF with the record at
+       fan-out 5, which became 31.4 fF with the redrawn INV_X1.
+     - medium
+     - The cross-check runs the bench with the record's fan-out-5 load put in for its ``cload``.
+     - ``tests/test_crosscheck.py``: the load is put in, a bench with no or two ``cload`` lines fails,
+       and the stand-in cell gives the same energy at 13.9 and 31.4 fF. ``make check``.

@@ -483,7 +483,9 @@ Beside the kit
 --------------
 
 From doc/kit_comparison.rst (``make compare`` of 2026-12-20 at commit abdb055), against
-sg13g2_LevelUp's schematic, at 0.1 ns input slew and fan-out 5:
+sg13g2_LevelUp's schematic, at 0.1 ns input slew and fan-out 5 of the INV_X1 of that commit
+(13.9 fF at tt). The redrawn INV_X1 raised fan-out 5 to 31.4 fF, and doc/kit_comparison.rst now
+gives both shifters at that load.
 
 .. list-table::
    :header-rows: 1

@@ -131,7 +131,8 @@ into the row below. The via now sits 0.25 um above the edge, so its Metal2 keeps
 (0.105 um) from the edge, and its Metal1 pad joins the rail from above.
 
 Access tracks in the committed LEF files (``python3 -m meso.access`` at the commit that redrew the
-pins, and for ISOLO_X1 at the commit that adds the cell):
+pins, for ISOLO_X1 at the commit that adds the cell, and for INV_X1, INV_X4 and BUF_X4 at the
+commit that adds INV_X4 and BUF_X4):
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +146,18 @@ pins, and for ISOLO_X1 at the commit that adds the cell):
    * - INV_X1
      - Y
      - 1.20, 1.68
+   * - INV_X4
+     - A
+     - 0.24, 0.72
+   * - INV_X4
+     - Y
+     - 2.16, 2.64
+   * - BUF_X4
+     - A
+     - 0.24, 0.72
+   * - BUF_X4
+     - X
+     - 2.16, 2.64, 3.12
    * - LSUP_X1
      - A
      - 2.64, 3.12
@@ -168,8 +181,22 @@ Device widths in a row
 ~~~~~~~~~~~~~~~~~~~~~~
 
 With the ring strips placed as above, a gate contact between the Activ and its inner strip leaves
-0.97 um for an lv NMOS finger and 0.81 um for an lv PMOS finger. INV_X1 uses 0.54 um and 0.80 um.
-Wider drives take more fingers.
+0.97 um for an lv NMOS finger and 0.81 um for an lv PMOS finger. The PMOS finger is bounded by pSD.i
+(0.30 um of pSD around the gate) and pSD.d1 to the rail ntap1 strip above it, and by the contact
+below it.
+
+A gate contact beside the Activ gives the finger that height back. ``Cell.gate_pad`` joins the
+fingers by a poly bar Gat.d off the Activ, in the room that the implant rules leave anyway, and
+contacts the bar on a pad past the Activ's left or right end. The fingers may then be 1.08 um
+(NMOS) and 0.92 um (PMOS), the kit's cells use 0.74 and 1.12 um. The pad costs width: its contact
+sits 0.24 um from the Activ end, so that its Metal1 keeps M1.b to the end column's Metal1, and an
+Activ with a pad at the cell edge starts 0.64 um from it. A contact 0.22 um from the Activ (Cnt.e)
+moves out along the bar until its Metal1 clears that column's corner, which costs 0.035 um of PMOS
+finger (0.885 um).
+
+INV_X1 has two fingers a side with the drain shared in the middle (2 x 0.80 um NMOS, 2 x 0.92 um
+PMOS) and its gate pads at the left edge, in 5 sites. Its input rises straight from the NMOS pad to
+the PMOS pad, and its output straight from the NMOS drain column to the PMOS one, 0.80 um away.
 
 Isolation cell
 --------------
@@ -250,7 +277,8 @@ Drawn sizes
 -----------
 
 Measured from ``python3 -m meso.build`` on 2026-12-20, at the commit that adds this table (ISOLO_X1 at
-the commit that adds the cell, LSUP_X1 at commit e21ce56).
+the commit that adds the cell, LSUP_X1 at commit e21ce56, INV_X1, INV_X4 and BUF_X4 at the commit
+that adds INV_X4 and BUF_X4).
 
 .. list-table::
    :header-rows: 1
@@ -261,10 +289,20 @@ the commit that adds the cell, LSUP_X1 at commit e21ce56).
      - area (um2)
      - kit reference (um2)
    * - INV_X1
-     - 4
-     - 1.92 x 5.04
-     - 9.68
+     - 5
+     - 2.40 x 5.04
+     - 12.10
      - sg13g2_inv_1, 5.44
+   * - INV_X4
+     - 7
+     - 3.36 x 5.04
+     - 16.93
+     - sg13g2_inv_4, 10.89
+   * - BUF_X4
+     - 9
+     - 4.32 x 5.04
+     - 21.77
+     - sg13g2_buf_4, 14.52
    * - TAP_X1
      - 1
      - 0.48 x 5.04

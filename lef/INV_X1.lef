@@ -6,7 +6,7 @@ MACRO INV_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN INV_X1 0 0 ;
-  SIZE 1.920 BY 5.040 ;
+  SIZE 2.400 BY 5.040 ;
   SYMMETRY X Y ;
   SITE meso_site ;
   PIN A
@@ -14,9 +14,9 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 1.190 0.925 2.205 ;
-        RECT 0.095 2.205 0.925 2.415 ;
-        RECT 0.615 2.415 0.925 3.580 ;
+        RECT 0.320 1.230 0.480 2.205 ;
+        RECT 0.095 2.205 0.865 2.415 ;
+        RECT 0.320 2.415 0.480 3.690 ;
     END
   END A
   PIN Y
@@ -24,14 +24,9 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.920 0.525 1.520 0.735 ;
-        RECT 0.920 0.735 1.180 0.980 ;
-        RECT 1.360 0.735 1.520 2.625 ;
-        RECT 1.360 2.625 1.825 2.835 ;
-        RECT 1.360 2.835 1.520 3.885 ;
-        RECT 0.920 3.790 1.180 3.885 ;
-        RECT 0.920 3.885 1.520 4.095 ;
-        RECT 0.920 4.095 1.180 4.450 ;
+        RECT 1.170 0.580 1.430 2.625 ;
+        RECT 1.055 2.625 1.825 2.835 ;
+        RECT 1.170 2.835 1.430 4.460 ;
     END
   END Y
   PIN VDD
@@ -40,7 +35,7 @@ MACRO INV_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 1.920 5.260 ;
+        RECT 0.000 4.820 2.400 5.260 ;
     END
   END VDD
   PIN VSS
@@ -49,21 +44,23 @@ MACRO INV_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 1.920 0.220 ;
+        RECT 0.000 -0.220 2.400 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT -0.080 0.000 0.000 0.220 ;
-      RECT 1.920 0.000 2.000 0.220 ;
+      RECT 2.400 0.000 2.480 0.220 ;
       RECT -0.080 0.220 0.080 2.025 ;
-      RECT 0.410 0.220 0.670 0.980 ;
-      RECT 1.840 0.220 2.000 2.025 ;
+      RECT 0.660 0.220 0.920 1.240 ;
+      RECT 1.680 0.220 1.940 1.240 ;
+      RECT 2.320 0.220 2.480 2.025 ;
       RECT -0.080 3.015 0.080 4.820 ;
-      RECT 1.840 3.015 2.000 4.820 ;
-      RECT 0.410 3.790 0.670 4.820 ;
+      RECT 2.320 3.015 2.480 4.820 ;
+      RECT 0.660 3.680 0.920 4.820 ;
+      RECT 1.680 3.680 1.940 4.820 ;
       RECT -0.080 4.820 0.000 5.040 ;
-      RECT 1.920 4.820 2.000 5.040 ;
+      RECT 2.400 4.820 2.480 5.040 ;
   END
 END INV_X1
 

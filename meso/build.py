@@ -10,7 +10,7 @@ from meso.draw import Cell
 from meso.magic import generate
 from meso.template import ROOT, ROW_HEIGHT, SITE_WIDTH, RuleError, check_width
 
-CELLS = ["INV_X1", "TAP_X1", "LSUP_X1", "ISOLO_X1"]
+CELLS = ["INV_X1", "INV_X4", "BUF_X4", "TAP_X1", "LSUP_X1", "ISOLO_X1"]
 GDS_DIR = ROOT / "build" / "gds"
 LEF_DIR = ROOT / "build" / "lef"
 

@@ -94,7 +94,7 @@ CELLS = {
     "ISOLO_X1": CellSpec(
         "ISOLO_X1",
         (Pin("D", "input", "VDD", "VSS"), Pin("ISO", "input", "VDD", "VSS"), Pin("Y", "output", "VDD", "VSS", "D&!ISO")),
-        CORE, "build/extracted/ISOLO_X1.spice", isolation={"enable_pin": "ISO", "data_pin": "D"},
+        CORE, "build/extracted/ISOLO_X1.spice", window_ns=3.0, isolation={"enable_pin": "ISO", "data_pin": "D"},
     ),
     "sg13g2_inv_1": CellSpec("sg13g2_inv_1", INVERTER, CORE, "build/extracted/sg13g2_inv_1.spice", kit=True, fo4=True),
     "sg13g2_inv_4": CellSpec("sg13g2_inv_4", INVERTER, CORE, "build/extracted/sg13g2_inv_4.spice", kit=True, fo4=True),
@@ -102,7 +102,7 @@ CELLS = {
     "sg13g2_nor2b_1": CellSpec(
         "sg13g2_nor2b_1",
         (Pin("A", "input", "VDD", "VSS"), Pin("B_N", "input", "VDD", "VSS"), Pin("Y", "output", "VDD", "VSS", "!(A|!B_N)")),
-        CORE, "build/extracted/sg13g2_nor2b_1.spice", kit=True,
+        CORE, "build/extracted/sg13g2_nor2b_1.spice", window_ns=3.0, kit=True,
     ),
     # The IO library's CDL is the only view of this cell that signoff extract can't match, so it is
     # simulated as drawn in the schematic, with its body tap taken as a wire to vss.
@@ -289,7 +289,7 @@ def transient(spec: CellSpec, corner: dict, ports: list[str], arc: tuple[str, st
             if spec.pg_pins[pin] == "primary_power":
                 measure(f"q_{pin.lower()}_{edge}", f"integ i(v{pin.lower()}) from={start}n to={end:.6g}n")
     lines += [f'echo "result {name} $&{name}"' for name in names]
-    lines += ['echo "result done 1"', ".endc", ".end", ""]
+    lines += ['echo "result done 1"', "quit", ".endc", ".end", ""]
     return "\n".join(lines), names + ["done"]
 
 
@@ -308,7 +308,7 @@ def leakage(spec: CellSpec, corner: dict, ports: list[str], state: dict[str, int
             name = f"i_{pin.lower()}"
             lines += [f"let {name} = i(v{pin.lower()})", f'echo "result {name} $&{name}"']
             names.append(name)
-    lines += ['echo "result done 1"', ".endc", ".end", ""]
+    lines += ['echo "result done 1"', "quit", ".endc", ".end", ""]
     return "\n".join(lines), names + ["done"]
 
 
@@ -329,6 +329,7 @@ def reference(corner: dict, ports: list[str]) -> tuple[str, list[str]]:
         'echo "result qin_rise $&qin_rise"',
         'echo "result qin_fall $&qin_fall"',
         'echo "result done 1"',
+        "quit",
         ".endc",
         ".end",
         "",
@@ -369,7 +370,7 @@ def fo4(spec: CellSpec, corner: dict, ports: list[str]) -> tuple[str, list[str]]
         lines.append(f"meas tran vout_{out_edge} find v({out}) at={end:.6g}n")
         names += [f"fo4_{out_edge}", f"vout_{out_edge}"]
     lines += [f'echo "result {name} $&{name}"' for name in names]
-    lines += ['echo "result done 1"', ".endc", ".end", ""]
+    lines += ['echo "result done 1"', "quit", ".endc", ".end", ""]
     return "\n".join(lines), names + ["done"]
 
 
@@ -439,12 +440,35 @@ def simulate(job: Job) -> dict[str, float]:
     (job.folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise CharacteriseError(f"{job.where}: ngspice exited with {result.returncode}, see {job.folder / 'run.log'}")
+    stopped(job, log)
 
     # ngspice drops a line it can't read with a warning and goes on without it
     for line in log.splitlines():
         if re.match(r"\s*(warning|error)\b", line, re.I):
             raise CharacteriseError(f"{job.where}: ngspice says {line.strip()!r}, see {job.folder / 'run.log'}")
     return parse(result.stdout, job.names, job.where)
+
+
+ABORT = re.compile(r"doAnalyses: *(?:TRAN: *)?(.*?)(?:; time = (\S+?),.*)?$", re.M)
+TRAN = re.compile(r"^\s*tran\s+\S+\s+([0-9.eE+-]+)n\b", re.M)
+
+
+def stopped(job: Job, log: str) -> None:
+    """Fail a run whose analysis ngspice broke off before its stop time.
+
+    ngspice 45 can end a transient that has reached its stop time with "Timestep too small", its time a
+    fraction of a femtosecond short of the stop, and every measure then holds. The decks end with quit,
+    so that this does not set the exit code, and any other break-off fails here.
+    """
+    for match in ABORT.finditer(log):
+        reason, time = match.group(1).strip(), match.group(2)
+        stop = TRAN.search(job.deck)
+        if reason == "Timestep too small" and time and stop:
+            if abs(float(time) - float(stop.group(1)) * 1e-9) <= 1e-15:
+                continue
+        where = f" at {time} s" if time else ""
+        raise CharacteriseError(f"{job.where}: ngspice broke off the analysis{where} ({reason}), "
+                                f"see {job.folder / 'run.log'}")
 
 
 def run_all(jobs: list[Job], workers: int | None = None) -> list[dict[str, float]]:
@@ -795,7 +819,7 @@ def record(spec: CellSpec, setting: Corner, slews: list[float], tables: dict, le
 def area(spec: CellSpec) -> float:
     if spec.kit:
         return kit_area(spec.name)
-    path = ROOT / "lef" / f"{spec.name}.lef"
+    path = ROOT / "build" / "lef" / f"{spec.name}.lef"
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text() if path.is_file() else "", re.M)
     if not match:
         raise CharacteriseError(f"{spec.name}: no SIZE in {path}")

@@ -49,8 +49,8 @@ CAPACITANCE = Band(2.0, 2.0)
 # rebuilt total and one with the subtraction made twice 24 % above it.
 ENERGY = Band(1.0, 15.0)
 
-# The bench repeats the characteriser's run at 13.9 fF instead of 13.95 fF and comes out 0.02 % above the record.
-# A load C*V^2 left in moves the total by 14 %, and rise energy used for fall moves the VDD share by 18 %.
+# The bench runs at the record's fan-out-5 load. At 13.9 fF against a record at 13.95 fF it came out 0.02 % above
+# the record, and a load C*V^2 left in moved the total by 14 %, rise energy used for fall the VDD share by 18 %.
 CYCLE_ENERGY = Band(2.0, 2.0)
 
 
@@ -128,6 +128,7 @@ def control(cell: str, vectors: list[str]) -> list[str]:
         "set wr_vecnames",
         f"wrdata {WAVES} {' '.join(vectors)}",
         'echo "result done 1"',
+        "quit",
         ".endc",
         ".end",
         "",
@@ -318,14 +319,20 @@ def check_energy(corner: dict) -> Outcome:
 
 # ENERGY PER CYCLE
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+LOAD = re.compile(r"^\s*\.param\s+cload\s*=", re.I)
 
 
-def bench_deck(corner: dict, text: str) -> str:
+def bench_deck(corner: dict, text: str, load_pf: float) -> str:
+    """The bench with the corner's supplies and the record's load in place of its own cload."""
     spec = CELLS[ENERGY_CELL]
     if not text.strip():
         raise CrosscheckError(f"{ENERGY_BENCH} is empty")
     title, *body = text.splitlines()
     params = {"vdd": corner["vdd"], **corner.get("params", {})}
+    loads = [index for index, line in enumerate(body) if LOAD.match(line)]
+    if len(loads) != 1:
+        raise CrosscheckError(f"{ENERGY_BENCH} sets cload on {len(loads)} lines, expected one .param line")
+    body[loads[0]] = f".param cload = {load_pf * 1e3:.6g}f"
 
     # The bench feeds its own supplies, so preamble() and its supply sources are left out
     return "\n".join([
@@ -362,10 +369,10 @@ def read_figures(path: Path, names: tuple[str, ...]) -> dict[str, float]:
     return found
 
 
-def run_bench(corner: dict) -> dict[str, float]:
+def run_bench(corner: dict, load_pf: float) -> dict[str, float]:
     if not ENERGY_BENCH.is_file():
         raise CrosscheckError(f"no bench at {ENERGY_BENCH}")
-    deck = bench_deck(corner, ENERGY_BENCH.read_text())
+    deck = bench_deck(corner, ENERGY_BENCH.read_text(), load_pf)
     read_netlist(CELLS[ENERGY_CELL])
     folder = OUT / "cycle_energy"
     (folder / "run.log").unlink(missing_ok=True)
@@ -401,8 +408,8 @@ def compare_cycle_energy(record: dict, figures: dict[str, float], corner: dict) 
 
 def check_cycle_energy(corner: dict) -> Outcome:
     record = read_record(ENERGY_CELL, corner["name"])
-    figures = run_bench(corner)
     try:
+        figures = run_bench(corner, record["loads_pf"][point(record)[1]])
         return compare_cycle_energy(record, figures, corner)
     except (KeyError, IndexError, TypeError) as error:
         raise CrosscheckError(f"{ENERGY_CELL} record at {corner['name']} lacks {error}") from error

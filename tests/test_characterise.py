@@ -358,7 +358,7 @@ def test_static_current_of_the_state_the_bench_holds(monkeypatch, tt):
     characterise.evaluate(pending, tables, leaks)
 
     def internal(current, load_pf=0.0):
-        return (1.2 * (50e-15 - current * 2e-9) - load_pf * 1e-12 * 1.2 ** 2) * 1e12
+        return (1.2 * (50e-15 - current * ISOLO.window_ns * 1e-9) - load_pf * 1e-12 * 1.2 ** 2) * 1e12
 
     data = tables[("ISOLO_X1", "tt", ("D", "Y", "positive_unate"), 0.1, 0)]
     assert data["rise"]["energy_pj"]["VDD"] == pytest.approx(internal(2e-6, REFERENCE_PF))
@@ -505,3 +505,43 @@ def test_isolo_x1_at_tt(monkeypatch, tt, scratch):
     assert record["isolation_cell"] == {"enable_pin": "ISO", "data_pin": "D"}
     deck = (scratch / "char" / "tt" / "ISOLO_X1" / "ISO_Y_s0.1_f5_D1" / "run.sp").read_text()
     assert "VD d 0 1.2" in deck.splitlines()
+
+
+# AREA
+def test_area_from_the_built_lef(monkeypatch, tmp_path):
+    folder = tmp_path / "build" / "lef"
+    folder.mkdir(parents=True)
+    (folder / "INV_X1.lef").write_text("MACRO INV_X1\n  SIZE 2.400 BY 5.040 ;\nEND INV_X1\n")
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    assert characterise.area(characterise.CELLS["INV_X1"]) == 12.096
+    with pytest.raises(CharacteriseError, match="INV_X4: no SIZE in .*build/lef/INV_X4.lef"):
+        characterise.area(characterise.CELLS["INV_X4"])
+
+
+# ANALYSIS BROKEN OFF
+END_OF_RUN = (' Reference value :  5.65400e-09doAnalyses: TRAN:  Timestep too small; time = 6.2e-09, '
+              'timestep = 2.5e-24: trouble with node "vb_n#branch"\n')
+
+
+def stopped_job(tmp_path, stop="6.2n"):
+    return Job("chain", tmp_path, f"* deck\n.control\ntran 0.2p {stop} 0 2p\n.endc\n", [])
+
+
+def test_timestep_at_the_stop_time_passes(tmp_path):
+    characterise.stopped(stopped_job(tmp_path), "result done 1\n" + END_OF_RUN)
+
+
+@pytest.mark.parametrize("stop, log, message", [
+    ("6.3n", END_OF_RUN, r"chain: ngspice broke off the analysis at 6.2e-09 s \(Timestep too small\)"),
+    ("6.2n", END_OF_RUN.replace("time = 6.2e-09", "time = 6.19e-09"), "at 6.19e-09 s"),
+    ("6.2n", "doAnalyses: iteration limit reached\n", r"broke off the analysis \(iteration limit reached\)"),
+])
+def test_analysis_broken_off_fails(tmp_path, stop, log, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.stopped(stopped_job(tmp_path, stop), log)
+
+
+def test_broken_off_run_without_tran_line_fails(tmp_path):
+    job = Job("chain", tmp_path, "* deck\nop\n", [])
+    with pytest.raises(CharacteriseError, match="broke off the analysis at 6.2e-09 s"):
+        characterise.stopped(job, END_OF_RUN)

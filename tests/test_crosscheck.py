@@ -15,6 +15,7 @@ HERE = CASES / "crosscheck"
 RECORDS = HERE / "char"
 DRAWN = {"VDD": 5.6715e-14, "VDDH": 3.3616e-13}   # no-load LSUP_X1 run at tt, both windows, in C
 BENCH = {"energy_fj": 1087.86, "energy_vdd_fj": 68.274}   # lsup_energy.sp on the extracted LSUP_X1 at tt
+LOAD_PF = 0.0139
 
 
 @pytest.fixture(autouse=True)
@@ -270,7 +271,7 @@ def test_cycle_energy_record_without_table_fails(monkeypatch, tt):
     wrong = record("LSUP_X1")
     del wrong["arcs"][0]["fall_energy_pj"]
     monkeypatch.setattr(crosscheck, "read_record", lambda cell, corner: wrong)
-    monkeypatch.setattr(crosscheck, "run_bench", lambda corner: BENCH)
+    monkeypatch.setattr(crosscheck, "run_bench", lambda corner, load_pf: BENCH)
     with pytest.raises(CrosscheckError, match="LSUP_X1 record at tt lacks 'fall_energy_pj'"):
         crosscheck.check_cycle_energy(tt)
 
@@ -288,16 +289,29 @@ def test_cycle_energy_without_record_fails(monkeypatch, tmp_path, tt):
 def test_cycle_energy_without_bench_fails(monkeypatch, tt, bench, message):
     monkeypatch.setattr(crosscheck, "ENERGY_BENCH", HERE / bench)
     with pytest.raises(CrosscheckError, match=message):
-        crosscheck.run_bench(tt)
+        crosscheck.run_bench(tt, LOAD_PF)
 
 
 def test_bench_deck_takes_header_and_cell(tt):
-    deck = crosscheck.bench_deck(tt, crosscheck.ENERGY_BENCH.read_text()).splitlines()
+    deck = crosscheck.bench_deck(tt, crosscheck.ENERGY_BENCH.read_text(), LOAD_PF).splitlines()
     assert deck[0].startswith("LSUP_X1 internal energy")
     assert ".temp 25" in deck
     assert [line for line in deck if line.startswith(".param v")] == [".param vdd=1.2", ".param vddh=3.3"]
     netlist = crosscheck.netlist_path(crosscheck.CELLS["LSUP_X1"])
     assert deck.index(f".include {netlist}") < deck.index("VDD vdd 0 {vdd}")
+    assert [line for line in deck if "cload =" in line] == [".param cload = 13.9f", ".csparam cload = {cload}"]
+
+
+def test_bench_deck_takes_the_record_load(tt):
+    deck = crosscheck.bench_deck(tt, crosscheck.ENERGY_BENCH.read_text(), 0.0313852).splitlines()
+    assert [line for line in deck if line.startswith(".param cload")] == [".param cload = 31.3852f"]
+
+
+@pytest.mark.parametrize("lines, count", [([], 0), ([".param cload = 13.9f", ".PARAM cload=20f"], 2)])
+def test_bench_without_one_load_line_fails(tt, lines, count):
+    text = "\n".join(["LSUP_X1 bench", *lines, "XDUT a x vdd vss vddh vssh LSUP_X1", ".end"])
+    with pytest.raises(CrosscheckError, match=f"sets cload on {count} lines, expected one .param line"):
+        crosscheck.bench_deck(tt, text, LOAD_PF)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -317,7 +331,7 @@ def test_stale_bench_log_is_not_read(monkeypatch, scratch, tt):
     shutil.copy(HERE / "energy_stale.txt", stale)
     monkeypatch.setattr(crosscheck, "simulate", lambda job: {})
     with pytest.raises(CrosscheckError, match="ngspice wrote no log"):
-        crosscheck.run_bench(tt)
+        crosscheck.run_bench(tt, LOAD_PF)
 
 
 def stand_in(monkeypatch, name):
@@ -329,16 +343,17 @@ def stand_in(monkeypatch, name):
 # while A is high taken off
 def test_bench_on_known_charges(monkeypatch, tt):
     stand_in(monkeypatch, "lsup_switches.spice")
-    figures = crosscheck.run_bench(tt)
-    assert math.isclose(figures["energy_vdd_fj"], 10 * 1.2 ** 2, rel_tol=2e-3)
-    assert math.isclose(figures["energy_fj"], 10 * 1.2 ** 2 + 20 * 3.3 ** 2, rel_tol=2e-3)
+    for load_pf in (LOAD_PF, 0.0314):
+        figures = crosscheck.run_bench(tt, load_pf)
+        assert math.isclose(figures["energy_vdd_fj"], 10 * 1.2 ** 2, rel_tol=2e-3)
+        assert math.isclose(figures["energy_fj"], 10 * 1.2 ** 2 + 20 * 3.3 ** 2, rel_tol=2e-3)
 
 
 @pytest.mark.parametrize("name", ["lsup_stuck.spice", "lsup_stuck_high.spice"])
 def test_bench_withholds_energy_when_x_does_not_switch(monkeypatch, scratch, tt, name):
     stand_in(monkeypatch, name)
     with pytest.raises(CrosscheckError, match="the bench printed no energy_fj, energy_vdd_fj"):
-        crosscheck.run_bench(tt)
+        crosscheck.run_bench(tt, LOAD_PF)
     assert "no energy is printed" in (scratch / "crosscheck" / "cycle_energy" / "run.log").read_text()
 
 
@@ -448,8 +463,16 @@ def test_mismatch_sets_exit_code(monkeypatch, failures, code):
 
 
 # NGSPICE
-def test_input_capacitance_run(tt, scratch):
+def test_input_capacitance_run(monkeypatch, tt, scratch):
+    monkeypatch.setattr(crosscheck, "CHAR", crosscheck.characterise.OUT)
     outcome = crosscheck.check_capacitance(tt)
     assert outcome.failures == []
     assert "ratio 1.000" in outcome.line
     assert (scratch / "crosscheck" / "capacitance" / ".spiceinit").is_file()
+
+
+def test_fo4_run_on_the_built_records(monkeypatch, tt, scratch):
+    monkeypatch.setattr(crosscheck, "CHAR", crosscheck.characterise.OUT)
+    outcome = crosscheck.check_fo4(tt, "BUF_X4")
+    assert outcome.failures == []
+    assert (scratch / "crosscheck" / "fo4_BUF_X4" / "waves.txt").is_file()

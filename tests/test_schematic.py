@@ -62,13 +62,21 @@ def schematic_devices(path, cell: str) -> dict[str, tuple[str, float, float]]:
 def differences(recipe: list[Device], schematic: dict) -> list[str]:
     drawn = {}
     for device in recipe:
-        # a recipe device named A+B+C is one Activ holding the schematic's A, B and C, with as many fingers each
+        # A recipe device named A+B+C is one Activ holding the schematic's A, B and C. Each takes the
+        # fingers its schematic width asks for where they add up, and as many fingers each otherwise.
         parts = device.name.split("+")
-        width = device.w if len(parts) == 1 else round(device.w / len(parts), 6)
-        if len(parts) > 1 and device.nf % len(parts):
-            raise ValueError(f"{device.name} has {device.nf} fingers for {len(parts)} devices")
-        for part in parts:
-            drawn[part] = (device.model, width, device.l)
+        finger = device.w / device.nf
+        counts = None
+        if len(parts) > 1 and all(part in schematic for part in parts):
+            counts = [max(1, round(schematic[part][1] / finger)) for part in parts]
+            if sum(counts) != device.nf:
+                counts = None
+        if counts is None:
+            if device.nf % len(parts):
+                raise ValueError(f"{device.name} has {device.nf} fingers for {len(parts)} devices")
+            counts = [device.nf // len(parts)] * len(parts)
+        for part, count in zip(parts, counts):
+            drawn[part] = (device.model, round(finger * count, 6), device.l)
     found = [f"{name} is in the schematic only" for name in sorted(schematic.keys() - drawn.keys())]
     found += [f"{name} is in the recipe only" for name in sorted(drawn.keys() - schematic.keys())]
     for name in sorted(drawn.keys() & schematic.keys()):
@@ -166,6 +174,14 @@ def test_merged_device_with_two_fingers_each_splits():
     assert differences(merged, schematic) == []
     schematic["MN1"] = ("sg13_hv_nmos", 3.0, 0.45)
     assert differences(merged, schematic) == ["MN1 w 6.0 in the recipe, 3.0 in the schematic"]
+
+
+def test_merged_device_with_unequal_stages_splits():
+    merged = [Device("MN0+MN1", "sg13_lv_nmos", w=5.1, l=0.13, nf=6)]
+    schematic = {"MN0": ("sg13_lv_nmos", 1.7, 0.13), "MN1": ("sg13_lv_nmos", 3.4, 0.13)}
+    assert differences(merged, schematic) == []
+    schematic["MN1"] = ("sg13_lv_nmos", 3.6, 0.13)
+    assert differences(merged, schematic) == ["MN1 w 3.4 in the recipe, 3.6 in the schematic"]
 
 
 def test_merged_device_with_wrong_finger_count_fails():

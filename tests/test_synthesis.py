@@ -28,22 +28,24 @@ def test_both_corners_map_with_abc(capsys, tmp_path):
         assert f"{liberty.name} and_not default: ISOLO_X1 1" in lines
         assert f"{liberty.name} buffers default: no cells" in lines
         assert f"{liberty.name} buffers buffered: no cells" in lines
-    assert lines[-1] == "synthesis: 16 runs on 2 Liberty files, 0 failed, 2 listed misses"
+        assert any(re.match(rf"{re.escape(liberty.name)} fanout buffered: BUF_X4 \d+, ISOLO_X1 64$", line)
+                   for line in lines)
+    assert lines[-1] == "synthesis: 20 runs on 2 Liberty files, 0 failed, 2 listed misses"
 
 
-def test_shifter_and_tap_only_in_the_listed_miss(capsys, tmp_path):
+def test_shifter_and_tap_never_map(capsys, tmp_path):
     _, lines = run(capsys, tmp_path, *LIBRARIES)
-    for line in lines:
-        if "LSUP_X1" in line or "TAP_X1" in line:
-            assert line.startswith("LISTED MISS ") and "fanout buffered" in line and "TAP_X1" not in line
+    assert not [line for line in lines if "LSUP_X1" in line or "TAP_X1" in line]
+    assert [line.split(": ")[0].split()[-2:] for line in lines if line.startswith("LISTED MISS ")] == [
+        ["nand_bus", "buffered"], ["nand_bus", "buffered"]]
 
 
 # MISSES
 
-def test_shifter_as_buffer_is_a_miss_when_not_listed(capsys, tmp_path):
+def test_unlisted_extra_cell_is_a_miss(capsys, tmp_path):
     code, lines = run(capsys, tmp_path, TYPICAL, cases="unlisted.toml")
     assert code == 1
-    assert re.match(r"MISS \S+ fanout buffered: .*LSUP_X1 \d+; LSUP_X1 not allowed here$", lines[0])
+    assert re.match(r"MISS \S+ fanout buffered: BUF_X4 \d+, ISOLO_X1 64; BUF_X4 not allowed here$", lines[0])
 
 
 def test_required_cell_not_used_is_a_miss(capsys, tmp_path):

@@ -14,7 +14,7 @@ module INV_X1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.098535, 0.087459);
+    (A => Y) = (0.094491, 0.071997);
   endspecify
 
 endmodule

@@ -15,8 +15,8 @@ module ISOLO_X1 (
   assign Y = (D & ~ISO);
 
   specify
-    (D => Y) = (0.156839, 0.130058);
-    (ISO => Y) = (0.191443, 0.15914);
+    (D => Y) = (0.224518, 0.184269);
+    (ISO => Y) = (0.259133, 0.2134);
   endspecify
 
 endmodule

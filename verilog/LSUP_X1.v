@@ -16,7 +16,7 @@ module LSUP_X1 (
   assign X = A;
 
   specify
-    (A => X) = (0.422577, 0.432447);
+    (A => X) = (0.502077, 0.528381);
   endspecify
 
 endmodule

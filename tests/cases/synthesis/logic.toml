@@ -41,10 +41,25 @@ allowed = []
 [[case]]
 module = "fanout"
 script = "default"
-allowed = ["INV_X1", "ISOLO_X1"]
+allowed = ["INV_X1", "INV_X4", "BUF_X4", "ISOLO_X1"]
 
 [[case]]
 module = "fanout"
 script = "buffered"
-allowed = ["INV_X1", "ISOLO_X1"]
-listed = "synthesis:lsup_buffer"
+required = ["BUF_X4", "ISOLO_X1"]
+allowed = ["INV_X1", "INV_X4", "BUF_X4", "ISOLO_X1"]
+
+# 256 loads on one net take buffers in more than one level
+[[case]]
+module = "tree"
+script = "buffered"
+required = ["BUF_X4", "ISOLO_X1"]
+allowed = ["INV_X1", "INV_X4", "BUF_X4", "ISOLO_X1"]
+
+# One inverted enable for 64 gates, where one INV_X4 could serve many of them
+[[case]]
+module = "nand_bus"
+script = "buffered"
+required = ["INV_X4"]
+allowed = ["INV_X1", "INV_X4", "BUF_X4", "ISOLO_X1"]
+listed = "synthesis:inv_x4"

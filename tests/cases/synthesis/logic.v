@@ -35,3 +35,19 @@ module fanout (a, b, y);
 
   assign y = b & {64{~a}};
 endmodule
+
+module tree (a, b, y);
+  input a;
+  input [255:0] b;
+  output [255:0] y;
+
+  assign y = b & {256{~a}};
+endmodule
+
+module nand_bus (a, b, y);
+  input a;
+  input [63:0] b;
+  output [63:0] y;
+
+  assign y = ~(b & {64{a}});
+endmodule
