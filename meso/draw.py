@@ -277,6 +277,28 @@ class Cell:
         self.layout.write(str(path), options)
 
 
+# DEVICE ROWS
+
+def activ_length(device: Device) -> float:
+    """Activ length of a device along its row, contacts at both ends and between fingers."""
+    end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
+    between = 2 * rule("Cnt.f") + rule("Cnt.a")
+    return round(2 * end + device.nf * device.l + (device.nf - 1) * between, 3)
+
+
+def column_pitch(device: Device) -> float:
+    return round(device.l + 2 * rule("Cnt.f") + rule("Cnt.a"), 3)
+
+
+def landing() -> float:
+    """Half width of a Via1 landing in Metal1, along the track."""
+    return round(rule("V1.a") / 2 + rule("V1.c1"), 3)
+
+
+def gate_pad_width() -> float:
+    return rule("Cnt.a") + 2 * rule("Cnt.d")
+
+
 # ROW FRAME
 
 def edge_contact_height() -> float:

@@ -1,5 +1,5 @@
 from meso.device import BuildError, Device
-from meso.draw import Box, Cell, Placed, lv_nmos_low, lv_pmos_high, pad_height, row
+from meso.draw import Box, Cell, Placed, activ_length, column_pitch, landing, lv_nmos_low, lv_pmos_high, pad_height, row
 from meso.template import PIN_ARM_TRACKS, profile, rule, snap, track
 
 SITES = 9
@@ -18,11 +18,6 @@ def strap() -> float:
     return rule("M1.a") / 2
 
 
-def landing() -> float:
-    """Half width of a Via1 landing in Metal1, along the track."""
-    return rule("V1.a") / 2 + rule("V1.c1")
-
-
 def pad() -> float:
     return rule("Cnt.a") / 2 + rule("Cnt.d")
 
@@ -32,16 +27,6 @@ def upright() -> float:
     return rule("Cnt.a") / 2 + rule("M1.c1")
 
 
-def column_pitch() -> float:
-    return round(DEVICES[0].l + 2 * rule("Cnt.f") + rule("Cnt.a"), 3)
-
-
-def activ_length() -> float:
-    end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
-    between = 2 * rule("Cnt.f") + rule("Cnt.a")
-    return round(2 * end + DEVICES[0].nf * DEVICES[0].l + (DEVICES[0].nf - 1) * between, 3)
-
-
 def contact_depth() -> float:
     """Activ edge to the centre of an A_N gate contact, M1.b clear of the columns (which stop Cnt.c inside the Activ)."""
     return round(rule("M1.b") + upright() - rule("Cnt.c"), 3)
@@ -49,8 +34,8 @@ def contact_depth() -> float:
 
 def contact_shift() -> float:
     """Shared source column to the A_N gate contact: Gat.b from the last A gate, and M1.b from the X strap."""
-    low = DEVICES[0].l / 2 - column_pitch() / 2 + rule("Gat.b") + pad()
-    high = column_pitch() - strap() - rule("M1.b") - rule("Cnt.a") / 2
+    low = DEVICES[0].l / 2 - column_pitch(DEVICES[0]) / 2 + rule("Gat.b") + pad()
+    high = column_pitch(DEVICES[0]) - strap() - rule("M1.b") - rule("Cnt.a") / 2
     if low > high + 1e-6:
         raise BuildError(f"BUF_X4: no room for the A_N gate contact ({low:.3f} to {high:.3f} um past the column)")
     return round(high, 3)
@@ -70,7 +55,7 @@ def activ_left() -> float:
 
 
 def needed_width() -> float:
-    return round(activ_left() + activ_length() + rule("Act.b") + profile().half_tap, 3)
+    return round(activ_left() + activ_length(DEVICES[0]) + rule("Act.b") + profile().half_tap, 3)
 
 
 # DRAWING

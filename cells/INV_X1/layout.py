@@ -1,4 +1,5 @@
-from meso.draw import Box, Cell, lv_nmos_low, lv_pmos_beside_low, pad_height, pad_offset, row
+from meso.draw import (Box, Cell, activ_length, gate_pad_width, landing, lv_nmos_low, lv_pmos_beside_low, pad_height,
+                       pad_offset, row)
 from meso.device import Device
 from meso.template import PIN_ARM_TRACKS, profile, rule, track
 
@@ -10,27 +11,13 @@ DEVICES = [
 ]
 
 
-def gate_pad() -> float:
-    return rule("Cnt.a") + 2 * rule("Cnt.d")
-
-
 def activ_left() -> float:
     """Gate pads between the edge strip and the Activ."""
-    return round(profile().half_tap + rule("Gat.d") + gate_pad() / 2 + pad_offset(), 3)
-
-
-def activ_length(device: Device) -> float:
-    end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
-    between = 2 * rule("Cnt.f") + rule("Cnt.a")
-    return round(2 * end + device.nf * device.l + (device.nf - 1) * between, 3)
+    return round(profile().half_tap + rule("Gat.d") + gate_pad_width() / 2 + pad_offset(), 3)
 
 
 def needed_width() -> float:
     return activ_left() + activ_length(DEVICES[0]) + rule("Act.b") + profile().half_tap
-
-
-def landing() -> float:
-    return rule("V1.a") / 2 + rule("V1.c1")
 
 
 def draw(cell: Cell, gds: dict) -> None:

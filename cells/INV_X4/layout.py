@@ -1,4 +1,4 @@
-from meso.draw import Box, Cell, lv_nmos_low, pad_height, pad_reach, row
+from meso.draw import Box, Cell, activ_length, gate_pad_width, landing, lv_nmos_low, pad_height, pad_reach, row
 from meso.device import Device
 from meso.template import PIN_ARM_TRACKS, profile, rule, track
 
@@ -14,18 +14,8 @@ DEVICES = [
 
 # DIMENSIONS
 
-def gate_pad() -> float:
-    return rule("Cnt.a") + 2 * rule("Cnt.d")
-
-
 def activ_left() -> float:
-    return round(profile().half_tap + rule("Gat.d") + gate_pad() / 2 + OFFSET, 3)
-
-
-def activ_length(device: Device) -> float:
-    end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
-    between = 2 * rule("Cnt.f") + rule("Cnt.a")
-    return round(2 * end + device.nf * device.l + (device.nf - 1) * between, 3)
+    return round(profile().half_tap + rule("Gat.d") + gate_pad_width() / 2 + OFFSET, 3)
 
 
 def pmos_low() -> float:
@@ -35,10 +25,6 @@ def pmos_low() -> float:
 
 def needed_width() -> float:
     return activ_left() + activ_length(DEVICES[0]) + rule("Act.b") + profile().half_tap
-
-
-def landing() -> float:
-    return rule("V1.a") / 2 + rule("V1.c1")
 
 
 # DRAWING
