@@ -456,8 +456,8 @@ BUF_X4 were added.
        5 sites, INV_X4 four in 7 sites (1.56 times sg13g2_inv_4), BUF_X4 six on one Activ in 9 sites
        (1.50 times sg13g2_buf_4).
      - ``tests/test_width.py`` sums the rule table of every recipe, the three new ones included.
-       ``make compare`` at fan-out 5 and in FO4, tt and ss (doc/kit_comparison.rst): every delay of
-       the three cells is within 1.1 times its kit cell. ``python3 -m meso.crosscheck`` reads the
+       ``make compare`` of 2026-12-20 at commit 8baad1a, at fan-out 5 and in FO4, tt and ss
+       (doc/kit_comparison.rst): every delay of the three cells is within 1.1 times its kit cell. ``python3 -m meso.crosscheck`` reads the
        FO4 delays again from the waves.
    * - C1
      - With INV_X1's input capacitance at 6.28 fF, fan-out 11 is 69 fF, and ISOLO_X1 and

@@ -234,8 +234,8 @@ Its input has 3.28 um of gate against the kit cell's 2.42 um and about 1.0 fF of
 Beside the kit
 --------------
 
-From doc/kit_comparison.rst (``make compare`` of 2026-12-20 at the commit that adds INV_X4 and
-BUF_X4), every cell extracted, 0.1 ns input slew. Fan-out 5 is 31.4 fF at tt and 30.3 fF at ss.
+From doc/kit_comparison.rst (``make compare`` of 2026-12-20 at commit 8baad1a), every cell
+extracted, 0.1 ns input slew. Fan-out 5 is 31.4 fF at tt and 30.3 fF at ss.
 Each cell is given as ours / kit in ps, then the ratio, rising / falling output.
 
 .. list-table::
