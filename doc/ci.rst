@@ -24,9 +24,9 @@ run must end within 60 minutes on this machine.
 Measured times
 --------------
 
-Run on 2026-12-20 at 16:48 UTC, on 8 cores, as
+Run on 2026-12-20 at 18:32 UTC, on 8 cores, as
 ``env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`` (no TERM) in a fresh clone of
-commit ``1c681d9`` with a copy of the shared folder beside it.
+commit ``bd604ae`` with a copy of the shared folder beside it.
 
 .. list-table::
    :header-rows: 1
@@ -37,26 +37,26 @@ commit ``1c681d9`` with a copy of the shared folder beside it.
      - result
    * - install
      - ``make test-deps``
-     - 6 s
+     - 8 s
      - passed
    * - library, block and tests
-     - ``make check`` (builds INV_X1, TAP_X1, LSUP_X1, ISOLO_X1 and the site view, extracts them,
-       characterises them at tt and ss, writes the Liberty and Verilog views, places and routes the
-       block and writes its GDS, runs pytest, the three cross-checks, the synthesis check, the pin access
-       checker and the hardening deck on the cells and the block)
-     - 258 s
-     - detailed routing 0 violations, 638 passed, 1 listed miss (xfail), cross-checks passed,
-       synthesis 16 runs on 2 Liberty files, 0 failed, 2 listed misses (``synthesis:lsup_buffer``),
-       pin access 9 pins in 3 cells, 0 missed, 0 OBS layers outside their cells, hardening deck 4
-       cell files and the block, 0 violations
+     - ``make check`` (builds INV_X1, INV_X4, BUF_X4, TAP_X1, LSUP_X1, ISOLO_X1 and the site view,
+       extracts them, characterises them at tt and ss, writes the Liberty and Verilog views, places
+       and routes the block and writes its GDS, runs pytest, the cross-checks, the synthesis check,
+       the pin access checker and the hardening deck on the cells and the block)
+     - 334 s
+     - detailed routing 0 violations, 689 passed, 1 listed miss (xfail), cross-checks passed (FO4 of
+       INV_X1, INV_X4 and BUF_X4 among them), synthesis 20 runs on 2 Liberty files, 0 failed, 2 listed
+       misses (``synthesis:inv_x4``), pin access 13 pins in 5 cells, 0 missed, 0 OBS layers outside
+       their cells, hardening deck 6 cell files and the block, 0 violations
    * - sign-off
      - ``signoff run signoff/meso.toml``
-     - 150 s
+     - 122 s
      - SIGNOFF OPEN, every open item in ``signoff/pending`` (spec rows lsup_energy and
        lsup_vdd_off_after_high_margin), check routed passed, faults 5 of 5 caught
    * - whole run
      - ``bash .ci/run``
-     - 414 s
+     - 464 s
      - exit 0
 
 The run stays far inside the 60 minute budget. The spec check, with the 20-sample mismatch row of the

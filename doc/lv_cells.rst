@@ -54,8 +54,10 @@ the NMOS pad to the PMOS pad at the left edge, and the output from the drain col
 - INV_X4 needs its pad 0.23 um from the Activ instead of 0.24 um to fit four fingers in 7 sites.
   The contact then moves out along the bar to clear the end column, and the PMOS fingers are
   0.91 um. At 0.22 um they would be 0.885 um on paper, but Magic draws device widths on a 10 nm
-  grid, so 0.88 um in practice, which was slower on every figure below. The rule sum is exactly
-  7 sites. Each side joins its two drain columns past the middle source column.
+  grid, so 0.88 um in practice. With 0.76 um NMOS fingers that gave a worst FO4 ratio of 1.037
+  against 1.031 and a rising edge into fan-out 5 at ss of 1.129 against 1.109 times the kit cell.
+  The rule sum is exactly 7 sites. Each side joins its two drain columns past the middle source
+  column.
 - BUF_X4 holds both stages on one six-finger Activ a side, the first stage at the left end sharing
   its outer source column with the output stage. A pad beside the Activ would take 10 sites, so its
   gate contacts sit above the NMOS and below the PMOS, and the PMOS fingers are 0.79 um, 0.02 um
@@ -98,8 +100,8 @@ changed):
      - 1.076 / 1.064
      - 1.048 / 1.057
 
-We took 0.80 um. Beyond it the ss ratios still fall a little, but the tt ratio does not, and the
-input capacitance and leakage grow.
+We took 0.80 um. Wider fingers move the ratios by less than 1 %, while the input capacitance and
+leakage grow.
 
 INV_X1's input capacitance is the library's reference load. It went from 2.79 to 6.28 fF at tt
 (6.05 fF at ss), so fan-out 1, 5 and 11 are now 6.28, 31.4 and 69.0 fF at tt, and every Liberty
