@@ -511,7 +511,13 @@ gives both shifters at that load.
      - 653 fJ against 630 fJ
      - at most the kit's
 
-The area and the energy at both corners are open in ``signoff/pending``. Against the first LSUP_X1
+At the new load (``make compare`` of 2026-12-20 at commit 8baad1a) LSUP_X1 takes 502 / 528 ps at tt
+against 624 / 712 ps (0.804 / 0.742 times) and 832 / 896 ps at ss against 1449 / 1368 ps (0.574 /
+0.655 times), and spends 718 fJ against 625 fJ at tt and 616 fJ against 590 fJ at ss. The rising
+delay at tt then misses the 0.75 times target. From 13.9 to 31.4 fF it grows by 79 ps against the
+kit cell's 50 ps, whose output PMOS is 3.9 um wide against MP3's 1.2 um.
+
+The area, the energy at both corners and the rising delay at tt are open in ``signoff/pending``. Against the first LSUP_X1
 the energy at tt falls from 1088 fJ to 762 fJ and the hot static current at tt from 221.8 nA to
 19.8 nA, while the cell grows from 44 to 48 sites.
 
