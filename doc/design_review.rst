@@ -20,13 +20,15 @@ First review
    * - R1
      - LSUP_X1 as first sized does not switch at VDD 0.9 V, VDDH 3.6 V and -40 C.
      - high
-     - Both pull-downs are driven by full-swing lv inverters and are 6.0 um wide.
+     - MN1 is driven by A and MN2 by the input inverter, both full-swing lv signals; both pull-downs
+       are 6.0 um wide.
      - ``signoff run``, spec row lsup_low_vdd (bench lsup at vdd 0.9, vddh 3.6, -40 and 125 C, tt and
        ss) on the extracted netlist.
    * - R2
      - The rising input threshold of the first LSUP_X1 lies above 0.65 VDD.
      - high
-     - MN1 is driven by a second lv inverter, so the threshold is the input inverter's.
+     - None in the present circuit. MN1 takes A directly, so the rising threshold is set by MN1 against
+       MP1 and lies above 0.65 VDD again.
      - The input margin study, not built yet (``study:input_margin`` in the pending list).
    * - R3
      - The first LSUP_X1 misses 400 ps at tt.

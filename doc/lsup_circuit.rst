@@ -320,8 +320,8 @@ Testbenches
      - conditions
      - figures
    * - ``benches/lsup.sp``
-     - A 0 to VDD with 50 ps edges at 1 ns and 11 ns, 10 fF on X. Two more cells hold A at 0 V and
-       at VDD for the operating point.
+     - A from an ideal voltage source, straight ramps from 0 to VDD in 50 ps (0 to 100 %) at 1 ns and
+       11 ns, 10 fF on X. Two more cells hold A at 0 V and at VDD for the operating point.
      - ``tpd_ps`` (slower of the two delays, 50 % of VDD to 50 % of VDDH), ``works`` (X within 10 % of
        each rail 9.85 ns after each edge), ``istatic_na`` (larger of the two static states, VDD plus
        VDDH)
